@@ -1,0 +1,41 @@
+CELLS := fill2h_1 decap2h_8
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all views extract test clean
+.DELETE_ON_ERROR:
+
+all: views
+
+views: $(NETLISTS) $(LAYOUTS)
+
+# SCHEMATICS
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../build/netlist $*.sch > ../build/netlist/$*.xschem.log 2>&1
+	@test -s $@
+
+# LAYOUTS
+build/gds/%.gds: layout/%.tcl layout/template.tcl
+	@mkdir -p build/gds build/lef build/magic
+	$(MAGIC) $< > build/magic/$*.log 2>&1
+	@! grep -q '^Error' build/magic/$*.log
+	@test -s $@ && test -s build/lef/$*.lef
+
+build/lef/%.lef: build/gds/%.gds ;
+
+# EXTRACTION
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/peerrail.toml $* > build/extracted/$*.log 2>&1 || (cat build/extracted/$*.log; exit 1)
+
+extract: $(EXTRACTED)
+
+clean:
+	rm -rf build
