@@ -8,10 +8,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views extract test clean
+.PHONY: all views extract test tcltest signoff clean
 .DELETE_ON_ERROR:
 
-all: views
+export PDK := ihp-sg13g2
+
+all: views extract lib verilog
 
 views: $(NETLISTS) $(LAYOUTS)
 
@@ -36,6 +38,25 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract signoff/peerrail.toml $* > build/extracted/$*.log 2>&1 || (cat build/extracted/$*.log; exit 1)
 
 extract: $(EXTRACTED)
+
+include checks/checks.mk
+include char/char.mk
+include benches/benches.mk
+
+# TESTS
+tcltest: all
+	tclsh tests/all.tcl
+
+# signoff's verdict is the last line of its output; SIGNOFF FAIL and ERROR exit non-zero.
+signoff: all
+	signoff run signoff/peerrail.toml
+
+# The pending list is printed before the run, so that signoff's verdict is the last line.
+test: all
+	$(MAKE) check-template check-rails bench-well-leakage
+	$(MAKE) tcltest
+	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; echo
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

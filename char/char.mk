@@ -1,0 +1,24 @@
+CHAR_CONFIG := signoff/peerrail.toml
+CHAR_CORNERS := typ_1p20V_25C_vddl1p20 slow_1p08V_125C_vddl1p20
+CHAR_SOURCES := char/char.tcl char/config.tcl char/measure.tcl char/liberty.tcl
+VERILOG_LIBERTY := lib/peerrail_typ_1p20V_25C_vddl1p20.lib
+
+LIBERTY := $(CHAR_CORNERS:%=build/lib/peerrail_%.lib)
+VERILOG := $(CELLS:%=verilog/%.v)
+
+.PHONY: lib verilog
+
+lib: $(LIBERTY)
+
+verilog: $(VERILOG)
+
+# CHARACTERISATION
+# Corner values come from the configuration, and only their names are listed here.
+build/lib/peerrail_%.lib: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHAR_SOURCES) $(CHAR_CONFIG) signoff/peerrail.limits.toml
+	@mkdir -p build/lib
+	tclsh char/char.tcl $(CHAR_CONFIG) $* $@ $(CELLS)
+
+# VERILOG
+# Modules follow the committed typical Liberty.
+verilog/%.v: $(VERILOG_LIBERTY) char/verilog.tcl char/liberty.tcl
+	tclsh char/verilog.tcl $< $* $@

@@ -1,0 +1,141 @@
+namespace eval measure {
+    variable sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+}
+
+# KIT
+proc measure::kit {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "measure: PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    foreach file {libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib} {
+        if {![file isfile [file join $kit $file]]} {
+            error "measure: the kit has no $file"
+        }
+    }
+    return $kit
+}
+
+# NETLIST
+proc measure::ports {netlist cell} {
+    if {![file isfile $netlist]} {
+        error "measure: no extracted netlist $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            return [lmap port [lrange $words 2 end] {
+                if {[string first = $port] >= 0} break
+                set port
+            }]
+        }
+    }
+    error "measure: $netlist has no subcircuit $cell"
+}
+
+# Every port of a physical cell is a supply, with VSS as the reference.
+proc measure::supplies {corner ports} {
+    set supplies [dict create]
+    foreach port $ports {
+        switch -- $port {
+            VDD {dict set supplies VDD [dict get $corner vdd]}
+            VSS {dict set supplies VSS 0}
+            default {
+                error "measure: port $port is not a supply that the characteriser drives"
+            }
+        }
+    }
+    foreach port {VDD VSS} {
+        if {![dict exists $supplies $port]} {
+            error "measure: the cell has no $port port"
+        }
+    }
+    return $supplies
+}
+
+# DECKS
+proc measure::header {title corner netlist} {
+    variable sections
+    set process [dict get $corner process]
+    if {![dict exists $sections $process]} {
+        error "measure: no model section for process '$process'"
+    }
+    set models [file join [measure::kit] libs.tech/ngspice/models/cornerMOSlv.lib]
+
+    set lines [list "* $title" \
+        ".lib $models [dict get $sections $process]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]"]
+    dict for {name value} [dict get $corner params] {
+        lappend lines ".param $name=$value"
+    }
+    return $lines
+}
+
+# A run folder holds one deck, the kit's .spiceinit and the log. Any error
+# line, a non-zero exit or a figure that is missing or not a number fails it.
+proc measure::run {folder deck figures} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join [measure::kit] libs.tech/ngspice/.spiceinit] $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+
+    set ::env(PDK) ihp-sg13g2
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set failed [catch {exec ngspice -b deck.sp >& run.log}]
+    } finally {
+        cd $here
+    }
+
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    set errors [regexp -all -nocase -line -inline {^\s*error\M.*$} $output]
+    if {$failed || [llength $errors]} {
+        set reason [expr {[llength $errors] ? [string trim [lindex $errors 0]] : "ngspice exited with an error"}]
+        error "measure: ngspice failed in $folder: $reason"
+    }
+
+    set values [dict create]
+    foreach figure $figures {
+        if {![regexp -line "^$figure = (\\S+)\$" $output -> value]} {
+            error "measure: $log has no $figure"
+        }
+        if {![string is double -strict $value]} {
+            error "measure: $log: $figure is not a number: $value"
+        }
+        dict set values $figure $value
+    }
+    return $values
+}
+
+# LEAKAGE
+# Power drawn from VDD at an operating point, in W.
+proc measure::leakage {folder corner netlist cell} {
+    set ports [measure::ports $netlist $cell]
+    set supplies [measure::supplies $corner $ports]
+
+    set deck [measure::header "leakage of $cell at [dict get $corner name]" $corner $netlist]
+    dict for {port voltage} $supplies {
+        lappend deck "V$port $port 0 $voltage"
+    }
+    lappend deck "Xcell [join $ports] $cell" \
+        .control \
+        "set num_threads=1" \
+        op \
+        "let leakage_vdd_w = -v(VDD)*i(VVDD)" \
+        "print leakage_vdd_w" \
+        .endc \
+        .end
+    return [dict get [measure::run $folder $deck leakage_vdd_w] leakage_vdd_w]
+}

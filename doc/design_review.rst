@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by readers who saw only the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - R1
+     - Mp7 and Mp8 wired as off-biased headers in series over Mp1 and Mp2. At tt 25 C with VDD = VDDL = 1.2 V, 500 kHz and 10 fF, Y sticks high after the first rising edge, because about 40 pA/um of off current cannot recharge the header node within a 1 us half period at any width.
+     - critical
+     - Mp7 and Mp8 become off-biased trims in parallel with Mp1 and Mp2. Both wirings are simulated first and the departure from the paper is recorded in doc/shifter.rst.
+     - benches/wiring with the series wiring kept as a known non-converting case, and the row "converts at 1.2 V"
+     - no
+   * - R2
+     - A VDDL Metal3 strap through the middle of a double row lies on the VDD rail at y = 3.78 um, where every VDD stripe drops a via stack, so VDDL shorts to VDD or pdngen drops the stacks.
+     - high
+     - The strap runs 1.68 um above the bottom of an R0 double row and 5.88 um above it in an MX row, clear of all three rails. The positions are fixed in doc/template.rst.
+     - signoff's routed DRC and LVS on the block, and a tcltest on the strap y in both row orientations
+     - no
+   * - R3
+     - A full-height VDDL Metal2 pin crosses the Metal2 pads of rail via stacks and ends on the cell's top and bottom edges, which the LEF check refuses.
+     - high
+     - The pin is a Metal2 segment on the track x = 0.48 um from y = 0.84 to 2.94 um, inside the lower half and at least 0.21 um from every rail pad.
+     - signoff's lef and routed checks, and the rails check on the pin's track
+     - partly (rails check)
+   * - R4
+     - The pdn script runs before placement, so it cannot know which rows hold VDDL cells, and no wire reaches a shifter's VDDL pin.
+     - high
+     - pdn.tcl builds VDD and VSS before placement. A separate VDDL pass runs after detailed placement and before routing.
+     - signoff's routed LVS of the block
+     - no
+   * - R5
+     - ls_dcvs_x1 sits in the low-VDDL Liberty sets. A minimum-size DCVS shifter stops switching near 0.3 V, so logic and arcs fail at two corners.
+     - high
+     - Two signoff configurations. peerrail.toml holds every cell at the two 1.2 V corners, and peerrail_vmin.toml holds only the MDCVS shifters at the two low-VDDL corners.
+     - both configurations run in CI
+     - partly (peerrail.toml)
+   * - R6
+     - A rails check worded as "VDDL never on Metal1" and "VSS only on the outer rails" rejects every correct cell, since contacts land on Metal1 and kit-style cells carry VSS Metal1 off the rail.
+     - high
+     - The rule is rail-band ownership. Metal1 inside each full-width rail band belongs only to its own net, no VDDL shape touches a band, and the VDDL pin stays on its track.
+     - tests/rails.test (a correct cell passes, a VSS stub off the rail passes, VDDL on the middle rail fails)
+     - yes
+   * - R7
+     - Sizing for the lowest VDDL at ss 125 C aims at the easier corner, since subthreshold current rises and PMOS leakage is ten times higher there.
+     - medium
+     - Sizing minimises the worse of the two CI corners' lowest converting VDDL, and both are reported.
+     - the vddl_min rows at both corners
+     - no
+   * - R8
+     - Fill and tap leakage rows can never fail, because Magic's IHP extraction writes no well diode and those cells extract with no device.
+     - medium
+     - No binding leakage row on a cell without devices. The NWell junction leakage is computed from drawn area and perimeter, with a hand calculation beside it.
+     - benches/well_leakage and its test in tests/benches.test
+     - yes
+   * - R9
+     - At the low-VDDL corners a contention-limited edge moves by tens of percent with the time step alone, so signoff's re-simulation can miss the 5% bar.
+     - medium
+     - The characteriser uses exactly the configuration's [spice] options and input waveform, and its time step is chosen where halving it moves no delay by more than 1%.
+     - a convergence test of the characteriser at one low-VDDL point, and signoff's arcs
+     - no
+   * - R10
+     - xschem with the kit's rc writes the top cell as a commented-out subcircuit into simulations/, so netgen, the KLayout deck and signoff extract find no cell.
+     - medium
+     - The netlist rule sets top_is_subckt and writes to build/netlist. It also creates $HOME/.xschem, because xschem exits without a netlist under an empty HOME.
+     - signoff's lvs on fill2h_1 and decap2h_8
+     - yes
+   * - R11
+     - vddl_tap2h's VDDL NWell island can never join a shifter's island, because both cells keep VDD NWell at their edges and NW.b1 asks 1.8 um between wells of different nets.
+     - low
+     - Each shifter ties its own input-stage island. The tap is the VDDL strap landing with its own tied island, and the template note says it ties no shifter's island.
+     - doc/template.rst, and signoff's drc of abutted pairs once the tap is drawn
+     - partly (note)
+   * - S1
+     - After sleep, Y can be wrong for a whole shift delay. With EN low, A changes but Mn5 and Mn6 are off, so the latch keeps its old state. When EN rises Y follows the stale latch until Mn1 or Mn2 flips it, while an EN arc measured with A held still shows only the output stage.
+     - high
+     - Not built yet. The shifter's description will carry a wake-up time, the worst settling of Y after EN rises with A changed each way during sleep, per corner, and a rule that Y is not sampled before it ends.
+     - a wake-up bench on ls_mdcvs_en_x1 at both CI corners
+     - no
+   * - S2
+     - make test runs only peerrail.toml, so the low-VDDL Liberty sets and the rows that convert at the recorded lowest VDDL are never judged, and the shorted-diode fault sits in a configuration without that row.
+     - high
+     - Not built yet. make test will run both configurations and fail when either fails, the shorted-diode fault will be listed in peerrail_vmin.toml, and the CI budget in doc/ci.rst will hold both runs.
+     - CI running signoff run on both configurations
+     - no

@@ -1,0 +1,53 @@
+Template note
+=============
+
+Every peerrail cell is two kit rows high. The lower half is drawn like an sg13g2_stdcell cell in an R0 row and the upper half like a kit cell in the MX row above it, so each half abuts the kit's cells and the cell abuts itself in every flip. This note is the reference for the layouts, the LEF, the checks and the block flow.
+
+Site
+----
+
+The site is declared in ``lef/site.lef``.
+
+.. code-block:: text
+
+   SITE CoreSite2h
+     CLASS CORE ;
+     SYMMETRY X Y ;
+     SIZE 0.48 BY 7.56 ;
+   END CoreSite2h
+
+A cell is a whole number of 0.48 um sites wide. The block flow places it with ``initialize_floorplan -site CoreSite -additional_sites CoreSite2h``.
+
+Rails, ties and wells
+---------------------
+
+We measure the kit's rails, ties and well edges with ``checks/template_measure.py`` and derive the CoreSite2h values from them. The tables below are written by that script.
+
+.. include:: template_kit.rst
+
+VSS sits on both outer Metal1 rails and VDD on the middle rail. The substrate ties lie under the VSS rails and the NWell tie under the VDD rail, across the full width of every cell, so no cell depends on a neighbour for its well or substrate contact. The NWell runs without a break from 1.75 um to 5.81 um and reaches 0.24 um past both cell edges, as the kit's does.
+
+``layout/template.tcl`` draws these features from the same numbers. ``checks/template.py`` compares every built cell with the tables above, and ``checks/rails.py`` checks that each rail band carries only its own net.
+
+pSD in Magic
+------------
+
+The kit's Magic rules write pSD only around drawn p+ diffusion, grown by 30 nm around a p+ tap and by 180 nm around PMOS diffusion. Read back and written out again, sg13g2_fill_1 gets a tie band from x = -0.03 um to W + 0.03 um where the kit draws -0.07 um to W + 0.07 um, and sg13g2_decap_8 gets its PMOS band only around the diffusion (y 1.885 um to 3.485 um) where the kit draws 1.76 um to 3.60 um across the whole cell. Next to a kit cell such bands leave pSD steps and slivers at the cell edge.
+
+We therefore add the kit's full-width bands as a ``MASKHINTS_PSD`` property of each cell. Magic ORs the hint rectangles into the pSD it writes, so the GDS carries exactly the kit's bands and no read-only template cell is needed. The property must be set with ``property dimension``, one value a word, because a string value that starts with a minus sign is dropped without a message.
+
+Pin grid
+--------
+
+Vertical routing layers (Metal2, Metal4) use tracks at x = 0.48 k um from the cell origin, and horizontal layers (Metal1, Metal3, Metal5) use y = 0.42 k um. The block flow creates exactly these tracks with ``make_tracks``. An access point is on the grid when its Via1 centre lies on a Metal2 track and a Metal1 track, its Via1 and Metal2 landing are clean against every other shape of the cell, and a 0.20 um Metal2 wire can leave it vertically for at least one Metal3 pitch. Every signal pin needs at least two such points.
+
+VDDL
+----
+
+VDDL never touches a Metal1 rail. It enters each cell that uses it on one vertical Metal2 segment on the track x = 0.48 um, from y = 0.84 um to y = 2.94 um. The pin is ``USE POWER`` in the LEF and lies on Metal2 only. Inside the cell VDDL runs on Metal1 and Via1 stubs, away from the rail bands.
+
+The segment is short on purpose. A full-height pin would cross the Metal2 pads that the power grid's via stacks put on every rail, and would end on the cell's top and bottom edges, which a row cell's abstract must not do. The chosen segment stays inside the lower half, at least 0.21 um from every rail pad.
+
+In the block, the VDDL strap is a Metal3 wire on the track 1.68 um above the bottom of each R0 double row, or 5.88 um above it in an MX double row where the cell is flipped. It crosses every VDDL pin and no rail. A strap through the middle of the double row would lie on the VDD rail at 3.78 um, where every VDD stripe drops a via stack.
+
+The shifter's input stage sits in its own NWell island tied to VDDL inside the shifter. Rule NW.b1 asks for 1.8 um between this island and any VDD NWell, the neighbour's included, which reaches 0.24 um into the cell. Every cell keeps VDD NWell at its edges, so no island can be shared across an edge, and vddl_tap2h ties only its own island, never a shifter's.
