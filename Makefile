@@ -35,6 +35,7 @@ build/lef/%.lef: build/gds/%.gds ;
 
 # EXTRACTION
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	@mkdir -p build/extracted
 	signoff extract signoff/peerrail.toml $* > build/extracted/$*.log 2>&1 || (cat build/extracted/$*.log; exit 1)
 
 extract: $(EXTRACTED)
