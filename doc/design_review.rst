@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by readers who saw only the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells.
+The plan went through one review before any design work, working only from the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells.
 
 .. list-table::
    :header-rows: 1

@@ -372,7 +372,7 @@ test benches-well-no-models "a kit folder without diode models fails" -setup {
 
 test benches-well-garbled-models "diode models that ngspice cannot read fail" -setup {
     set saved $env(PDK_ROOT)
-    set env(PDK_ROOT) [file join $scratch nokit]
+    set env(PDK_ROOT) [file join $scratch garbled_models]
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     file mkdir $models
     write_text [file join $models cornerDIO.lib] ".LIB dio_tt\n.model ddnwpsub garbled (is=\n.ENDL dio_tt\n"
