@@ -1,0 +1,45 @@
+Continuous integration
+======================
+
+``.ci/run`` installs the Debian packages the project uses, checks that the kit and the machine image's tools are present, sets an empty HOME and calls ``make test``. ``make test`` builds every view from source, runs the own checks and benches, runs the tcltest suites, prints ``signoff/pending`` and ends with ``signoff run signoff/peerrail.toml``. CI must finish within 60 minutes on a 2-core machine.
+
+Measured run time
+-----------------
+
+We measured ``.ci/run`` on fresh clones with a copy of the shared folder beside them, on this 8-core machine, once on all cores (commit 63da029) and once pinned to two cores with ``taskset -c 0,1`` (commit 4fe4b91). The two commits differ only in a test's scratch folder and in documents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cores
+     - whole ``.ci/run``
+   * - 8
+     - 58 s
+   * - 2
+     - 72 s
+
+The stages below were timed on two cores in the clone of commit 4fe4b91 with ``make STAGE`` in order, from an empty ``build/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - make targets
+     - time on 2 cores
+   * - netlists, layouts, LEF, extraction
+     - ``views extract``
+     - 4.3 s
+   * - characterisation, 2 Liberty sets, Verilog
+     - ``lib verilog``
+     - 0.9 s
+   * - own checks and benches
+     - ``check-template check-rails bench-well-leakage``
+     - 0.9 s
+   * - tcltest
+     - ``tcltest``
+     - 31.7 s
+   * - signoff run
+     - ``signoff``
+     - 34.0 s
+
+The run is short because only two cells exist. The budget in the plan allows 15 minutes of characterisation and 25 of sign-off once the shifters and the block are in.
