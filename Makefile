@@ -49,8 +49,12 @@ tcltest: all
 	tclsh tests/all.tcl
 
 # signoff's verdict is the last line of its output; SIGNOFF FAIL and ERROR exit non-zero.
+# Both configurations run even when the first fails, and either failing fails the target.
 signoff: all
-	signoff run signoff/peerrail.toml
+	@status=0; \
+	signoff run signoff/peerrail_vmin.toml || status=1; \
+	signoff run signoff/peerrail.toml || status=1; \
+	exit $$status
 
 # The pending list is printed before the run, so that signoff's verdict is the last line.
 test: all

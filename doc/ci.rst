@@ -1,7 +1,7 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs the Debian packages the project uses, checks that the kit and the machine image's tools are present, sets an empty HOME and calls ``make test``. ``make test`` builds every view from source, runs the own checks and benches, runs the tcltest suites, prints ``signoff/pending`` and ends with ``signoff run signoff/peerrail.toml``. CI must finish within 60 minutes on a 2-core machine.
+``.ci/run`` installs the Debian packages the project uses, checks that the kit and the machine image's tools are present, sets an empty HOME and calls ``make test``. ``make test`` builds every view from source, runs the own checks and benches, runs the tcltest suites, prints ``signoff/pending`` and ends with ``signoff run`` on ``signoff/peerrail_vmin.toml`` and then ``signoff/peerrail.toml``. Either one failing fails CI. CI must finish within 60 minutes on a 2-core machine.
 
 Measured run time
 -----------------

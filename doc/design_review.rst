@@ -88,6 +88,6 @@ The plan went through one review before any design work, working only from the b
    * - S2
      - make test runs only peerrail.toml, so the low-VDDL Liberty sets and the rows that convert at the recorded lowest VDDL are never judged, and the shorted-diode fault sits in a configuration without that row.
      - high
-     - Not built yet. make test will run both configurations and fail when either fails, the shorted-diode fault will be listed in peerrail_vmin.toml, and the CI budget in doc/ci.rst will hold both runs.
+     - make test runs both configurations and fails when either fails. peerrail_vmin.toml names no cell yet, so its checks stand on the pending list. The shorted-diode fault goes into peerrail_vmin.toml with the shifter, and doc/ci.rst times both runs.
      - CI running signoff run on both configurations
-     - no
+     - partly (both run, the low-VDDL one has no cell yet)

@@ -15,18 +15,18 @@ The shifters, vddl_tap2h, the other fillers and decaps, tie2h and antenna2h are 
 
 ## Set-up
 
-A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, and Magic, xschem, ngspice, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD and `signoff` on the path. `.ci/run` installs the Debian packages the project uses (make, tcl, tcllib, patch, rsync) and fails early when a tool is missing.
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, and Magic, xschem, ngspice, KLayout with its Python module (`$PYTHON_EXE`) and `signoff` on the path. `.ci/run` installs the Debian packages the project uses (make, tcl, tcllib, patch, rsync) and fails early when a tool is missing.
 
 Two commands do the rest:
 
     make          # every view: netlists, layouts, LEF, extraction, Liberty and Verilog
-    make test     # builds, runs the own checks and tcltest, then signoff run and the pending list
+    make test     # builds, runs the own checks and tcltest, prints the pending list, then runs signoff
 
-`make test` ends with the verdict of `signoff run signoff/peerrail.toml`.
+`make test` ends with the verdicts of `signoff run` on the two configurations, `signoff/peerrail_vmin.toml` (the MDCVS shifters at the lowest converting VDDL) and `signoff/peerrail.toml` (every cell at 1.2 V).
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It is installed on the machine, and the project only configures it, in `signoff/peerrail.toml`. The specification's limits are the locked files `signoff/peerrail.limits.toml` and `signoff/peerrail_vmin.limits.toml`, copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here. Only `SIGNOFF PASS` on the last line of its output is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which CI prints.
+`signoff` is a tool the project needs. It is installed on the machine, and the project only configures it, in `signoff/peerrail.toml` and `signoff/peerrail_vmin.toml`. The specification's limits are the locked files `signoff/peerrail.limits.toml` and `signoff/peerrail_vmin.limits.toml`, copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here. Only `SIGNOFF PASS` on the last line of its output is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which CI prints.
 
 ## Layout of the repository
 
