@@ -6,7 +6,7 @@ Continuous integration
 Measured run time
 -----------------
 
-We measured ``.ci/run`` on fresh clones with a copy of the shared folder beside them, on this 8-core machine, once on all cores (commit 63da029) and once pinned to two cores with ``taskset -c 0,1`` (commit 4fe4b91). The two commits differ only in a test's scratch folder and in documents.
+We measured ``.ci/run`` on fresh clones of commit 2b0e010 with a read-only copy of the shared folder beside them, on this 8-core machine, once on all cores and once pinned to two cores with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ We measured ``.ci/run`` on fresh clones with a copy of the shared folder beside 
    * - cores
      - whole ``.ci/run``
    * - 8
-     - 58 s
+     - 55 s
    * - 2
-     - 72 s
+     - 78 s
 
-The stages below were timed on two cores in the clone of commit 4fe4b91 with ``make STAGE`` in order, from an empty ``build/``.
+The stages below were timed on two cores in the same clone with ``make STAGE`` in order, from an empty ``build/``.
 
 .. list-table::
    :header-rows: 1
@@ -28,18 +28,18 @@ The stages below were timed on two cores in the clone of commit 4fe4b91 with ``m
      - time on 2 cores
    * - netlists, layouts, LEF, extraction
      - ``views extract``
-     - 4.3 s
+     - 4.7 s
    * - characterisation, 2 Liberty sets, Verilog
      - ``lib verilog``
-     - 0.9 s
+     - 0.6 s
    * - own checks and benches
      - ``check-template check-rails bench-well-leakage``
-     - 0.9 s
+     - 0.7 s
    * - tcltest
      - ``tcltest``
-     - 31.7 s
-   * - signoff run
+     - 31.0 s
+   * - signoff run, both configurations
      - ``signoff``
-     - 34.0 s
+     - 33.8 s
 
 The run is short because only two cells exist. The budget in the plan allows 15 minutes of characterisation and 25 of sign-off once the shifters and the block are in.
