@@ -163,4 +163,11 @@ proc template::finish {cell class} {
     file mkdir build/gds build/lef
     gds write build/gds/$cell.gds
     lef write build/lef/$cell.lef
+
+    set channel [open build/lef/$cell.lef]
+    set text [read $channel]
+    close $channel
+    set channel [open build/lef/$cell.lef w]
+    puts -nonewline $channel "# Written by Magic's lef write from layout/$cell.tcl\n$text"
+    close $channel
 }
