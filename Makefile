@@ -1,10 +1,11 @@
 CELLS := fill2h_1 decap2h_8
+SCHEMATICS := ls_mdcvs_en_x1 ls_dcvs_x1  # netlist only, no layout yet
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
@@ -43,6 +44,7 @@ extract: $(EXTRACTED)
 include checks/checks.mk
 include char/char.mk
 include benches/benches.mk
+include study/device_roles/device_roles.mk
 
 # TESTS
 tcltest: all
@@ -58,7 +60,7 @@ signoff: all
 
 # The pending list is printed before the run, so that signoff's verdict is the last line.
 test: all
-	$(MAKE) check-template check-rails bench-well-leakage
+	$(MAKE) check-template check-rails bench-well-leakage bench-wiring
 	$(MAKE) tcltest
 	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; echo
 	$(MAKE) signoff

@@ -1,5 +1,6 @@
 namespace eval measure {
     variable sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 # KIT
@@ -16,16 +17,20 @@ proc measure::kit {} {
     return $kit
 }
 
-# NETLIST
-proc measure::ports {netlist cell} {
-    if {![file isfile $netlist]} {
-        error "measure: no extracted netlist $netlist"
+# A file's text, or the error message when there is no such file
+proc measure::text {path message} {
+    if {![file isfile $path]} {
+        error $message
     }
-    set channel [open $netlist]
+    set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
 
-    set text [regsub -all {\n\+} $text " "]
+# NETLIST
+proc measure::ports {netlist cell} {
+    set text [regsub -all {\n\+} [measure::text $netlist "measure: no extracted netlist $netlist"] " "]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
@@ -77,9 +82,37 @@ proc measure::header {title corner netlist} {
     return $lines
 }
 
+# A deck file as lines for a composed deck: its title and .end taken out, and
+# every .include of a project file read in, with $ROOT as the project's root.
+proc measure::deck_lines {path {title 1}} {
+    variable root
+    set text [string map [list {${ROOT}} $root {$ROOT} $root] [measure::text $path "measure: no deck $path"]]
+
+    set lines [split $text \n]
+    if {$title} {
+        set lines [lrange $lines 1 end]
+    }
+    set kept {}
+    foreach line $lines {
+        if {[string tolower [string trim $line]] eq ".end"} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)} $line -> name]} {
+            set included [file normalize [file join [file dirname $path] $name]]
+            if {[string first $root/ $included] == 0 && [file isfile $included]} {
+                lappend kept {*}[measure::deck_lines $included 0]
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    return $kept
+}
+
 # A run folder holds one deck, the kit's .spiceinit and the log. Any error
-# line, a non-zero exit or a figure that is missing or not a number fails it.
-proc measure::run {folder deck figures} {
+# line, a non-zero exit or a figure that is missing, printed twice or not a
+# number fails it. A figure listed as optional may be missing.
+proc measure::run {folder deck figures {optional {}}} {
     file delete -force $folder
     file mkdir $folder
     file copy [file join [measure::kit] libs.tech/ngspice/.spiceinit] $folder
@@ -107,11 +140,18 @@ proc measure::run {folder deck figures} {
     }
 
     set values [dict create]
-    foreach figure $figures {
+    foreach figure [concat $figures $optional] {
+        set found [regexp -all -line "^$figure = (\\S+)\$" $output]
+        if {$found > 1} {
+            error "measure: $log prints $figure $found times"
+        }
+        if {!$found && $figure in $optional} {
+            continue
+        }
         if {![regexp -line "^$figure = (\\S+)\$" $output -> value]} {
             error "measure: $log has no $figure"
         }
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "measure: $log: $figure is not a number: $value"
         }
         dict set values $figure $value

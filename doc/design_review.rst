@@ -17,8 +17,8 @@ The plan went through one review before any design work, working only from the b
      - Mp7 and Mp8 wired as off-biased headers in series over Mp1 and Mp2. At tt 25 C with VDD = VDDL = 1.2 V, 500 kHz and 10 fF, Y sticks high after the first rising edge, because about 40 pA/um of off current cannot recharge the header node within a 1 us half period at any width.
      - critical
      - Mp7 and Mp8 become off-biased trims in parallel with Mp1 and Mp2. Both wirings are simulated first and the departure from the paper is recorded in doc/shifter.rst.
-     - benches/wiring with the series wiring kept as a known non-converting case, and the row "converts at 1.2 V"
-     - no
+     - ``make bench-wiring`` in CI, with the series wiring kept as a listed miss in signoff/pending, and the row "converts at 1.2 V" on the schematic
+     - yes
    * - R2
      - A VDDL Metal3 strap through the middle of a double row lies on the VDD rail at y = 3.78 um, where every VDD stripe drops a via stack, so VDDL shorts to VDD or pdngen drops the stacks.
      - high
@@ -53,8 +53,8 @@ The plan went through one review before any design work, working only from the b
      - Sizing for the lowest VDDL at ss 125 C aims at the easier corner, since subthreshold current rises and PMOS leakage is ten times higher there.
      - medium
      - Sizing minimises the worse of the two CI corners' lowest converting VDDL, and both are reported.
-     - the vddl_min rows at both corners
-     - no
+     - study/sizing/search.tcl scores each candidate by its worse corner, and the vddl_min rows hold the schematic at both corners until the layout exists
+     - partly (schematic)
    * - R8
      - Fill and tap leakage rows can never fail, because Magic's IHP extraction writes no well diode and those cells extract with no device.
      - medium

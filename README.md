@@ -2,7 +2,7 @@
 
 peerrail-cells is a small cell library for IHP SG13G2 dual-supply designs. Its main cell is a level shifter that takes a subthreshold or near-threshold VDDL signal up to the 1.2 V core supply. Around it sit double-height rail cells (7.56 um, two kit rows, on the 0.48 um site `CoreSite2h`) that let the shifter stand in ordinary 3.78 um rows beside sg13g2_stdcell, and a routed block that shows the set works in a real placement.
 
-The template, the pin grid and the VDDL track are fixed in `doc/template.rst`. What is built so far and what is still open is in `signoff/pending`.
+The template, the pin grid and the VDDL track are fixed in `doc/template.rst`. What is built so far and what is still open is in `signoff/pending`, which also lists the next release's items (the 3.3 V-output shifter on sg13_hv devices, the spare-gate cell, Monte Carlo runs and the -40 to 150 C sweep).
 
 ## Cells
 
@@ -10,8 +10,10 @@ The template, the pin grid and the VDDL track are fixed in `doc/template.rst`. W
 |---|---|---|---|
 | fill2h_1 | double-height filler | 1 | drawn, characterised |
 | decap2h_8 | double-height decoupling capacitor | 8 | drawn, characterised |
+| ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | | schematic, sized, benches on the schematic |
+| ls_dcvs_x1 | conventional DCVS level shifter, Y = A | | schematic, benches on the schematic |
 
-The shifters, vddl_tap2h, the other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
+The shifters have no layout yet. vddl_tap2h, the other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -21,6 +23,13 @@ Two commands do the rest:
 
     make          # every view: netlists, layouts, LEF, extraction, Liberty and Verilog
     make test     # builds, runs the own checks and tcltest, prints the pending list, then runs signoff
+
+The shifter studies are run on their own, since they are reports rather than checks:
+
+    make study-device-roles   # the L sweep behind doc/device_roles.rst
+    make bench-wiring         # Mp7 and Mp8 as series headers and as parallel trims (also run by make test)
+    make -j8 sweep            # the VDDL sweep of both shifters, written to doc/results_sweep.rst
+    tclsh study/sizing/search.tcl search build/netlist/ls_mdcvs_en_x1.spice build/study/sizing/search 4
 
 `make test` ends with the verdicts of `signoff run` on the two configurations, `signoff/peerrail_vmin.toml` (the MDCVS shifters at the lowest converting VDDL) and `signoff/peerrail.toml` (every cell at 1.2 V).
 
@@ -38,6 +47,7 @@ Two commands do the rest:
 | char/ | the Tcl characteriser and the Liberty and Verilog writers |
 | lib/, verilog/ | generated Liberty and Verilog views |
 | benches/ | ngspice decks run by signoff and by our own scripts |
+| study/ | the device-role sweep and the sizing search |
 | checks/ | the project's own checks (template, rails) |
 | tests/ | tcltest suites, with our own inputs in `tests/cases/` |
 | doc/ | engineering notes |
