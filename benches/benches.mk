@@ -37,6 +37,10 @@ bench-well-leakage: $(WELL_CELLS:%=build/gds/%.gds) $(WELL_CELLS:%=build/extract
 bench-wiring: build/benches/wiring/wiring.csv
 	@cat $<
 
+# The shifter note includes the bench's own table.
+doc/wiring.rst: build/benches/wiring/wiring.csv
+	cp build/benches/wiring/wiring.rst $@
+
 build/benches/wiring/wiring.csv: build/netlist/ls_mdcvs_en_x1.spice benches/wiring.tcl benches/wiring.sp $(SHIFTER_SOURCES)
 	tclsh benches/wiring.tcl $(BENCH_CONFIG) $< build/benches/wiring $(BENCH_CORNERS)
 

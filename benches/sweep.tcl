@@ -209,7 +209,12 @@ proc sweep::report {config out paths} {
         lappend lines "   * - $cell"
         foreach corner $corners {
             set value [dict get $found $cell $corner vmin vddl_min_v]
-            lappend lines "     - [expr {$value eq "none" ? "none up to 1.20" : [format %.2f $value]}]"
+            if {$value ne "none"} {
+                set value [format %.2f $value]
+            } else {
+                set value "none up to 1.20"
+            }
+            lappend lines "     - $value"
         }
     }
     lappend lines ""

@@ -1,0 +1,117 @@
+Shifters
+========
+
+ls_mdcvs_en_x1 is the modified DCVS level shifter with enable of "Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process" (Section 3.1), drawn with the thin-oxide devices sg13_lv_nmos and sg13_lv_pmos only. It takes A from the VDDL domain, anywhere from a subthreshold level up to 1.2 V, and gives Y in the 1.2 V VDD domain. ls_dcvs_x1 is the conventional DCVS shifter of the same paper (Section 2), kept as the reference that the new cell is judged against.
+
+==========  =========  ======  ==================================================
+pin         direction  domain  function
+==========  =========  ======  ==================================================
+A           input      VDDL    data
+EN          input      VDD     enable, active high (ls_mdcvs_en_x1 only)
+Y           output     VDD     Y = A | !EN (ls_mdcvs_en_x1), Y = A (ls_dcvs_x1)
+VDD         supply             1.2 V core supply
+VDDL        supply             low supply, feeds the input inverter only
+VSS         supply             ground
+==========  =========  ======  ==================================================
+
+Operation
+---------
+
+The input inverter Mp3 and Mn3 runs on VDDL and gives A_N. A drives the pull-down Mn1 and A_N drives Mn2. Each pull-down sinks its side of a latch through a diode-connected PMOS (Mp5 from nC to nA, Mp6 from nD to nB), and the cross-coupled Mp1 and Mp2 pull nC and nD up. When A rises, Mn1 drags nA and, through Mp5, nC down until Mp2 turns on. nD then rises, Mp1 turns off and the latch flips. The output stage takes its two gates from the A side: Mp4 from nC and Mn4 from nA. Since nC never falls below the diode drop and nA never rises above VDD less the diode drop, neither output device turns fully on, which limits the crowbar current of the output stage (paper, Section 3.1).
+
+The diodes also weaken the pull-up that the pull-downs must overcome. In the steady state the off side of the latch carries only leakage through its diode, so the gate of the conducting cross-coupled PMOS sits a diode drop above ground and never reaches 0 V.
+
+With EN low the footers Mn5, Mn6, Mn7 and Mn8 are off, so no current path through the latch or the input inverter is left, and Mp9 holds Y at VDD. The latch keeps the state that it had when EN fell. If A changes during sleep, Y follows the stale latch for a while after EN rises (design review S1). That wake-up time is not measured yet and is listed in ``signoff/pending``.
+
+Wiring of Mp7 and Mp8
+---------------------
+
+The paper's Fig. 4 is missing from our copy, and its text (Section 3.1) fits two readings of the off-biased PMOS Mp7 and Mp8: as headers in series above Mp1 and Mp2, or as trims in parallel with them. We simulated both with ``make bench-wiring`` (``benches/wiring.tcl``), which takes the schematic netlist as drawn for the parallel wiring and rewires a copy of it for the series one, so both carry the same sizes. Each header in the series copy feeds the source of its own pull-up from a node of its own.
+
+.. include:: wiring.rst
+
+As series headers, Mp7 and Mp8 starve the pull-up. Their off current cannot recharge the header node within the 1 us half period, Y sticks after the first rising edge, and the cell never converts, at 1.2 V or at 0.30 V, at either corner. This confirms design review R1. We build the parallel wiring, with source at VDD, drain on nC or nD and gate at VDD, and limit the pull-up by the length of Mp1 and Mp2 instead. The series wiring stays in the bench as a listed miss in ``signoff/pending``, which does not fail CI.
+
+In the parallel wiring the trims hardly move the lowest converting VDDL. In the sizing search below, halving or doubling their width left it at 0.17 V in the first round. In the last round, halving it raised the lowest VDDL to 0.18 V and doubling it raised the energy-delay product by 5%.
+
+Sizing
+------
+
+Device roles come from ``doc/device_roles.rst``. The low-Vt role is the 0.35 um NMOS and the 0.13 um PMOS, the high-Vt role the 0.13 um NMOS and the 0.5 um PMOS, and W sets strength. The sizes were then found by ``study/sizing/search.tcl``, a coordinate descent over 14 variables. Each variable moves one group of devices that stay equal (Mn1 and Mn2 together, for example) through a list of widths or lengths. Each round evaluates every one-step neighbour of the best point and moves to the best of them, and the search stops when no neighbour is better.
+
+A candidate is scored as follows:
+
+- It must convert somewhere on the grid at both CI corners, convert at 0.40 V, and keep its static power at 0.30 V within 50 nW at both corners. That is half the specification's bound of 100 nW, to leave room for the layout.
+- The worse corner's lowest converting VDDL ranks first (design review R7).
+- At equal lowest VDDL, the worse corner's energy-delay product at 0.40 V breaks the tie, taken as the slower of the two edges times the energy per transition.
+
+The search runs the specification's own decks, ``benches/vmin_mdcvs_x1.sp`` and ``benches/convert_mdcvs_x1.sp``, through ``benches/run.tcl``, but with 4 input periods instead of 20 and a 2 ns time step instead of 1 ns to run faster. The chosen sizes were measured again with the decks as they stand (see ``doc/results.rst``).
+
+We ran it from two start points:
+
+================  =====================  =====================
+start             lowest VDDL (screen)   rounds
+================  =====================  =====================
+role mapping      0.35 V to 0.24 V       10, then stopped
+wide pull-downs   0.17 V throughout      8
+================  =====================  =====================
+
+The commands that repeat them are::
+
+    tclsh study/sizing/search.tcl search tests/cases/sizing_cell.spice build/study/sizing/draft 4 10
+    tclsh study/sizing/search.tcl search tests/cases/sizing_cell.spice build/study/sizing/explored 4 12 \
+        pull_down_width=8 pull_down_length=0.5 cross_length=8 diode_width=0.15 input_pmos_width=8 input_nmos_length=0.13
+
+The first start is the draft schematic with the role lengths, which is also the test netlist ``tests/cases/sizing_cell.spice``. Its search lengthened Mp1 and Mp2, lengthened the pull-downs and widened Mp3, one step a round. It reached 0.24 V at round 7 and did not improve on it in rounds 8 to 10, where only the tie-break moved. That run had a limit of 24 rounds and was stopped during round 11. The command above, with a limit of 10, repeats its rounds 0 to 10. One step at a time cannot find a point where the pull-downs, the input PMOS and the pull-up must all move together. The second start moves those together, to a point found by a shorter hand search with a similar 4-period screen: Mn1 and Mn2 at 8/0.5 um, Mp1 and Mp2 at 0.15/8 um, Mp3 at 8 um and Mn3 at L = 0.13 um. The search from there held 0.17 V and lowered the energy-delay product from 10600 to 6490 in 7 rounds, and round 8 found no better neighbour. The runs took 6 and 7 ngspice jobs at a time, one thread each. The second one took 17 minutes on this machine.
+
+The chosen sizes, with the reason for each. The reasons quote round 8 of the second search, in which every other one-step neighbour was simulated.
+
+=========  ===========================  =========  ========  ========  ===============================================================
+device     function                     paper      W (um)    L (um)    reason
+=========  ===========================  =========  ========  ========  ===============================================================
+Mn1, Mn2   pull-downs                   low Vt     8         0.5       widest and longest that keep static power at 0.30 V within
+                                                                       50 nW at ss 125 C (10 um gives 64 nW, L = 0.8 um 53 nW). 6 um or
+                                                                       L = 0.35 um raises the lowest VDDL to 0.19 V.
+Mp1, Mp2   cross-coupled pull-ups       high Vt    0.15      6         the weakest pull-up that still flips in a half period. W =
+                                                                       0.3 um gives 0.20 V. L = 4 um gives 0.19 V with 40% less
+                                                                       energy-delay product. L = 8 um keeps 0.17 V with 50% more.
+Mp5, Mp6   diodes                       low Vt     0.15      0.13      a larger drop weakens the pull-up most. W = 0.3 um or L =
+                                                                       0.25 um gives 0.18 V.
+Mp7, Mp8   off-biased trims (parallel)  low Vt     2         0.13      1 um gives 0.18 V, 4 um a 5% larger energy-delay product.
+Mp3        input inverter, VDDL side    low Vt     6         0.13      the rising A_N edge must charge the 4 um2 gate of Mn2 with a
+                                                                       subthreshold PMOS. 4 um gives 0.19 V, 8 um the same with more
+                                                                       area.
+Mn3        input inverter, VSS side     low Vt     0.5       0.25      balances the weak Mp3. L = 0.35 um or W = 1 um gives 0.20 V.
+Mn7        footer under Mn3             high Vt    1         0.13      0.5 um gives the same figures within 0.01%.
+Mn5, Mn6   footers under Mn1 and Mn2    high Vt    2         0.13      the footer's drop lowers the gate drive of Mn1 and Mn2 (paper,
+                                                                       Section 4.1). 1 um gives 0.18 V.
+Mp4        output pull-up               high Vt    0.3       0.5       0.5 um gives an 8% larger energy-delay product.
+Mn4, Mn8   output pull-down and footer  high Vt    0.5       0.13      0.3 um gives a 1% larger energy-delay product, 1 um 0.18 V.
+Mp9        output pull-up in sleep      high Vt    0.3       0.5       holds Y at VDD in sleep only, so it was not searched.
+=========  ===========================  =========  ========  ========  ===============================================================
+
+Note that Mn1, Mn2 and Mn3 ended at other lengths than the 0.35 um of the low-Vt role. Near 0.4 um the NMOS current per gate area at 0.30 V is flat (``doc/device_roles.rst``), so the search traded along that plateau for static power and balance.
+
+The chosen point sits at an edge. Of the 22 neighbours in round 8, 12 raise the lowest VDDL by 10 to 30 mV. Layout parasitics on nA to nD will slow the latch, so the lowest VDDL of the extracted cell is expected to be higher than the schematic's. The margin to the specification's 0.30 V is what we keep for that.
+
+The reference ls_dcvs_x1
+------------------------
+
+The conventional shifter is drawn at minimum sensible sizes for a 1.2 V to 1.2 V shift and is not tuned for low VDDL. The pull-downs are stronger than the cross-coupled pull-ups, and the output inverter matches sg13g2_inv_1.
+
+=========  ===========================  ==========  ========
+device     function                     W (um)      L (um)
+=========  ===========================  ==========  ========
+Mp3, Mn3   input inverter on VDDL       0.5, 0.3    0.13
+Mn1, Mn2   pull-downs                   0.74        0.13
+Mp1, Mp2   cross-coupled pull-ups       0.3         0.13
+Mp4, Mn4   output inverter              1.12, 0.74  0.13
+=========  ===========================  ==========  ========
+
+Known weaknesses
+----------------
+
+- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. The delay is about 80 ns at tt 25 C and about 200 ns at ss 125 C even at VDDL = 1.2 V, against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for 0.17 V, and the search log shows the trade (L = 4 um for Mp1 and Mp2 gives 0.19 V at 40% less energy-delay product).
+- At high VDDL the rise of Y can come before A reaches half of VDDL, because the low-Vt pull-down switches at a few hundred mV, so the rise delay by the 50% definition can be negative.
+- Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound.
+- The sizes were chosen on the schematic with a 4-period screen. They have not been checked on an extracted layout, and the figures in ``doc/results.rst`` are schematic-level.

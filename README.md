@@ -29,7 +29,7 @@ The shifter studies are run on their own, since they are reports rather than che
     make study-device-roles   # the L sweep behind doc/device_roles.rst
     make bench-wiring         # Mp7 and Mp8 as series headers and as parallel trims (also run by make test)
     make -j8 sweep            # the VDDL sweep of both shifters, written to doc/results_sweep.rst
-    tclsh study/sizing/search.tcl search build/netlist/ls_mdcvs_en_x1.spice build/study/sizing/search 4
+    tclsh study/sizing/search.tcl search NETLIST FOLDER PERIODS ROUNDS   # the sizing search of doc/shifter.rst
 
 `make test` ends with the verdicts of `signoff run` on the two configurations, `signoff/peerrail_vmin.toml` (the MDCVS shifters at the lowest converting VDDL) and `signoff/peerrail.toml` (every cell at 1.2 V).
 
