@@ -28,7 +28,7 @@ I(0.30, 0.30)   abs(Id) per um at abs(Vgs) = abs(Vds) = 0.30 V, the bias of the 
                 VDDL = 0.30 V
 ==============  =================================================================================
 
-The tables were made by ``make -j3 study-device-roles`` with ngspice-45, one thread a run. The rule is in ``study/device_roles/device_roles.mk``, the driver is ``study/device_roles/sweep.tcl`` (it reuses the deck header and run folder of ``char/measure.tcl`` and the corner reader of ``char/config.tcl``), and the results are written to ``build/study/device_roles/sweep.csv``. A point fails, and records no number, when ngspice reports an error, when a figure or a row of the gate sweep is missing or not a finite number, or when the target current is not reached inside the sweep. ``tests/device_roles.test`` checks the extracted Vth and the currents against separate operating points.
+The tables were made by ``make -j3 study-device-roles`` at commit 0115fce with ngspice-45, one thread a run. The rule is in ``study/device_roles/device_roles.mk``, the driver is ``study/device_roles/sweep.tcl`` (it reuses the deck header and run folder of ``char/measure.tcl`` and the corner reader of ``char/config.tcl``), and the results are written to ``build/study/device_roles/sweep.csv``. A point fails, and records no number, when ngspice reports an error, when a figure or a row of the gate sweep is missing or not a finite number, or when the target current is not reached inside the sweep. ``tests/device_roles.test`` checks the extracted Vth and the currents against separate operating points.
 
 **sg13_lv_nmos, typ_1p20V_25C_vddl1p20**
 
