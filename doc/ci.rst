@@ -6,7 +6,7 @@ Continuous integration
 Measured run time
 -----------------
 
-We measured ``.ci/run`` on fresh clones of commit 2b0e010 with a read-only copy of the shared folder beside them, on this 8-core machine, once on all cores and once pinned to two cores with ``taskset -c 0,1``.
+We measured ``.ci/run`` on fresh clones of commit 6e143a2 with a read-only copy of the shared folder beside them, on this 8-core machine, once on all cores and once pinned to two cores with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -14,9 +14,9 @@ We measured ``.ci/run`` on fresh clones of commit 2b0e010 with a read-only copy 
    * - cores
      - whole ``.ci/run``
    * - 8
-     - 55 s
+     - 7 min 7 s
    * - 2
-     - 78 s
+     - 8 min 6 s
 
 The stages below were timed on two cores in the same clone with ``make STAGE`` in order, from an empty ``build/``.
 
@@ -28,18 +28,18 @@ The stages below were timed on two cores in the same clone with ``make STAGE`` i
      - time on 2 cores
    * - netlists, layouts, LEF, extraction
      - ``views extract``
-     - 4.7 s
+     - 5.5 s
    * - characterisation, 2 Liberty sets, Verilog
      - ``lib verilog``
-     - 0.6 s
+     - 1.1 s
    * - own checks and benches
-     - ``check-template check-rails bench-well-leakage``
-     - 0.7 s
+     - ``check-template check-rails bench-well-leakage bench-wiring``
+     - 155 s
    * - tcltest
      - ``tcltest``
-     - 31.0 s
+     - 127 s
    * - signoff run, both configurations
      - ``signoff``
-     - 33.8 s
+     - 270 s
 
-The run is short because only two cells exist. The budget in the plan allows 15 minutes of characterisation and 25 of sign-off once the shifters and the block are in.
+Most of the time now goes to the shifters' benches. The wiring bench runs its eight ngspice runs one after another, the tcltest suites simulate the schematics at 1.2 V, and signoff holds the shifters' spec rows to their schematics, with a bisection for the lowest converting VDDL at each corner (about 4 minutes of the signoff stage). Eight cores gain little, since these runs are sequential. The plan's budget allows 15 minutes of characterisation and 25 of sign-off once the layouts and the block are in.
