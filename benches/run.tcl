@@ -28,7 +28,7 @@ proc bench::figures {lines} {
     }
     set figures [list converts {*}$transient static_pw]
     if {[bench::switch $lines enable]} {
-        lappend figures sleep_pw
+        lappend figures sleep_pw enable_pw
     }
     return $figures
 }

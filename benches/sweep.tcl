@@ -8,6 +8,7 @@ namespace eval sweep {
         energy_fj "Energy per transition (fJ)"
         static_pw "Static power, EN high (pW)"
         sleep_pw "Sleep power, EN low (pW)"
+        enable_pw "Power into EN, EN high (pW)"
     }
 }
 

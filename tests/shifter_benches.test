@@ -112,6 +112,10 @@ proc dc_powers {vddl} {
         "let on_low = power\[0\]" \
         "let on_high = power\[1\]" \
         "print on_low on_high" \
+        "let enable = -v(en) * i(ven) * 1e12" \
+        "let enable_low = enable\[0\]" \
+        "let enable_high = enable\[1\]" \
+        "print enable_low enable_high" \
         "dc ven 1.2 0 -0.01" \
         "let power = -(v(vdd) * i(vvdd) + v(vddl) * i(vvddl)) * 1e12" \
         "let off_low = power\[length(power) - 1\]" \
@@ -123,12 +127,13 @@ proc dc_powers {vddl} {
         "print off_high" \
         .endc]]
     set log [read_text [file join $folder run.log]]
-    foreach name {on_low on_high off_low off_high} {
+    foreach name {on_low on_high off_low off_high enable_low enable_high} {
         if {![regexp -line "^$name = (\\S+)\$" $log -> power($name)]} {
             error "no $name in $folder/run.log"
         }
     }
-    return [list [expr {($power(on_low) + $power(on_high)) / 2}] [expr {($power(off_low) + $power(off_high)) / 2}]]
+    return [list [expr {($power(on_low) + $power(on_high)) / 2}] [expr {($power(off_low) + $power(off_high)) / 2}] \
+        [expr {($power(enable_low) + $power(enable_high)) / 2}]]
 }
 
 # A starts high, so that its first edge falls. The delays are the mean over
@@ -249,19 +254,20 @@ test shifter-converts-no-delays "a point that does not convert prints no delay o
     set values [stub no_delays convert $typical {vddl=0.10} $bench::transient]
     list [lsort [dict keys $values]] [catch {stub no_delays_required convert $typical {vddl=0.10}} message] \
         [string match "*has no delay_rise_ns" $message]
-} -result {{converts sleep_pw static_pw} 1 1}
+} -result {{converts enable_pw sleep_pw static_pw} 1 1}
 
 # STUB FIGURES
 # The stub's supplies draw known currents, its edges are placed by the
 # threshold on a 10 ns ramp, and it draws no energy but its static power.
 foreach corner [list $typical $slow] vdd {1.2 1.08} {
-    test shifter-stub-power-$corner "static and sleep power are the stub's conductances at the corner's VDD" -body {
+    test shifter-stub-power-$corner "static, sleep and EN power are the stub's conductances at the corner's VDD" -body {
         set vddl 0.5
         set values [stub power_$corner convert $corner [list vddl=$vddl]]
         list \
             [near [dict get $values static_pw] [expr {($vdd ** 2 + 1.5 * $vddl ** 2) * 1e6}] 1e-6] \
-            [near [dict get $values sleep_pw] [expr {1.5 * $vddl ** 2 * 1e6}] 1e-6]
-    } -result {1 1}
+            [near [dict get $values sleep_pw] [expr {1.5 * $vddl ** 2 * 1e6}] 1e-6] \
+            [near [dict get $values enable_pw] [expr {$vdd ** 2 * 1e6}] 1e-6]
+    } -result {1 1 1}
 }
 
 test shifter-stub-dcvs "the DCVS decks: static power without EN, no sleep power, and the search" -body {
@@ -299,11 +305,12 @@ test shifter-delay-swapped "delays agree with a run whose first edge falls, meas
     list [near [dict get $values delay_rise_ns] $rise 0.01] [near [dict get $values delay_fall_ns] $fall 0.01]
 } -result {1 1}
 
-test shifter-power-dc "static power agrees with a DC sweep of A, sleep power with a DC sweep of EN down from VDD" -body {
+test shifter-power-dc "static and EN power agree with a DC sweep of A, sleep power with a DC sweep of EN down from VDD" -body {
     set values [convert_run load_10f cload=10f]
-    lassign [dc_powers 1.2] static sleep
-    list [near [dict get $values static_pw] $static 0.01] [near [dict get $values sleep_pw] $sleep 0.01]
-} -result {1 1}
+    lassign [dc_powers 1.2] static sleep enable
+    list [near [dict get $values static_pw] $static 0.01] [near [dict get $values sleep_pw] $sleep 0.01] \
+        [near [dict get $values enable_pw] $enable 0.01]
+} -result {1 1 1}
 
 # DRIVER
 proc driver {args} {
@@ -329,7 +336,7 @@ proc fake_ngspice {log} {
 test shifter-driver-figures "the driver prints the figures in the deck's order" -body {
     lassign [driver [deck convert] $typical [file join $cases shifter_stub.spice] [file join $scratch driver] vddl=0.5] failed output
     list $failed [regexp -all -inline -line {^\w+(?= = )} $output]
-} -result {0 {converts delay_rise_ns delay_fall_ns energy_fj static_pw sleep_pw}}
+} -result {0 {converts delay_rise_ns delay_fall_ns energy_fj static_pw sleep_pw enable_pw}}
 
 test shifter-driver-missing-netlist "a missing netlist fails" -body {
     driver [deck convert] $typical [file join $scratch none.spice] [file join $scratch driver_none]
