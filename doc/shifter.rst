@@ -111,7 +111,7 @@ Mp4, Mn4   output inverter              1.12, 0.74  0.13
 Known weaknesses
 ----------------
 
-- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. The delay is about 80 ns at tt 25 C and about 200 ns at ss 125 C even at VDDL = 1.2 V, against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for 0.17 V, and the search log shows the trade (L = 4 um for Mp1 and Mp2 gives 0.19 V at 40% less energy-delay product).
-- At high VDDL the rise of Y can come before A reaches half of VDDL, because the low-Vt pull-down switches at a few hundred mV, so the rise delay by the 50% definition can be negative.
+- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. The delay is about 80 ns at tt 25 C and about 200 ns at ss 125 C even at VDDL = 1.2 V, against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL, and the search log shows the trade (L = 4 um for Mp1 and Mp2 gives 0.19 V at 40% less energy-delay product).
 - Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound.
-- The sizes were chosen on the schematic with a 4-period screen. They have not been checked on an extracted layout, and the figures in ``doc/results.rst`` are schematic-level.
+- The sizes were chosen on the schematic with a 4-period screen. For the chosen sizes the screen gave 0.17 V at tt 25 C and the full 20-period bench gives 0.18 V. They have not been checked on an extracted layout, and the figures in ``doc/results.rst`` are schematic-level.
+- The search is local. Its better start came from a hand search, and other starts may hold better points.
