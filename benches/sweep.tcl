@@ -67,7 +67,7 @@ proc sweep::read_point {path figures} {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
             error "sweep: $path: unreadable line '$line'"
         }
-        if {$value ne "none" && ![string is double -strict $value]} {
+        if {$value ne "none" && ![measure::finite $value]} {
             error "sweep: $path: $name is not a number: $value"
         }
         if {[dict exists $values $name]} {

@@ -28,6 +28,11 @@ proc measure::text {path message} {
     return $text
 }
 
+# A number, never NaN or Inf, which string is double lets through
+proc measure::finite {text} {
+    expr {[string is double -strict $text] && ![catch {expr {abs($text) < 1e300}} small] && $small}
+}
+
 # NETLIST
 proc measure::ports {netlist cell} {
     set text [regsub -all {\n\+} [measure::text $netlist "measure: no extracted netlist $netlist"] " "]
@@ -151,7 +156,7 @@ proc measure::run {folder deck figures {optional {}}} {
         if {![regexp -line "^$figure = (\\S+)\$" $output -> value]} {
             error "measure: $log has no $figure"
         }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        if {![measure::finite $value]} {
             error "measure: $log: $figure is not a number: $value"
         }
         dict set values $figure $value

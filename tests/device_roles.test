@@ -86,7 +86,7 @@ proc roles_op {corner device length gate {drain ""}} {
     }
     set currents [dict create]
     foreach name {drain_a source_a} {
-        if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![roles::finite $value]} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![measure::finite $value]} {
             error "no $name in the separate operating point"
         }
         dict set currents $name $value

@@ -475,6 +475,7 @@ test shifter-sweep-monotonic "a search result at a converting point agrees, one 
 foreach {name replace message} {
     missing {} "*ls_dcvs_x1 at typ_1p20V_25C_vddl1p20 has no point at 0.30 V"
     garbled {ls_dcvs_x1/typ_1p20V_25C_vddl1p20/1.20 shifter_sweep_garbled.txt} "*delay_rise_ns is not a number*"
+    nan {ls_dcvs_x1/typ_1p20V_25C_vddl1p20/1.20 shifter_sweep_nan.txt} "*delay_rise_ns is not a number: nan"
     no_energy {ls_dcvs_x1/typ_1p20V_25C_vddl1p20/1.20 shifter_sweep_no_energy.txt} "*has no energy_fj"
 } {
     test shifter-sweep-$name "a $name point fails the report" -body {

@@ -61,6 +61,10 @@ test sizing-score-garbled {a lowest VDDL that is not a number fails} -body {
     sizing::score [result 0.2x 0.2]
 } -returnCodes error -match glob -result {*not a number*}
 
+test sizing-score-nan {a lowest VDDL of nan fails} -body {
+    sizing::score [result nan 0.2]
+} -returnCodes error -match glob -result {*not a number: nan}
+
 test sizing-better-vmin {a lower VDDL wins} -body {
     list [sizing::better {0.18 5000} {0.19 100}] [sizing::better {0.19 100} {0.18 5000}]
 } -result {1 0}

@@ -62,11 +62,6 @@ proc roles::deck {corner device width length} {
     return $deck
 }
 
-# A number, never NaN or Inf, which string is double lets through.
-proc roles::finite {text} {
-    expr {[string is double -strict $text] && ![catch {expr {abs($text) < 1e300}} small] && $small}
-}
-
 # CURVE
 # wrdata writes one row a gate step, |Vgs| and |Id|. Every row of the sweep
 # must be there and be two numbers.
@@ -88,8 +83,8 @@ proc roles::read_curve {path vdd} {
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 2
-                || ![roles::finite [lindex $words 0]]
-                || ![roles::finite [lindex $words 1]]} {
+                || ![measure::finite [lindex $words 0]]
+                || ![measure::finite [lindex $words 1]]} {
             error "roles: $path:[expr {$row + 1}]: unparsed row '$line'"
         }
         lassign $words gate current
@@ -176,7 +171,7 @@ proc roles::table {path points} {
             error "roles: $point is not one row of [llength $columns] fields"
         }
         foreach field [lrange $fields 2 end] column [lrange $columns 2 end] {
-            if {![roles::finite $field]} {
+            if {![measure::finite $field]} {
                 error "roles: $point: $column is not a number: '$field'"
             }
         }

@@ -143,7 +143,7 @@ proc sizing::score {result} {
         if {$value eq "none"} {
             return {}
         }
-        if {![string is double -strict $value]} {
+        if {![measure::finite $value]} {
             error "sizing: vddl_min_v at $corner is not a number: $value"
         }
         if {[dict get $result $corner 0.30 static_pw] > $static_limit_pw} {
