@@ -1,4 +1,4 @@
-CELLS := fill2h_1 decap2h_8 ls_dcvs_x1 ls_mdcvs_en_x1
+CELLS := fill2h_1 decap2h_8 ls_dcvs_x1 ls_mdcvs_en_x1 vddl_tap2h
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -13,7 +13,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 export PDK := ihp-sg13g2
 
-all: views extract lib verilog build/doc/results_area.rst
+all: views extract lib verilog build/doc/results_area.rst block
 
 views: $(NETLISTS) $(LAYOUTS)
 
@@ -50,6 +50,7 @@ include checks/checks.mk
 include char/char.mk
 include benches/benches.mk
 include study/device_roles/device_roles.mk
+include flow/flow.mk
 
 # TESTS
 tcltest: all
@@ -65,7 +66,7 @@ signoff: all
 
 # The pending list is printed before the run, so that signoff's verdict is the last line.
 test: all
-	$(MAKE) check-template check-rails check-klayout-lvs check-pin-access bench-well-leakage bench-wiring
+	$(MAKE) check-template check-rails check-klayout-lvs check-pin-access check-route-violations bench-well-leakage bench-wiring
 	$(MAKE) tcltest
 	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; echo
 	$(MAKE) signoff

@@ -1,4 +1,4 @@
-WELL_CELLS := fill2h_1
+WELL_CELLS := fill2h_1 vddl_tap2h
 BENCH_CONFIG := signoff/peerrail.toml
 BENCH_CORNERS := typ_1p20V_25C_vddl1p20 slow_1p08V_125C_vddl1p20
 SHIFTER_CELLS := ls_mdcvs_en_x1 ls_dcvs_x1

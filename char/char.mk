@@ -4,7 +4,7 @@ CHAR_SOURCES := char/char.tcl char/config.tcl char/measure.tcl char/liberty.tcl
 VERILOG_LIBERTY := lib/peerrail_typ_1p20V_25C_vddl1p20.lib
 
 # The shifters join once their arcs are characterised; their Verilog is written by hand until then.
-CHAR_CELLS := fill2h_1 decap2h_8
+CHAR_CELLS := fill2h_1 decap2h_8 vddl_tap2h
 
 LIBERTY := $(CHAR_CORNERS:%=build/lib/peerrail_%.lib)
 VERILOG := $(CHAR_CELLS:%=verilog/%.v)

@@ -7,10 +7,11 @@ set usage "usage: tclsh char/char.tcl ?-netlists DIR? ?-lef DIR? ?-work DIR? CON
 
 # PHYSICAL CELLS
 set physical {
-    fill2h_*  is_filler_cell
-    decap2h_* is_decap_cell
+    fill2h_*   is_filler_cell
+    decap2h_*  is_decap_cell
+    vddl_tap2h is_tap_cell
 }
-set pg_types {VDD primary_power VSS primary_ground}
+set pg_types {VDD primary_power VDDL primary_power VSS primary_ground}
 
 proc lef_area {path cell} {
     if {![file isfile $path]} {

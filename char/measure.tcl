@@ -54,6 +54,12 @@ proc measure::supplies {corner ports} {
     foreach port $ports {
         switch -- $port {
             VDD {dict set supplies VDD [dict get $corner vdd]}
+            VDDL {
+                if {![dict exists $corner params vddl]} {
+                    error "measure: corner [dict get $corner name] has no vddl"
+                }
+                dict set supplies VDDL [dict get $corner params vddl]
+            }
             VSS {dict set supplies VSS 0}
             default {
                 error "measure: port $port is not a supply that the characteriser drives"

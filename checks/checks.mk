@@ -21,9 +21,9 @@ check-rails: checks/rails.py $(CELLS:%=build/gds/%.gds)
 # once. A cell's job never stops make, so every cell gets its report, and the
 # summary fails when any report is missing or not a pass.
 # The deck purges a circuit without devices before it compares, so it can
-# never match fill2h_1; that cell is left to signoff's netgen LVS and listed in
-# signoff/pending.
-KLAYOUT_LVS_CELLS := $(filter-out fill2h_1,$(CELLS))
+# never match fill2h_1 or vddl_tap2h; those cells are left to signoff's netgen
+# LVS and listed in signoff/pending.
+KLAYOUT_LVS_CELLS := $(filter-out fill2h_1 vddl_tap2h,$(CELLS))
 KLAYOUT_LVS_JOBS := $(KLAYOUT_LVS_CELLS:%=klayout-lvs-%)
 
 .PHONY: check-klayout-lvs $(KLAYOUT_LVS_JOBS)

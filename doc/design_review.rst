@@ -23,20 +23,20 @@ The plan went through one review before any design work, working only from the b
      - A VDDL Metal3 strap through the middle of a double row lies on the VDD rail at y = 3.78 um, where every VDD stripe drops a via stack, so VDDL shorts to VDD or pdngen drops the stacks.
      - high
      - The strap runs 1.68 um above the bottom of an R0 double row and 5.88 um above it in an MX row, clear of all three rails. The positions are fixed in doc/template.rst.
-     - signoff's routed DRC and LVS on the block, and a tcltest on the strap y in both row orientations
-     - no
+     - signoff's routed DRC and LVS on the block, and tests/flow.test on the strap y in both row orientations (vddl-1.1, vddl-1.2, vddl-3.1) and on a flipped shifter whose pin misses its strap (vddl-3.2, vddl-3.3)
+     - yes
    * - R3
      - A full-height VDDL Metal2 pin crosses the Metal2 pads of rail via stacks and ends on the cell's top and bottom edges, which the LEF check refuses.
      - high
      - The pin is a Metal2 segment on the track x = 0.48 um from y = 0.84 to 2.94 um, inside the lower half and at least 0.21 um from every rail pad.
      - signoff's lef check on both shifters, the rails check on the pin's track (tests/rails.test 5.1 and 5.3), and signoff's routed check on the block
-     - partly (the block is not built)
+     - yes
    * - R4
      - The pdn script runs before placement, so it cannot know which rows hold VDDL cells, and no wire reaches a shifter's VDDL pin.
      - high
      - pdn.tcl builds VDD and VSS before placement. A separate VDDL pass runs after detailed placement and before routing.
-     - signoff's routed LVS of the block
-     - no
+     - signoff's routed LVS of the block, with flow/pdn.tcl and flow/vddl.tcl
+     - yes
    * - R5
      - ls_dcvs_x1 sits in the low-VDDL Liberty sets. A minimum-size DCVS shifter stops switching near 0.3 V, so logic and arcs fail at two corners.
      - high
@@ -47,8 +47,8 @@ The plan went through one review before any design work, working only from the b
      - A rails check worded as "VDDL never on Metal1" and "VSS only on the outer rails" rejects every correct cell, since contacts land on Metal1 and kit-style cells carry VSS Metal1 off the rail.
      - high
      - The rule is rail-band ownership. Metal1 inside each full-width rail band belongs only to its own net, no VDDL shape touches a band, and the VDDL pin stays on its track.
-     - tests/rails.test (a correct cell passes, a VSS stub off the rail passes, VDDL on the middle rail fails, ls_dcvs_x1 with its VDDL Metal1 stubs passes, a VDDL stub raised into the VDD band fails, the VDDL pin run into the VSS band fails), and the planted fault vddl_on_middle_rail
-     - partly (the planted fault comes with vddl_tap2h)
+     - tests/rails.test (a correct cell passes, a VSS stub off the rail passes, VDDL on the middle rail fails, ls_dcvs_x1 with its VDDL Metal1 stubs passes, a VDDL stub raised into the VDD band fails, the VDDL pin run into the VSS band fails, vddl_tap2h with its strap pads passes, the tap's Metal3 pad run onto the VSS band fails), and the planted fault vddl_on_middle_rail on vddl_tap2h
+     - yes
    * - R7
      - Sizing for the lowest VDDL at ss 125 C aims at the easier corner, since subthreshold current rises and PMOS leakage is ten times higher there.
      - medium
@@ -77,8 +77,8 @@ The plan went through one review before any design work, working only from the b
      - vddl_tap2h's VDDL NWell island can never join a shifter's island, because both cells keep VDD NWell at their edges and NW.b1 asks 1.8 um between wells of different nets.
      - low
      - Each shifter ties its own input-stage island. The tap is the VDDL strap landing with its own tied island, and the template note says it ties no shifter's island.
-     - doc/template.rst, signoff's drc and abutment of both shifters, each with its own tied island, beside kit cells and each other in every flip, and the same for the tap once it is drawn
-     - partly (the tap is not drawn)
+     - doc/template.rst, signoff's drc and abutment of both shifters and vddl_tap2h, each with its own tied island, beside kit cells and each other in every flip
+     - yes
    * - S1
      - After sleep, Y can be wrong for a whole shift delay. With EN low, A changes but Mn5 and Mn6 are off, so the latch keeps its old state. When EN rises Y follows the stale latch until Mn1 or Mn2 flips it, while an EN arc measured with A held still shows only the output stage.
      - high

@@ -1,7 +1,7 @@
 Physical cells
 ==============
 
-fill2h_1 and decap2h_8 are the first two of the library's double-height rail cells. Both are drawn on the CoreSite2h template (see the template note) and carry no signal pin, so signoff judges them through their own DC benches in place of a logic model.
+fill2h_1, decap2h_8 and vddl_tap2h are the first three of the library's double-height rail cells. All three are drawn on the CoreSite2h template (see the template note) and carry no signal pin, so signoff judges them through their own DC benches in place of a logic model.
 
 fill2h_1
 --------
@@ -35,6 +35,63 @@ The decap is eight sites wide. Each half holds one NMOS gate capacitor (gate on 
      - 6.60
 
 Thin-oxide NMOS leaks about six times more gate current per um2 than PMOS at 1.2 V (510 pA against 80 pA for 1 um2 at tt 25 C, from ``study/decap/gate_leakage.sp`` run by ngspice beside the kit's .spiceinit with PDK=ihp-sg13g2). We therefore give most of the gate area to the PMOS and keep the NMOS short, which holds the leakage per capacitance near the kit's. The gate contacts sit on poly tabs beside the diffusion, and the VDD and VSS straps share columns with the source and drain contacts of the same net.
+
+vddl_tap2h
+----------
+
+The tap's layout, its strap pads and its VDDL island are described in the template note. Its extracted netlist holds no device, only three capacitors: 1046 aF between VDDL and VSS, 447 aF between VDD and VSS and 172 aF between VDDL and VDD. The bench ``benches/dc_tap.sp`` drives VDDL of one instance and VDD of another by AC at 1 MHz, with the other supplies held, so one run gives the capacitance of VDDL against both rails, its two parts and the capacitance between VDD and VSS.
+
+The own row ``tap_vddl_cap`` holds the capacitance of VDDL against VDD and VSS within 25% of 1234 aF. We reckon that value from the drawn VDDL metal with the area and fringe coefficients of the kit's Magic extraction tech, and add the VDD rail where it crosses the island.
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - drawn
+     - capacitance (aF)
+   * - Metal2 pad and pin
+     - 4.838 um2 at 18.18 aF/um2, 15.12 um of edge at 34.80 aF/um
+     - 614
+   * - Metal3 pad, which lies on the Metal2 pad
+     - 12.60 um of edge at 31.35 aF/um
+     - 395
+   * - Metal1 tie strap
+     - 0.341 um2 at 35.02 aF/um2, 3.32 um of edge at 39.59 aF/um
+     - 143
+   * - VDD rail over the island
+     - 0.378 um2 at 35.02 aF/um2, 1.72 um of edge at 39.59 aF/um
+     - 81
+   * - total
+     -
+     - 1234
+
+A lost pad, a short to a rail or a stray shape moves the figure out of the row's range of 925 to 1540 aF. The row holds the total and not the part towards VSS, because Magic spreads each edge's fringe over a halo of 8 um, and counting the fringe over the VDD NWell as VDD's overstates the coupling to VDD by half. ``tests/benches.test`` compares the bench with this reckoning and with the extracted capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (aF)
+     - typ_1p20V_25C_vddl1p20
+     - slow_1p08V_125C_vddl1p20
+     - limit
+   * - VDDL against VDD and VSS
+     - 1217.8
+     - 1217.8
+     - 925 to 1540
+   * - VDDL to VSS
+     - 1046.2
+     - 1046.2
+     -
+   * - VDDL to VDD
+     - 171.6
+     - 171.6
+     -
+   * - VDD to VSS
+     - 446.7
+     - 446.7
+     -
+
+These figures come from ``signoff sim signoff/peerrail.toml dc_tap`` on the extracted netlist, run before the tap was committed.
 
 Results
 -------
@@ -101,3 +158,29 @@ Magic's extraction of the kit writes no well diode, so the NWell to substrate ju
      - 38300
 
 The perimeter term dominates at both temperatures. ``tests/benches.test`` compares the script with a hand calculation from the same parameters.
+
+vddl_tap2h holds three NWell regions: the VDD NWell at its two edges, each piece reaching 0.24 um past its edge, and the VDDL island between them. The script biases every region at 1.2 V, which is also VDDL at both CI corners, and prints their sum (``make bench-well-leakage``, run before the tap was committed). The split below is read from the per-region lines of the same run's ngspice log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vddl_tap2h
+     - area (um2)
+     - perimeter (um)
+     - leakage at 25 C (fA)
+     - leakage at 125 C (fA)
+   * - VDD NWell, both pieces
+     - 7.227
+     - 19.80
+     - 0.327
+     - 75300
+   * - VDDL island
+     - 3.492
+     - 9.84
+     - 0.162
+     - 37400
+   * - sum
+     - 10.72
+     - 29.64
+     - 0.489
+     - 112700

@@ -54,6 +54,23 @@ The segment is short on purpose. A full-height pin would cross the Metal2 pads t
 
 In the block, the VDDL strap is a Metal3 wire on the track 1.68 um above the bottom of each R0 double row, or 5.88 um above it in an MX double row where the cell is flipped. It crosses every VDDL pin and no rail. A strap through the middle of the double row would lie on the VDD rail at 3.78 um, where every VDD stripe drops a via stack.
 
-The shifter's input stage sits in its own NWell island tied to VDDL inside the shifter. Rule NW.b1 asks for 1.8 um between this island and any VDD NWell, the neighbour's included, which reaches 0.24 um into the cell. Every cell keeps VDD NWell at its edges, so no island can be shared across an edge, and vddl_tap2h ties only its own island, never a shifter's.
+The shifter's input stage sits in its own NWell island tied to VDDL inside the shifter. Rule NW.b1 asks for 1.8 um between this island and any VDD NWell, the neighbour's included, which reaches 0.24 um into the cell. Every cell keeps VDD NWell at its edges, so no island can be shared across an edge.
 
 In the layouts, ``template::frame {x1 x2}`` draws the island from x1 to x2 over the full NWell height. It stops the VDD NWell 1.8 um before the island on both sides, the VDD tie under the middle rail 0.24 um inside that NWell, and the pSD PMOS bands where the VDD NWell stops, so that NMOS devices can stand in the gaps. x1 and W - x2 must be at least 2.45 um, so that the VDD tie left at each cell edge keeps the minimum diffusion width and area.
+
+VDDL tap
+--------
+
+vddl_tap2h is the landing of the VDDL strap in the block. It is 12 sites (5.76 um) wide, holds no transistor and no signal pin, and has the ports VDD, VDDL and VSS. The block flow places one in every double row, under the VDDL TopMetal1 stripe, so the stripe's via stack comes down where it can block no signal pin.
+
+The tap carries the VDDL pin on its track, as the shifters do, and two pads centred on the strap at y = 1.68 um:
+
+- a Metal2 pad and a Metal3 pad, both from x = 0.15 um to W - 0.15 um and from y = 1.26 um to 2.10 um,
+- two Via2 arrays between them, which leave a gap around the tie's Via1,
+- the Metal2 pad crossing the pin segment, so that both pads belong to VDDL.
+
+The Metal3 pad is 5.46 um long, which leaves room for the Via3, Via4 and TopVia1 stack that the flow drops from a TopMetal1 stripe. Magic writes both pads into the LEF as VDDL port shapes, because they are connected to the labelled segment, while the GDS pin shape stays the segment alone, as the rails check asks. The pads end 0.15 um inside the cell edges, so abutted taps keep 0.30 um between their pads and no wire ends on a side. The flow puts its own Via2 on every VDDL pin that the strap crosses, so the Via2 arrays keep 0.33 um between their first cut and a Via2 centred on the pin track.
+
+The tap also ties a VDDL NWell island of its own, drawn by ``template::frame {2.45 3.31}`` over the full NWell height. Its N+ tie has three contacts (x 2.73 to 3.03 um, y 1.99 to 2.97 um), sits 0.24 um inside the island in the lower half, clear of the VDD rail band, and reaches the Metal2 pad through a Metal1 strap and one Via1. The width follows from the island. With 2.45 um from each cell edge to the island and 0.78 um for the tie and its NW.e enclosure, the cell needs 5.68 um and so takes 12 sites.
+
+This island ties no shifter's island. Both cells keep VDD NWell at their edges and NW.b1 asks for 1.8 um between wells of different nets, so a tap island and a shifter island can never merge across an edge. Each shifter ties its own input-stage island, and the tap's island only ties and decouples VDDL's own well (design review R11).

@@ -66,4 +66,27 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
       voltage_name : VSS;
     }
   }
+  cell (vddl_tap2h) {
+    area : 43.5456;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_tap_cell : true;
+    leakage_power () {
+      value : 0;
+      related_pg_pin : VDD;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
 }

@@ -138,6 +138,40 @@ proc hand_fill_cap_af {} {
     return [expr {$area + $fringe + $sidewall}]
 }
 
+# The drawn VDDL metal of vddl_tap2h with the Magic tech's area and fringe
+# coefficients. The Metal3 pad lies on the Metal2 pad of the same net, so only
+# its edges count, and the VDD rail crosses the 0.86 um wide island.
+proc hand_tap_vddl_cap_af {} {
+    set metal2 [expr {18.180 * (5.46 * 0.84 + 0.20 * 1.26) + 34.798 * (2 * (5.46 + 0.84) + 2 * 1.26)}]
+    set metal3 [expr {31.352 * 2 * (5.46 + 0.84)}]
+    set metal1 [expr {35.015 * 0.24 * 1.42 + 39.585 * 2 * (0.24 + 1.42)}]
+    set rail [expr {35.015 * 0.86 * 0.44 + 39.585 * 2 * 0.86}]
+    return [expr {$metal2 + $metal3 + $metal1 + $rail}]
+}
+
+# Capacitors of an extracted subcircuit in aF, keyed by their sorted node pair
+proc extracted_caps_af {path cell} {
+    set text [read_text $path]
+    set start [string first ".subckt $cell " $text]
+    set end [string first ".ends" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "no subcircuit $cell in $path"
+    }
+    set caps [dict create]
+    foreach line [split [string range $text $start $end] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match {[Cc]*} [lindex $words 0]]} {
+            set pair [lsort [lrange $words 1 2]]
+            set value [expr {[spice_number [lindex $words 3]] * 1e18}]
+            if {[dict exists $caps $pair]} {
+                set value [expr {$value + [dict get $caps $pair]}]
+            }
+            dict set caps $pair $value
+        }
+    }
+    return $caps
+}
+
 # Saturation current scaling of an ngspice level 1 diode with tlev = 2, whose
 # gap follows 1.16 - 7.02e-4 T^2 / (T + 1108).
 proc diode_scale {celsius emission xti} {
@@ -294,6 +328,23 @@ foreach corner [dict keys $corners] {
     test benches-fill-hand-$corner "rail capacitance within 10% of the drawn Metal1's" -body {
         near [figure dc_fill $corner fill_cap_af] [hand_fill_cap_af] 0.10
     } -result 1
+}
+
+# TAP CAPACITANCE
+foreach corner [dict keys $corners] {
+    test benches-tap-hand-$corner "VDDL capacitance within 10% of the drawn VDDL metal's" -body {
+        near [figure dc_tap $corner tap_vddl_cap_af] [hand_tap_vddl_cap_af] 0.10
+    } -result 1
+
+    test benches-tap-netlist-$corner "the four figures follow the extracted capacitors" -body {
+        set caps [extracted_caps_af [file join $root build extracted vddl_tap2h.spice] vddl_tap2h]
+        set coupling [dict get $caps {VDD VDDL}]
+        list \
+            [near [figure dc_tap $corner tap_vddl_cap_af] [expr {[dict get $caps {VDDL VSS}] + $coupling}] 1e-3] \
+            [near [figure dc_tap $corner tap_vddl_vdd_cap_af] $coupling 1e-3] \
+            [near [figure dc_tap $corner tap_vddl_vss_cap_af] [dict get $caps {VDDL VSS}] 1e-3] \
+            [near [figure dc_tap $corner tap_vdd_vss_cap_af] [dict get $caps {VDD VSS}] 1e-3]
+    } -result {1 1 1 1}
 }
 
 # WELL LEAKAGE

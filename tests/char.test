@@ -235,6 +235,34 @@ test char-leakage-4 {a failing ngspice run fails the characteriser and writes no
     list $failed [string match {*measure: ngspice failed in *unknown subckt*} $message] [file exists $output]
 } -result {1 1 0}
 
+# TAP
+# Name and value of each simple attribute of a Liberty group
+proc simple_attributes {body} {
+    set found {}
+    foreach entry $body {
+        if {[lindex $entry 0] eq "simple"} {
+            lappend found [lindex $entry 1] [lindex $entry 2]
+        }
+    }
+    return $found
+}
+
+test char-tap-1 {vddl_tap2h is a tap cell with VDDL as a power pin} -body {
+    set output [file join $scratch tap peerrail.lib]
+    run_char -work [file join $scratch tap runs] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 $output vddl_tap2h
+    set body [lindex [liberty::find_cell [liberty::load $output] vddl_tap2h $output] 3]
+    set attributes [simple_attributes $body]
+    list [lmap name {dont_touch dont_use is_tap_cell} {dict get $attributes $name}] \
+        [lmap pin [liberty::groups $body pg_pin] {
+            list [lindex $pin 2 0] [dict get [simple_attributes [lindex $pin 3]] pg_type]
+        }]
+} -result {{true true true} {{VDD primary_power} {VDDL primary_power} {VSS primary_ground}}}
+
+test char-tap-2 {a corner without vddl fails for a cell with a VDDL port} -body {
+    run_char -work [file join $scratch novddl runs] tests/cases/char_corners_novddl.toml typ \
+        [file join $scratch novddl.lib] vddl_tap2h
+} -returnCodes error -result {measure: corner typ has no vddl}
+
 # VERILOG
 test char-verilog-1 {an empty module with power ports under USE_POWER_PINS} -body {
     set output [file join $scratch decap2h_8.v]

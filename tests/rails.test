@@ -128,6 +128,16 @@ namespace eval ::rails_test {
         lines {*VDDL shapes*} [check [edited ls_dcvs_x1 pin_down "box 10/0 0.38 0.20 0.58 0.84"]]
     } -match glob -result {1 {*VDDL shapes*1 touch a rail band} {*: 1 VDDL shapes touch a rail band}}
 
+    # TAP
+    test rails-6.1 {the tap with its strap pads on Metal2 and Metal3 passes} -body {
+        lines {*VDDL*} [check [built vddl_tap2h]]
+    } -result {0 {vddl_tap2h  VDDL shapes                 clear of the rail bands} {vddl_tap2h  VDDL pin                    Metal2 0.380..0.580 x 0.840..2.940 on its track}}
+
+    # The Metal3 pad reaches VDDL only through the Via2 array.
+    test rails-6.2 {the tap's Metal3 pad run down onto the VSS band fails} -body {
+        lines {*VDDL shapes*} [check [edited vddl_tap2h metal3_down "box 30/0 0.15 0.22 5.61 1.26"]]
+    } -match glob -result {1 {*VDDL shapes*1 touch a rail band} {*: 1 VDDL shapes touch a rail band}}
+
     # LABELS AND INPUTS
     test rails-4.1 {a label on no shape fails} -body {
         lines {*label*} [check [edited fill2h_1 floating "text 8/25 VDDL 0.30 1.00"]]

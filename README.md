@@ -12,8 +12,9 @@ The template, the pin grid and the VDDL track are fixed in `doc/template.rst`. W
 | decap2h_8 | double-height decoupling capacitor | 8 | drawn, characterised |
 | ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | 34 | drawn, benches after extraction, no Liberty yet |
 | ls_dcvs_x1 | conventional DCVS level shifter, Y = A | 15 | drawn, benches after extraction, no Liberty yet |
+| vddl_tap2h | VDDL strap landing and VDDL NWell tie | 12 | drawn, characterised |
 
-The shifters' Verilog holds their function only, until characterisation gives them Liberty and delays. vddl_tap2h, the other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
+The shifters' Verilog holds their function only, until characterisation gives them Liberty and delays. The other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -21,7 +22,7 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, and Magic, xschem, n
 
 Two commands do the rest:
 
-    make          # every view: netlists, layouts, LEF, extraction, Liberty and Verilog
+    make          # every view (netlists, layouts, LEF, extraction, Liberty, Verilog) and the routed shifter bank
     make test     # builds, runs the own checks and tcltest, prints the pending list, then runs signoff
 
 The shifter studies are run on their own, since they are reports rather than checks:
@@ -30,6 +31,8 @@ The shifter studies are run on their own, since they are reports rather than che
     make bench-wiring         # Mp7 and Mp8 as series headers and as parallel trims (also run by make test)
     make -j8 sweep            # the VDDL sweep of both shifters, written to doc/results_sweep.rst
     tclsh study/sizing/search.tcl search NETLIST FOLDER PERIODS ROUNDS   # the sizing search of doc/shifter.rst
+
+`make block` builds the shifter bank alone (`doc/block.rst`), placed and routed by OpenROAD beside kit flip-flops, into `build/block/`.
 
 `make test` ends with the verdicts of `signoff run` on the two configurations, `signoff/peerrail_vmin.toml` (the MDCVS shifters at the lowest converting VDDL) and `signoff/peerrail.toml` (every cell at 1.2 V).
 
@@ -48,7 +51,8 @@ The shifter studies are run on their own, since they are reports rather than che
 | lib/, verilog/ | generated Liberty and Verilog views |
 | benches/ | ngspice decks run by signoff and by our own scripts |
 | study/ | the device-role sweep and the sizing search |
-| checks/ | the project's own checks (template, rails, KLayout LVS with the kit's deck, pin access in OpenROAD) |
+| flow/ | the shifter bank and its OpenROAD flow, with the VDDL pass and the double-row fill |
+| checks/ | the project's own checks (template, rails, KLayout LVS with the kit's deck, pin access and route violations in OpenROAD) |
 | tests/ | tcltest suites, with our own inputs in `tests/cases/` |
 | doc/ | engineering notes |
 | reports/ | short reports of the own checks, such as `reports/pin_access.rpt` |
