@@ -89,3 +89,52 @@ Fillers and routing
 ``filler_placement`` does not serve the double rows. Given decap2h_8 and fill2h_1 along with the kit's fillers, it placed 603 kit fillers and no double-height cell, and given decap2h_8 alone it stopped at the first gap one kit row high (DPL-0002). ``fill::double_rows`` (``flow/fill.tcl``) therefore fills every span where both halves of a double row are free, with decap2h_8 and then fill2h_1 for the remainder, before routing. Decaps added after routing could break M1.b against routed Metal1. The router then runs on Metal2 to Metal5, and ``filler_placement`` fills the gaps that are left in the kit rows with sg13g2_fill_1 to sg13g2_fill_8, which carry rails only.
 
 The GDS is written by the flow's ``def2stream.py`` (under ``$FLOW_HOME/util``), which merges the kit's GDS and ours under the DEF. ``make check-route-violations`` reads the router's report and the flow log (``checks/route_violations.tcl``). It fails on any marker, on a report or log that is missing or has a line it cannot read, and when the report disagrees with the router's last count.
+
+Results
+-------
+
+These figures come from the clean-clone CI run of commit 726e12a (``bash .ci/run`` on two cores, see the CI note), read from ``build/block/`` and from signoff's routed check in that run. A second clone of the same commit built by ``make block`` gave a byte-identical DEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - instances
+   * - ls_mdcvs_en_x1
+     - 4
+   * - ls_dcvs_x1
+     - 2
+   * - vddl_tap2h
+     - 8
+   * - decap2h_8
+     - 65
+   * - fill2h_1
+     - 73
+   * - sg13g2_dfrbpq_1
+     - 6
+   * - sg13g2_buf_4 (clock tree)
+     - 3
+   * - sg13g2_fill_8
+     - 3
+
+.. list-table::
+   :header-rows: 1
+
+   * - result
+     - value
+   * - detailed-route violations
+     - 0
+   * - signal wire length
+     - 800 um, 76 vias
+   * - signoff routed, DRC
+     - no violation in the kit's KLayout deck
+   * - signoff routed, LVS
+     - 418 devices match
+   * - signoff routed, cells
+     - all five row cells used as now drawn
+   * - instances
+     - 164
+   * - die, core
+     - 97.92 um by 105.84 um, 57.60 um by 60.48 um
+
+The block's timing, antennas, density and static drop are not checked. The A inputs have no antenna diode yet.
