@@ -63,7 +63,7 @@ The die is 97.92 um by 105.84 um and the core 57.60 um by 60.48 um, with its low
 
 ``flow/pdn.tcl`` builds the kit platform's VDD and VSS grid: a ring of 5 um TopMetal1 and TopMetal2, Metal1 rails on every row edge, and 2.2 um TopMetal1 and TopMetal2 stripes at a 75.6 um pitch, 13.6 um from the core's edge. That pitch needs a core at least about 54 um wide and high, which sets the core size. The ring reaches 16.5 um out of the core. With a margin of 17.3 um the I/O pins on Metal3 came within the spacing rule of the ring's Metal3 via pads (two markers that the router could not clear), so the margin is about 20 um.
 
-The taps follow the grid. ``vddl::place_taps`` finds the widest gap between the VDD and VSS TopMetal1 stripes across the core and puts one vddl_tap2h, FIRM, under its centre in every double row. In this block that is x = 43.20 um, in a gap from 34.86 um to 57.86 um. Every double row therefore holds a VDDL cell.
+The taps follow the grid. ``vddl::place_taps`` finds the widest gap between the VDD and VSS TopMetal1 stripes across the core and puts one vddl_tap2h, FIRM, under its centre in every double row. In this block the gap runs from 34.86 um to 57.86 um and the taps start at x = 43.20 um. Every double row therefore holds a VDDL cell.
 
 Placement and clock
 -------------------
@@ -81,7 +81,7 @@ VDDL
 - a 2.2 um TopMetal1 stripe over each column of taps, from the lowest stack to the die's top edge, which crosses the ring's TopMetal2 side with no via;
 - a VDDL block pin where the stripe meets the top edge.
 
-The pass stops with an error that names the instance when a VDDL pin misses its strap (a shifter flipped against its row, say), when a VDDL cell stands in no double row, or when a row holds VDDL cells but no tap. ``tests/flow.test`` runs each of these cases in OpenROAD on a block of two double rows.
+The pass stops with an error when a VDDL pin misses its strap (a shifter flipped against its row, say) or a VDDL cell stands in no double row, naming the instance, and when a row holds VDDL cells but no tap, naming the row. ``tests/flow.test`` runs each of these cases in OpenROAD on a block of two double rows.
 
 Fillers and routing
 -------------------
