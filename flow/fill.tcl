@@ -1,5 +1,4 @@
 namespace eval fill {
-    variable site CoreSite2h
     variable decap decap2h_8
     variable filler fill2h_1
 }
@@ -43,9 +42,8 @@ proc fill::pieces {sites decap_sites} {
 # DOUBLE ROWS
 # Fills every span where both halves of a double row are free with decaps and
 # fillers, before routing. Spans beside a single-height cell are left to the
-# kit's fillers.
+# kit's fillers. The rows come from flow/vddl.tcl.
 proc fill::double_rows {} {
-    variable site
     variable decap
     variable filler
     set block [ord::get_db_block]
@@ -58,26 +56,23 @@ proc fill::double_rows {} {
     set site_width [[$master($filler) getSite] getWidth]
     set decap_sites [expr {[$master($decap) getWidth] / $site_width}]
     set count 0
-    foreach row [$block getRows] {
-        if {[[$row getSite] getName] ne $site} {
-            continue
-        }
-        set box [$row getBBox]
+    foreach row [vddl::double_rows $block] {
+        lassign $row name orient x1 y1 x2 y2
         set busy {}
         foreach inst [$block getInsts] {
             set bbox [$inst getBBox]
-            if {[$bbox yMin] < [$box yMax] && [$bbox yMax] > [$box yMin] && [$bbox xMax] > [$box xMin] && [$bbox xMin] < [$box xMax]} {
+            if {[$bbox yMin] < $y2 && [$bbox yMax] > $y1 && [$bbox xMax] > $x1 && [$bbox xMin] < $x2} {
                 lappend busy [list [$bbox xMin] [$bbox xMax]]
             }
         }
-        foreach span [free_spans $busy [$box xMin] [$box xMax] $site_width] {
-            lassign $span x x2
-            foreach name [pieces [expr {($x2 - $x) / $site_width}] $decap_sites] {
-                set inst [odb::dbInst_create $block $master($name) [format "double_fill_%d" $count]]
-                $inst setOrient [$row getOrient]
-                $inst setLocation $x [$box yMin]
+        foreach span [free_spans $busy $x1 $x2 $site_width] {
+            lassign $span x end
+            foreach piece [pieces [expr {($end - $x) / $site_width}] $decap_sites] {
+                set inst [odb::dbInst_create $block $master($piece) [format "double_fill_%d" $count]]
+                $inst setOrient $orient
+                $inst setLocation $x $y1
                 $inst setPlacementStatus PLACED
-                incr x [$master($name) getWidth]
+                incr x [$master($piece) getWidth]
                 incr count
             }
         }

@@ -283,7 +283,7 @@ proc vddl::connect {} {
     # STACKS AND STRIPES
     # A stripe runs from its lowest stack to the die's top edge, where it is
     # the block pin. It crosses the ring's TopMetal2 side without a via.
-    set pad [expr {[um $landing $units] / 2}]
+    set pad_half [expr {[um $landing $units] / 2}]
     set width [expr {[um $stripe_width $units] / 2}]
     set die [$block getDieArea]
     set term [odb::dbBTerm_create $net VDDL]
@@ -293,7 +293,7 @@ proc vddl::connect {} {
         set ys [lmap stack $column {lindex $stack 1}]
         foreach y $ys {
             odb::dbSBox_create $wire $via(Via3) $x $y STRIPE
-            odb::dbSBox_create $wire $metal4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}] STRIPE
+            odb::dbSBox_create $wire $metal4 [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}] STRIPE
             odb::dbSBox_create $wire $via(Via4) $x $y STRIPE
             odb::dbSBox_create $wire $via(TopVia1) $x $y STRIPE
         }
