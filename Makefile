@@ -50,6 +50,7 @@ include checks/checks.mk
 include char/char.mk
 include benches/benches.mk
 include study/device_roles/device_roles.mk
+include study/characterisation/characterisation.mk
 include flow/flow.mk
 
 # TESTS

@@ -89,9 +89,15 @@ proc config::plain {typed} {
 }
 
 # FILE SCAN
-# Only the top level and [[corner]] tables are parsed. Lines of other tables
-# are passed over, since signoff itself reads and validates them.
+# Only the top level, [[corner]] tables and the single tables named in wanted
+# are parsed. Lines of other tables are passed over, since signoff itself
+# reads and validates them. The result holds the corner tables and, for each
+# wanted table, its key and value pairs, each list with included files first.
 proc config::corner_tables {path root} {
+    return [dict get [config::sections $path $root {}] corners]
+}
+
+proc config::sections {path root wanted} {
     if {![file isfile $path] || ![file readable $path]} {
         error "config: cannot read $path"
     }
@@ -100,6 +106,7 @@ proc config::corner_tables {path root} {
     close $channel
 
     set tables {}
+    set singles [dict create]
     set includes {}
     set section ""
     set current {}
@@ -121,10 +128,10 @@ proc config::corner_tables {path root} {
             if {$section eq "corner"} {
                 lappend tables $current
             }
-            set section $name.table
+            set section [expr {$name in $wanted ? "table $name" : "$name.table"}]
             continue
         }
-        if {$section ni {"" corner}} {
+        if {$section ni {"" corner} && ![string match "table *" $section]} {
             continue
         }
 
@@ -153,6 +160,12 @@ proc config::corner_tables {path root} {
                 error "config: $path:$number: $key twice in one corner table"
             }
             dict set current $key $typed
+        } elseif {$section ne ""} {
+            set table [lindex $section 1]
+            if {[dict exists $singles $table] && [dict exists [dict get $singles $table] $key]} {
+                error "config: $path:$number: $key twice in \[$table\]"
+            }
+            dict set singles $table $key $typed
         } elseif {$key eq "include"} {
             set includes [expr {[lindex $typed 0] eq "string" ? [list [lindex $typed 1]] : [config::plain $typed]}]
         }
@@ -161,11 +174,37 @@ proc config::corner_tables {path root} {
         lappend tables $current
     }
 
-    set included {}
+    set corners {}
+    set found [dict create]
     foreach file $includes {
-        lappend included {*}[config::corner_tables [file join $root $file] $root]
+        set included [config::sections [file join $root $file] $root $wanted]
+        lappend corners {*}[dict get $included corners]
+        dict for {table lists} [dict get $included tables] {
+            dict lappend found $table {*}$lists
+        }
     }
-    return [concat $included $tables]
+    dict for {table pairs} $singles {
+        dict lappend found $table $pairs
+    }
+    return [dict create corners [concat $corners $tables] tables $found]
+}
+
+# A single table such as [spice], with its keys from every included file. A
+# key that two files both set is refused, as signoff refuses it.
+proc config::table {path name {root .}} {
+    set merged [dict create]
+    set scanned [config::sections $path $root [list $name]]
+    if {[dict exists $scanned tables $name]} {
+        foreach pairs [dict get $scanned tables $name] {
+            dict for {key typed} $pairs {
+                if {[dict exists $merged $key]} {
+                    error "config: \[$name\] $key is set in two files"
+                }
+                dict set merged $key [config::plain $typed]
+            }
+        }
+    }
+    return $merged
 }
 
 # VALUES

@@ -1,5 +1,9 @@
 namespace eval liberty {
-    variable header {
+    variable input_threshold 0.5
+    variable output_threshold 0.5
+    variable slew_lower 0.2
+    variable slew_upper 0.8
+    variable units {
         delay_model : table_lookup;
         capacitive_load_unit (1, pf);
         current_unit : "1uA";
@@ -7,16 +11,31 @@ namespace eval liberty {
         pulling_resistance_unit : "1kohm";
         time_unit : "1ns";
         voltage_unit : "1V";
-        input_threshold_pct_fall : 50;
-        input_threshold_pct_rise : 50;
-        output_threshold_pct_fall : 50;
-        output_threshold_pct_rise : 50;
-        slew_derate_from_library : 1;
-        slew_lower_threshold_pct_fall : 20;
-        slew_lower_threshold_pct_rise : 20;
-        slew_upper_threshold_pct_fall : 80;
-        slew_upper_threshold_pct_rise : 80;
     }
+}
+
+# The units and thresholds that the tables are written in
+proc liberty::header {} {
+    variable units
+    variable input_threshold
+    variable output_threshold
+    variable slew_lower
+    variable slew_upper
+    set lines [lmap line [split [string trim $units] \n] {string trim $line}]
+    foreach edge {fall rise} {
+        lappend lines "input_threshold_pct_$edge : [expr {round($input_threshold * 100)}];"
+    }
+    foreach edge {fall rise} {
+        lappend lines "output_threshold_pct_$edge : [expr {round($output_threshold * 100)}];"
+    }
+    lappend lines "slew_derate_from_library : 1;"
+    foreach edge {fall rise} {
+        lappend lines "slew_lower_threshold_pct_$edge : [expr {round($slew_lower * 100)}];"
+    }
+    foreach edge {fall rise} {
+        lappend lines "slew_upper_threshold_pct_$edge : [expr {round($slew_upper * 100)}];"
+    }
+    return $lines
 }
 
 # VALUES
@@ -72,9 +91,10 @@ proc liberty::table {group template index1 index2 rows} {
 
 # LIBRARY
 # A cell is a dict: name, area, leakage (pW), attributes (name value pairs)
-# and pg_pins (name type pairs).
-proc liberty::library {name corner cells generator} {
-    variable header
+# and pg_pins (name type pairs). A shifter adds states (when and the pW of
+# each supply), ranges (input and output voltage ranges), main_rail and pins.
+# Templates are {kind name index_1 index_2} lists.
+proc liberty::library {name corner cells generator {templates {}}} {
     set vdd [liberty::number [dict get $corner vdd] "[dict get $corner name] vdd"]
     if {![dict exists $corner params vddl]} {
         error "liberty: corner [dict get $corner name] has no vddl"
@@ -84,8 +104,8 @@ proc liberty::library {name corner cells generator} {
     set conditions [dict get $corner name]
 
     set lines [list "/* Written by $generator */" "library ($name) \{"]
-    foreach line [split [string trim $header] \n] {
-        lappend lines "  [string trim $line]"
+    foreach line [liberty::header] {
+        lappend lines "  $line"
     }
     lappend lines \
         "  nom_process : 1;" \
@@ -100,6 +120,16 @@ proc liberty::library {name corner cells generator} {
         "  voltage_map (VDD, $vdd);" \
         "  voltage_map (VDDL, $vddl);" \
         "  voltage_map (VSS, 0);"
+    foreach template $templates {
+        lassign $template kind template_name index1 index2
+        lappend lines \
+            "  $kind ($template_name) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 [liberty::index $index1 "$template_name index_1"];" \
+            "    index_2 [liberty::index $index2 "$template_name index_2"];" \
+            "  \}"
+    }
     foreach cell $cells {
         foreach line [liberty::cell $cell] {
             lappend lines "  $line"
@@ -118,17 +148,100 @@ proc liberty::cell {cell} {
     foreach {attribute value} [dict get $cell attributes] {
         lappend lines "  $attribute : $value;"
     }
-    lappend lines \
-        "  leakage_power () \{" \
-        "    value : $leakage;" \
-        "    related_pg_pin : VDD;" \
-        "  \}"
+    if {[dict exists $cell ranges]} {
+        foreach kind {input output} {
+            lassign [dict get $cell ranges $kind] low high
+            lappend lines "  ${kind}_voltage_range ([liberty::number $low "$name $kind range"], [liberty::number $high "$name $kind range"]);"
+        }
+    }
+
+    if {[dict exists $cell states]} {
+        dict for {when powers} [dict get $cell states] {
+            dict for {pg_pin power} $powers {
+                lappend lines \
+                    "  leakage_power () \{" \
+                    "    value : [liberty::number $power "$name leakage when $when"];" \
+                    "    when : \"$when\";" \
+                    "    related_pg_pin : $pg_pin;" \
+                    "  \}"
+            }
+        }
+    } else {
+        lappend lines \
+            "  leakage_power () \{" \
+            "    value : $leakage;" \
+            "    related_pg_pin : VDD;" \
+            "  \}"
+    }
+
+    set main [expr {[dict exists $cell main_rail] ? [dict get $cell main_rail] : ""}]
     foreach {pin type} [dict get $cell pg_pins] {
         lappend lines \
             "  pg_pin ($pin) \{" \
             "    pg_type : $type;" \
-            "    voltage_name : $pin;" \
-            "  \}"
+            "    voltage_name : $pin;"
+        if {$pin eq $main} {
+            lappend lines "    std_cell_main_rail : true;"
+        }
+        lappend lines "  \}"
+    }
+
+    if {[dict exists $cell pins]} {
+        foreach pin [dict get $cell pins] {
+            foreach line [liberty::pin $name $pin] {
+                lappend lines "  $line"
+            }
+        }
+    }
+    lappend lines "\}"
+    return $lines
+}
+
+# A pin is a dict: name, attributes (name value pairs, values as written),
+# and for an output its timing and power lists. A timing entry holds
+# related, sense, template and the four tables; a power entry holds related,
+# pg_pin, template and the rise and fall tables. Tables are {index_1 index_2
+# rows}.
+proc liberty::pin {cell pin} {
+    set name [dict get $pin name]
+    set lines [list "pin ($name) \{"]
+    foreach {attribute value} [dict get $pin attributes] {
+        lappend lines "  $attribute : $value;"
+    }
+    if {[dict exists $pin timing]} {
+        foreach arc [dict get $pin timing] {
+            set related [dict get $arc related]
+            lappend lines \
+                "  timing () \{" \
+                "    related_pin : \"$related\";" \
+                "    timing_sense : [dict get $arc sense];" \
+                "    timing_type : combinational;"
+            foreach group {cell_rise rise_transition cell_fall fall_transition} {
+                if {![dict exists $arc $group]} {
+                    error "liberty: $cell $name from $related has no $group"
+                }
+                lassign [dict get $arc $group] index1 index2 rows
+                foreach line [liberty::table $group [dict get $arc template] $index1 $index2 $rows] {
+                    lappend lines "    $line"
+                }
+            }
+            lappend lines "  \}"
+        }
+    }
+    if {[dict exists $pin power]} {
+        foreach entry [dict get $pin power] {
+            lappend lines \
+                "  internal_power () \{" \
+                "    related_pin : \"[dict get $entry related]\";" \
+                "    related_pg_pin : [dict get $entry pg_pin];"
+            foreach group {rise_power fall_power} {
+                lassign [dict get $entry $group] index1 index2 rows
+                foreach line [liberty::table $group [dict get $entry template] $index1 $index2 $rows] {
+                    lappend lines "    $line"
+                }
+            }
+            lappend lines "  \}"
+        }
     }
     lappend lines "\}"
     return $lines

@@ -75,7 +75,9 @@ proc measure::supplies {corner ports} {
 }
 
 # DECKS
-proc measure::header {title corner netlist} {
+# spice holds the keys of the configuration's [spice] table, which every
+# characterisation deck takes as signoff's own decks do.
+proc measure::header {title corner netlist {spice {}}} {
     variable sections
     set process [dict get $corner process]
     if {![dict exists $sections $process]} {
@@ -89,6 +91,21 @@ proc measure::header {title corner netlist} {
         ".temp [dict get $corner temp]"]
     dict for {name value} [dict get $corner params] {
         lappend lines ".param $name=$value"
+    }
+    dict for {key value} $spice {
+        switch -- $key {
+            options {
+                lappend lines ".option $value"
+            }
+            include {
+                foreach path $value {
+                    lappend lines ".include [file normalize $path]"
+                }
+            }
+            default {
+                error "measure: the characteriser cannot take \[spice\] $key"
+            }
+        }
     }
     return $lines
 }
@@ -172,11 +189,11 @@ proc measure::run {folder deck figures {optional {}}} {
 
 # LEAKAGE
 # Power drawn from VDD at an operating point, in W.
-proc measure::leakage {folder corner netlist cell} {
+proc measure::leakage {folder corner netlist cell {spice {}}} {
     set ports [measure::ports $netlist $cell]
     set supplies [measure::supplies $corner $ports]
 
-    set deck [measure::header "leakage of $cell at [dict get $corner name]" $corner $netlist]
+    set deck [measure::header "leakage of $cell at [dict get $corner name]" $corner $netlist $spice]
     dict for {port voltage} $supplies {
         lappend deck "V$port $port 0 $voltage"
     }

@@ -30,8 +30,8 @@ proc run_tcl {script args} {
     return $output
 }
 
-proc run_char {args} {
-    run_tcl char/char.tcl {*}$args
+proc run_char {command args} {
+    run_tcl char/char.tcl $command {*}$args
 }
 
 proc read_text {path} {
@@ -200,7 +200,7 @@ foreach {corner section temp vdd kit_library} {
 } {
     test char-leakage-[incr number] "decap2h_8 at $corner against a DC sweep and the kit's decap" -body {
         set output [file join $scratch leakage $corner peerrail.lib]
-        run_char -work [file join $scratch leakage $corner runs] \
+        run_char library -work [file join $scratch leakage $corner runs] \
             signoff/peerrail.toml $corner $output decap2h_8
         set cell [liberty::find_cell [liberty::load $output] decap2h_8 $output]
         foreach entry [lindex $cell 3] {
@@ -217,7 +217,7 @@ foreach {corner section temp vdd kit_library} {
 
 test char-leakage-3 {a missing extracted netlist fails the characteriser} -body {
     file mkdir [file join $scratch empty]
-    run_char -netlists [file join $scratch empty] -work [file join $scratch missing] \
+    run_char library -netlists [file join $scratch empty] -work [file join $scratch missing] \
         signoff/peerrail.toml typ_1p20V_25C_vddl1p20 [file join $scratch missing.lib] decap2h_8
 } -returnCodes error -match glob -result {measure: no extracted netlist *decap2h_8.spice}
 
@@ -229,7 +229,7 @@ test char-leakage-4 {a failing ngspice run fails the characteriser and writes no
         "* Deliberate test bug: the NMOS model name is misspelt\n[string map {sg13_lv_nmos sg13_lv_nmoz} $netlist]"
     set output [file join $scratch garbled.lib]
     set failed [catch {
-        run_char -netlists $folder -work [file join $scratch garbled runs] \
+        run_char library -netlists $folder -work [file join $scratch garbled runs] \
             signoff/peerrail.toml typ_1p20V_25C_vddl1p20 $output decap2h_8
     } message]
     list $failed [string match {*measure: ngspice failed in *unknown subckt*} $message] [file exists $output]
@@ -249,7 +249,7 @@ proc simple_attributes {body} {
 
 test char-tap-1 {vddl_tap2h is a tap cell with VDDL as a power pin} -body {
     set output [file join $scratch tap peerrail.lib]
-    run_char -work [file join $scratch tap runs] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 $output vddl_tap2h
+    run_char library -work [file join $scratch tap runs] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 $output vddl_tap2h
     set body [lindex [liberty::find_cell [liberty::load $output] vddl_tap2h $output] 3]
     set attributes [simple_attributes $body]
     list [lmap name {dont_touch dont_use is_tap_cell} {dict get $attributes $name}] \
@@ -259,7 +259,7 @@ test char-tap-1 {vddl_tap2h is a tap cell with VDDL as a power pin} -body {
 } -result {{true true true} {{VDD primary_power} {VDDL primary_power} {VSS primary_ground}}}
 
 test char-tap-2 {a corner without vddl fails for a cell with a VDDL port} -body {
-    run_char -work [file join $scratch novddl runs] tests/cases/char_corners_novddl.toml typ \
+    run_char library -work [file join $scratch novddl runs] tests/cases/char_corners_novddl.toml typ \
         [file join $scratch novddl.lib] vddl_tap2h
 } -returnCodes error -result {measure: corner typ has no vddl}
 
@@ -288,5 +288,313 @@ test char-verilog-2 {a garbled Liberty file fails} -body {
 test char-verilog-3 {a cell missing from the Liberty file fails} -body {
     run_tcl char/verilog.tcl tests/cases/char_verilog.lib fill2h_1 [file join $scratch fill2h_1.v]
 } -returnCodes error -result {liberty: tests/cases/char_verilog.lib has no cell fill2h_1}
+
+test char-verilog-4 {a shifter gets its function and specify delays at 6 ns and 10 fF} -body {
+    set output [file join $scratch ls_test_x1.v]
+    run_tcl char/verilog.tcl tests/cases/char_verilog.lib ls_test_x1 $output
+    read_text $output
+} -result {// Written by char/verilog.tcl from tests/cases/char_verilog.lib
+`timescale 1ns/10ps
+`celldefine
+module ls_test_x1 (
+    input A,
+    input EN,
+    output Y
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    assign Y = A | ~EN;
+    specify
+        (A => Y) = (4.250, 40.500);
+        (EN => Y) = (0.800, 0.400);
+    endspecify
+endmodule
+`endcelldefine
+}
+
+# Each case changes one part of the committed test Liberty.
+proc verilog_case {name from to} {
+    set path [file join $::scratch $name.lib]
+    write_text $path [string map [list $from $to] [read_text [file join $::cases char_verilog.lib]]]
+    run_tcl char/verilog.tcl $path ls_test_x1 [file join $::scratch $name.v]
+}
+
+test char-verilog-5 {a table without the 10 fF entry fails} -body {
+    verilog_case noload {index_2 ("0.005, 0.01");} {index_2 ("0.005, 0.02");}
+} -returnCodes error -match glob -result {verilog: ls_test_x1 cell_rise from A has no entry at slew 6 and load 0.01}
+
+test char-verilog-6 {a negative delay at the specify point fails} -body {
+    verilog_case negative {"30, 40.5"} {"30, -0.5"}
+} -returnCodes error -result {verilog: ls_test_x1 cell_fall from A is negative at the specify point}
+
+test char-verilog-7 {a function with Liberty's AND by juxtaposition is refused} -body {
+    verilog_case juxtaposed {"A | !EN"} {"A EN"}
+} -returnCodes error -result {verilog: ls_test_x1 Y: cannot read the function "A EN"}
+
+test char-verilog-8 {a function with unbalanced parentheses is refused} -body {
+    verilog_case unbalanced {"A | !EN"} {"(A | !EN"}
+} -returnCodes error -result {verilog: ls_test_x1 Y: unbalanced parentheses in "(A | !EN"}
+
+test char-verilog-9 {an output without a function fails} -body {
+    verilog_case nofunction {function : "A | !EN";} {}
+} -returnCodes error -result {verilog: ls_test_x1 output Y has no function}
+
+test char-verilog-10 {an arc without a cell_fall table fails} -body {
+    verilog_case nofall {cell_fall (delay_template) {
+          index_1 ("1, 6");
+          index_2 ("0.005, 0.01");
+          values ("10, 20", "30, 40.5");
+        }} {}
+} -returnCodes error -result {verilog: ls_test_x1 Y from A has no cell_fall table}
+
+# SPICE OPTIONS
+test char-spice-1 {both configurations give the same [spice] options, Gear's method among them} -body {
+    in_root {
+        set full [config::table signoff/peerrail.toml spice]
+        set low [config::table signoff/peerrail_vmin.toml spice]
+    }
+    list [expr {$full eq $low}] [regexp {(^|\s)method=gear(\s|$)} [dict get $full options]]
+} -result {1 1}
+
+test char-spice-2 {a [spice] key set in two files is refused} -body {
+    config::table [file join $cases char_spice_twice.toml] spice $root
+} -returnCodes error -result {config: [spice] options is set in two files}
+
+test char-spice-3 {a configuration without [spice] gives no options} -body {
+    config::table [file join $cases char_corners_base.toml] spice $root
+} -result {}
+
+# SHIFTER MEASUREMENT
+source [file join $root char measure.tcl]
+source [file join $root char cells.tcl]
+source [file join $root char shifter.tcl]
+
+test char-shifter-1 {the DC states of ls_mdcvs_en_x1 and the levels that the function gives} -body {
+    lmap state [shifter::states ls_mdcvs_en_x1] {
+        list [shifter::when $state] [shifter::expected ls_mdcvs_en_x1 $state]
+    }
+} -result {{{A & EN} 1} {{A & !EN} 1} {{!A & EN} 0} {{!A & !EN} 1}}
+
+test char-shifter-2 {the input edge of each output edge follows the sense} -body {
+    lmap {sense edge} {positive_unate rise positive_unate fall negative_unate rise negative_unate fall} {
+        shifter::input_edge $sense $edge
+    }
+} -result {rise fall fall rise}
+
+test char-shifter-3 {a ramp lasts its slew over the 20% to 80% span} -body {
+    format %.6g [shifter::ramp 6e-9]
+} -result 1e-08
+
+test char-shifter-4 {an unknown cell is refused} -body {
+    cells::shifter ls_nokit_x1
+} -returnCodes error -result {cells: ls_nokit_x1 is not a shifter that the characteriser knows}
+
+test char-shifter-5 {[spice] init lines are refused, not passed over} -body {
+    set corner [config::corner [file join $cases char_spice_init.toml] typ $root]
+    measure::header title $corner [file join $root build extracted ls_dcvs_x1.spice] \
+        [config::table [file join $cases char_spice_init.toml] spice $root]
+} -returnCodes error -result {measure: the characteriser cannot take [spice] init}
+
+# A stand-in netlist for ls_dcvs_x1 in a folder of its own
+proc stub_folder {name} {
+    set folder [file join $::scratch stubs $name]
+    file mkdir $folder
+    file copy -force [file join $::cases $name.spice] [file join $folder ls_dcvs_x1.spice]
+    return $folder
+}
+
+proc measure_stub {name} {
+    set output [file join $::scratch stubs $name.txt]
+    run_char measure -netlists [stub_folder $name] -work [file join $::scratch stubs runs $name] \
+        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 A $output
+    read_text $output
+}
+
+# The stand-in switches at the middle of the input edge into R C, so every
+# delay is R C ln 2 and every slew R C ln 4.
+test char-shifter-6 {delays and slews of an RC stand-in against R C ln 2 and R C ln 4} -body {
+    set result [measure_stub char_stub_rc]
+    set worst 0
+    foreach edge {rise fall} {
+        foreach kind {delay transition} factor [list [expr {log(2)}] [expr {log(4)}]] {
+            foreach row [dict get $result $edge $kind] {
+                foreach value $row load [dict get $result loads] {
+                    set expected [expr {50e3 * $load * $factor}]
+                    set worst [expr {max($worst, abs($value / $expected - 1))}]
+                }
+            }
+        }
+    }
+    expr {$worst < 0.03}
+} -result 1
+
+test char-shifter-7 {at 60 kohm Y is still 1.5% short of VDD when the 20 ns window ends} -body {
+    measure_stub char_stub_rc_slow
+} -returnCodes error -result {shifter: ls_dcvs_x1 A trial 5 (rise, slew 0.1e-9, load 80e-15): Y ends at 1.181728e+00 V, so the window is too short}
+
+test char-shifter-8 {Y that crosses 50% three times in one edge fails} -body {
+    measure_stub char_stub_glitch
+} -returnCodes error -result {shifter: ls_dcvs_x1 A trial 0 (rise, slew 0.1e-9, load 2e-15): Y crosses 50% more than once}
+
+test char-shifter-9 {Y that starts 1.1% of VDD off its rail fails} -body {
+    measure_stub char_stub_offset
+} -returnCodes error -result {shifter: ls_dcvs_x1 A trial 0 (rise, slew 0.1e-9, load 2e-15): Y starts at 1.320000e-02 V, not at 0 V}
+
+test char-shifter-10 {a missing extracted netlist fails the job} -body {
+    file mkdir [file join $scratch empty]
+    run_char measure -netlists [file join $scratch empty] -work [file join $scratch missing] \
+        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 A [file join $scratch missing.txt]
+} -returnCodes error -match glob -result {measure: no extracted netlist *ls_dcvs_x1.spice}
+
+test char-shifter-11 {a failing ngspice run fails the job and writes no result} -body {
+    set folder [file join $scratch garbled_shifter]
+    file mkdir $folder
+    write_text [file join $folder ls_dcvs_x1.spice] \
+        "* Deliberate test bug: the NMOS model name is misspelt\n[string map {sg13_lv_nmos sg13_lv_nmoz} \
+        [read_text [file join $root build extracted ls_dcvs_x1.spice]]]"
+    set output [file join $scratch garbled_shifter.txt]
+    set failed [catch {
+        run_char measure -netlists $folder -work [file join $scratch garbled_shifter runs] \
+            signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 states $output
+    } message]
+    list $failed [string match {*measure: ngspice failed in *} $message] [file exists $output]
+} -result {1 1 0}
+
+test char-shifter-12 {an input waveform in the configuration is refused} -body {
+    run_char measure -work [file join $scratch waveform] tests/cases/char_corners_merged.toml typ \
+        ls_dcvs_x1 A [file join $scratch waveform.txt]
+} -returnCodes error -result {char: the configuration sets models.waveform, and the characteriser drives straight ramps only}
+
+test char-shifter-13 {a job that the cell does not have is refused} -body {
+    run_char measure -work [file join $scratch nojob] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 \
+        ls_dcvs_x1 EN [file join $scratch nojob.txt]
+} -returnCodes error -result {char: ls_dcvs_x1 has no job EN}
+
+test char-shifter-14 {a library whose shifter result is missing fails} -body {
+    file mkdir [file join $scratch noresult]
+    run_char library -work [file join $scratch noresult] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 \
+        [file join $scratch noresult.lib] ls_dcvs_x1
+} -returnCodes error -match glob -result {char: no result *noresult/typ_1p20V_25C_vddl1p20/ls_dcvs_x1/states.txt}
+
+# LIBERTY OF THE SHIFTERS
+proc liberty_cell {path cell} {
+    lindex [liberty::find_cell [liberty::load $path] $cell $path] 3
+}
+
+proc group_with {body type key value} {
+    foreach group [liberty::groups $body $type] {
+        if {[dict exists [simple_attributes [lindex $group 3]] $key]
+            && [dict get [simple_attributes [lindex $group 3]] $key] eq $value} {
+            return [lindex $group 3]
+        }
+    }
+    error "no $type with $key $value"
+}
+
+# An entry of a delay table, by index positions
+proc table_entry {body kind row column} {
+    foreach entry [lindex [liberty::groups $body $kind] 0 3] {
+        if {[lindex $entry 1] eq "values"} {
+            return [lindex [split [string map {" " ""} [lindex $entry 2 $row]] ,] $column]
+        }
+    }
+    error "no values in $kind"
+}
+
+test char-liberty-8 {the shifters carry the level-shifter attributes} -body {
+    set path [file join $root build lib peerrail_typ_1p20V_25C_vddl1p20.lib]
+    set body [liberty_cell $path ls_mdcvs_en_x1]
+    set attributes [simple_attributes $body]
+    set pins [lmap pin {A EN} {simple_attributes [lindex [group_with $body pin direction input] 0]}]
+    list [dict get $attributes is_level_shifter] [dict get $attributes level_shifter_type] \
+        [dict get [simple_attributes [lindex [liberty::groups $body pg_pin] 0 3]] std_cell_main_rail] \
+        [lmap pin [liberty::groups $body pin] {
+            set found [simple_attributes [lindex $pin 3]]
+            list [lindex $pin 2 0] [dict get $found related_power_pin] \
+                [expr {[dict exists $found input_signal_level] ? [dict get $found input_signal_level] : "-"}] \
+                [dict exists $found level_shifter_data_pin] [dict exists $found level_shifter_enable_pin]
+        }]
+} -result {true LH true {{A VDDL VDDL 1 0} {EN VDD VDD 0 1} {Y VDD - 0 0}}}
+
+test char-liberty-9 {a template whose index falls is refused} -body {
+    set corner [config::corner signoff/peerrail.toml typ_1p20V_25C_vddl1p20 $root]
+    liberty::library test $corner {} test [list {lu_table_template delay_template {1 0.5} {0.01 0.02}}]
+} -returnCodes error -result {liberty: delay_template index_1: index not strictly increasing at 0.5}
+
+test char-liberty-10 {an arc without a fall_transition table is refused} -body {
+    liberty::pin ls_test_x1 [dict create name Y attributes {direction output} timing [list [dict create \
+        related A sense positive_unate template delay_template \
+        cell_rise {{1 2} {0.01 0.02} {{1 2} {3 4}}} rise_transition {{1 2} {0.01 0.02} {{1 2} {3 4}}} \
+        cell_fall {{1 2} {0.01 0.02} {{1 2} {3 4}}}]]]
+} -returnCodes error -result {liberty: ls_test_x1 Y from A has no fall_transition}
+
+# SECOND DECKS
+# These decks are written apart from the characteriser: PULSE sources, dot
+# statements instead of a control loop, two instances in one run, and the
+# simulator's own integration with a fixed 0.1 ns step limit.
+proc second_deck {folder lines figures} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    file mkdir $folder
+    file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $folder
+    write_text [file join $folder second.sp] [join [concat [list \
+        "* second deck" \
+        ".lib [file join $kit libs.tech/ngspice/models/cornerMOSlv.lib] mos_tt" \
+        ".include [file join $::root build extracted ls_mdcvs_en_x1.spice]" \
+        ".temp 25"] $lines [list .end]] \n]\n
+    set here [pwd]
+    cd $folder
+    try {
+        set ::env(PDK) ihp-sg13g2
+        exec ngspice -b second.sp >& second.log
+    } finally {
+        cd $here
+    }
+    set log [read_text [file join $folder second.log]]
+    lmap figure $figures {
+        if {![regexp -line "^$figure\\s*=\\s*(\\S+)" $log -> value]} {
+            error "no $figure in [file join $folder second.log]"
+        }
+        set value
+    }
+}
+
+# Slew index 1 (1 ns) and load index 2 (10 fF) of the A to Y tables at tt 1.2 V
+test char-second-1 {A to Y delays of ls_mdcvs_en_x1 against a second deck} -body {
+    set ramp [expr {1e-9 / 0.6}]
+    lassign [second_deck [file join $scratch second delay] [list \
+        "vdd vdd 0 1.2" "vddl vddl 0 1.2" "ven en 0 1.2" \
+        "vrising a1 0 pulse(0 1.2 10n $ramp $ramp 10u 20u)" \
+        "vfalling a2 0 pulse(1.2 0 10n $ramp $ramp 10u 20u)" \
+        "x1 a1 en y1 vdd vddl 0 ls_mdcvs_en_x1" "c1 y1 0 10f" \
+        "x2 a2 en y2 vdd vddl 0 ls_mdcvs_en_x1" "c2 y2 0 10f" \
+        ".tran 0.1n 1u 0 0.1n" \
+        ".meas tran rise_delay trig v(a1) val=0.6 rise=1 targ v(y1) val=0.6 rise=1" \
+        ".meas tran fall_delay trig v(a2) val=0.6 fall=1 targ v(y2) val=0.6 fall=1"] {rise_delay fall_delay}] rise fall
+    set body [group_with [group_with [liberty_cell [file join $root build lib peerrail_typ_1p20V_25C_vddl1p20.lib] \
+        ls_mdcvs_en_x1] pin direction output] timing related_pin A]
+    set table_rise [expr {[table_entry $body cell_rise 1 2] * 1e-9}]
+    set table_fall [expr {[table_entry $body cell_fall 1 2] * 1e-9}]
+    list [expr {abs($table_rise / $rise - 1) < 0.02}] [expr {abs($table_fall / $fall - 1) < 0.02}]
+} -result {1 1}
+
+test char-second-2 {leakage of ls_mdcvs_en_x1 with A low and EN high against an operating point} -body {
+    lassign [second_deck [file join $scratch second leakage] [list \
+        "vdd vdd 0 1.2" "vddl vddl 0 1.2" "ven en 0 1.2" "va a 0 0" \
+        "x1 a en y vdd vddl 0 ls_mdcvs_en_x1" \
+        ".control" "op" "let from_vdd = -v(vdd) * i(vdd)" "let from_vddl = -v(vddl) * i(vddl)" \
+        "print from_vdd from_vddl" ".endc"] {from_vdd from_vddl}] vdd_w vddl_w
+    set body [liberty_cell [file join $root build lib peerrail_typ_1p20V_25C_vddl1p20.lib] ls_mdcvs_en_x1]
+    set stated {}
+    foreach group [liberty::groups $body leakage_power] {
+        set found [simple_attributes [lindex $group 3]]
+        if {[dict get $found when] eq "!A & EN"} {
+            dict set stated [dict get $found related_pg_pin] [expr {[dict get $found value] * 1e-12}]
+        }
+    }
+    list [expr {abs([dict get $stated VDD] / $vdd_w - 1) < 0.01}] [expr {abs([dict get $stated VDDL] / $vddl_w - 1) < 0.01}]
+} -result {1 1}
 
 cleanupTests

@@ -1,0 +1,352 @@
+namespace eval shifter {
+    variable output Y
+    variable start 1e-9   ;# the input edge begins
+}
+
+# LEVELS
+proc shifter::supply {corner name} {
+    switch -- $name {
+        VDD {
+            return [dict get $corner vdd]
+        }
+        VDDL {
+            if {![dict exists $corner params vddl]} {
+                error "shifter: corner [dict get $corner name] has no vddl"
+            }
+            return [dict get $corner params vddl]
+        }
+    }
+    error "shifter: $name is not a supply of the shifters"
+}
+
+# The high level of each input, from the supply that sets its swing
+proc shifter::swings {corner cell} {
+    set swings [dict create]
+    dict for {pin supply} [dict get [cells::shifter $cell] inputs] {
+        dict set swings $pin [shifter::supply $corner $supply]
+    }
+    return $swings
+}
+
+proc shifter::node {port} {
+    expr {$port eq "VSS" ? 0 : [string tolower $port]}
+}
+
+# The ramp of an input edge, from the library's slew thresholds
+proc shifter::ramp {slew} {
+    expr {$slew / ($liberty::slew_upper - $liberty::slew_lower)}
+}
+
+# DECK
+# The cell sits between ideal supplies with a load on Y. The inputs are
+# sources that the trials alter, and every port of the netlist is named.
+proc shifter::circuit {corner netlist cell spice} {
+    set ports [measure::ports $netlist $cell]
+    set inputs [dict get [cells::shifter $cell] inputs]
+    foreach port $ports {
+        if {$port ni [list {*}[dict keys $inputs] $shifter::output VDD VDDL VSS]} {
+            error "shifter: $cell has a port $port that the characteriser does not drive"
+        }
+    }
+    foreach port [list {*}[dict keys $inputs] $shifter::output VDD VSS] {
+        if {$port ni $ports} {
+            error "shifter: $netlist has no port $port on $cell"
+        }
+    }
+
+    set lines [measure::header "$cell at [dict get $corner name]" $corner $netlist $spice]
+    foreach supply {VDD VDDL} {
+        if {$supply in $ports} {
+            lappend lines "v$supply [shifter::node $supply] 0 [shifter::supply $corner $supply]"
+        }
+    }
+    dict for {pin supply} $inputs {
+        lappend lines "v$pin [shifter::node $pin] 0 pwl(0 0 1 0)"
+    }
+    lappend lines "cload [shifter::node $shifter::output] 0 [lindex $cells::loads 0]" \
+        "xcell [join [lmap port $ports {shifter::node $port}]] $cell"
+    return $lines
+}
+
+# TRIALS
+# A trial starts from the operating point of the state before the edge, as
+# signoff's does after a long hold (doc/characterisation.rst). The related
+# input then ramps once, and the run goes on for the cell's window.
+proc shifter::trials {} {
+    set trials {}
+    foreach edge {rise fall} {
+        for {set s 0} {$s < [llength $cells::slews]} {incr s} {
+            for {set l 0} {$l < [llength $cells::loads]} {incr l} {
+                lappend trials [list $edge $s $l]
+            }
+        }
+    }
+    return $trials
+}
+
+# The edge of the related input that makes the output edge
+proc shifter::input_edge {sense edge} {
+    switch -- $sense {
+        positive_unate {return $edge}
+        negative_unate {return [expr {$edge eq "rise" ? "fall" : "rise"}]}
+    }
+    error "shifter: unknown timing sense $sense"
+}
+
+proc shifter::arc_deck {corner netlist cell pin spice {points ""}} {
+    if {$points eq ""} {
+        set points $cells::points
+    }
+    set description [cells::shifter $cell]
+    if {![dict exists $description arcs $pin]} {
+        error "shifter: $cell has no arc from $pin"
+    }
+    set arc [dict get $description arcs $pin]
+    set swings [shifter::swings $corner $cell]
+    set vdd [dict get $corner vdd]
+    set window [dict get $description window]
+    set output [shifter::node $shifter::output]
+
+    set lines [shifter::circuit $corner $netlist $cell $spice]
+    lappend lines .control "set num_threads=1"
+    dict for {side level} [dict get $arc side] {
+        set volts [expr {$level ? [dict get $swings $side] : 0}]
+        lappend lines "alter @v$side\[pwl\] = \[ 0 $volts 1 $volts \]"
+    }
+
+    set start $shifter::start
+    set index 0
+    foreach trial [shifter::trials] {
+        lassign $trial edge s l
+        set slew [lindex $cells::slews $s]
+        set load [lindex $cells::loads $l]
+        set ramp [shifter::ramp $slew]
+        set stop [expr {$start + $ramp + $window}]
+        set step [expr {$stop / $points}]
+        set swing [dict get $swings $pin]
+        if {[shifter::input_edge [dict get $arc sense] $edge] eq "rise"} {
+            set from 0
+            set to $swing
+        } else {
+            set from $swing
+            set to 0
+        }
+        set name trial_$index
+        set first [expr {$edge eq "rise" ? $liberty::slew_lower : $liberty::slew_upper}]
+        set second [expr {$edge eq "rise" ? $liberty::slew_upper : $liberty::slew_lower}]
+        lappend lines \
+            "alter cload = $load" \
+            "alter @v$pin\[pwl\] = \[ 0 $from $start $from [expr {$start + $ramp}] $to \]" \
+            "tran [format %.6g $step] [format %.9g $stop] 0 [format %.6g $step]" \
+            "meas tran ${name}_cross when v($output)=[expr {$vdd * $liberty::output_threshold}] $edge=1" \
+            "meas tran ${name}_last when v($output)=[expr {$vdd * $liberty::output_threshold}] $edge=last" \
+            "meas tran ${name}_first when v($output)=[expr {$vdd * $first}] $edge=1" \
+            "meas tran ${name}_second when v($output)=[expr {$vdd * $second}] $edge=1" \
+            "let ${name}_begin = v($output)\[0\]" \
+            "let ${name}_end = v($output)\[length(v($output)) - 1\]" \
+            "let power_vdd = -v(vdd) * i(vvdd)" \
+            "let excess_vdd = power_vdd - power_vdd\[length(power_vdd) - 1\]" \
+            "meas tran ${name}_energy_vdd integ excess_vdd from=0 to=[format %.9g $stop]"
+        if {"VDDL" in [dict values [dict get $description inputs]]} {
+            lappend lines \
+                "let power_vddl = -v(vddl) * i(vvddl)" \
+                "let excess_vddl = power_vddl - power_vddl\[length(power_vddl) - 1\]" \
+                "meas tran ${name}_energy_vddl integ excess_vddl from=0 to=[format %.9g $stop]"
+        } else {
+            lappend lines "let ${name}_energy_vddl = 0"
+        }
+        lappend lines \
+            "let current_$pin = i(v$pin) - i(v$pin)\[length(i(v$pin)) - 1\]" \
+            "meas tran ${name}_charge integ current_$pin from=0 to=[format %.9g $stop]" \
+            "print [join [shifter::trial_figures $index]]" \
+            "destroy all"
+        incr index
+    }
+    lappend lines .endc .end
+    return $lines
+}
+
+# The figures of one trial that the deck prints
+proc shifter::trial_figures {index} {
+    lmap field {cross last first second begin end energy_vdd energy_vddl charge} {
+        set field trial_${index}_$field
+    }
+}
+
+# ARC
+# Tables are lists of rows, one row a slew and one column a load.
+proc shifter::arc {folder corner netlist cell pin spice {points ""}} {
+    set description [cells::shifter $cell]
+    set arc [dict get $description arcs $pin]
+    set swings [shifter::swings $corner $cell]
+    set vdd [dict get $corner vdd]
+    set deck [shifter::arc_deck $corner $netlist $cell $pin $spice $points]
+    set trials [shifter::trials]
+
+    set figures {}
+    for {set index 0} {$index < [llength $trials]} {incr index} {
+        lappend figures {*}[shifter::trial_figures $index]
+    }
+    set values [measure::run $folder $deck $figures]
+
+    set start $shifter::start
+    set tables [dict create]
+    set index 0
+    foreach trial $trials {
+        lassign $trial edge s l
+        set ramp [shifter::ramp [lindex $cells::slews $s]]
+        set load [lindex $cells::loads $l]
+        foreach field {cross last first second begin end energy_vdd energy_vddl charge} {
+            set $field [dict get $values trial_${index}_$field]
+        }
+        set where "$cell $pin trial $index ($edge, slew [lindex $cells::slews $s], load $load)"
+
+        set before [expr {$edge eq "rise" ? 0 : $vdd}]
+        set after [expr {$edge eq "rise" ? $vdd : 0}]
+        if {abs($begin - $before) > 0.01 * $vdd} {
+            error "shifter: $where: Y starts at $begin V, not at $before V"
+        }
+        if {abs($end - $after) > 0.01 * $vdd} {
+            error "shifter: $where: Y ends at $end V, so the window is too short"
+        }
+        # Two crossings within 0.1% of the time since the edge began, such as
+        # a solver's wiggle on a slow edge, count as one.
+        if {abs($last - $cross) > 0.001 * max($cross - $start, 1e-12)} {
+            error "shifter: $where: Y crosses 50% more than once"
+        }
+
+        set threshold $liberty::input_threshold
+        if {[shifter::input_edge [dict get $arc sense] $edge] eq "fall"} {
+            set threshold [expr {1 - $threshold}]
+        }
+        set delay [expr {$cross - $start - $ramp * $threshold}]
+        set transition [expr {abs($second - $first)}]
+        set load_energy [expr {$edge eq "rise" ? $load * $vdd * $vdd : 0}]
+        set capacitance [expr {abs($charge) / [dict get $swings $pin]}]
+        foreach {name value} [list delay $delay transition $transition \
+                internal_vdd [expr {$energy_vdd - $load_energy}] internal_vddl $energy_vddl \
+                capacitance $capacitance] {
+            dict lappend tables $edge,$name $value
+        }
+        incr index
+    }
+
+    set result [dict create cell $cell corner [dict get $corner name] pin $pin \
+        sense [dict get $arc sense] slews $cells::slews loads $cells::loads]
+    set columns [llength $cells::loads]
+    dict for {key values} $tables {
+        lassign [split $key ,] edge name
+        set rows {}
+        for {set s 0} {$s < [llength $cells::slews]} {incr s} {
+            lappend rows [lrange $values [expr {$s * $columns}] [expr {($s + 1) * $columns - 1}]]
+        }
+        dict set result $edge $name $rows
+    }
+    return $result
+}
+
+# STATES
+# Every input state at DC, with the power from each supply. With the enable
+# low the latch keeps the state that it had, and an operating point may find
+# either one, so the enable is swept down from VDD with the other inputs held.
+proc shifter::states {cell} {
+    set pins [dict keys [dict get [cells::shifter $cell] inputs]]
+    set states {{}}
+    foreach pin $pins {
+        set next {}
+        foreach state $states {
+            lappend next [concat $state [list $pin 1]] [concat $state [list $pin 0]]
+        }
+        set states $next
+    }
+    return $states
+}
+
+proc shifter::when {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    join $terms " & "
+}
+
+# The output level that the function gives, for the functions of the shifters
+proc shifter::expected {cell state} {
+    set function [dict get [cells::shifter $cell] function]
+    set expression [string map {! "!" & "&&" | "||"} $function]
+    dict for {pin level} $state {
+        set expression [regsub -all "\\m$pin\\M" $expression $level]
+    }
+    expr $expression
+}
+
+proc shifter::states_deck {corner netlist cell spice} {
+    set description [cells::shifter $cell]
+    set swings [shifter::swings $corner $cell]
+    set vdd [dict get $corner vdd]
+    set output [shifter::node $shifter::output]
+    set enable [expr {[dict exists $description enable] ? [dict get $description enable] : ""}]
+    set supplies [expr {"VDDL" in [dict values [dict get $description inputs]] ? {vdd vddl} : {vdd}}]
+
+    set lines [shifter::circuit $corner $netlist $cell $spice]
+    lappend lines .control "set num_threads=1"
+    set index 0
+    foreach state [shifter::states $cell] {
+        dict for {pin level} $state {
+            set volts [expr {$level ? [dict get $swings $pin] : 0}]
+            lappend lines "alter @v$pin\[pwl\] = \[ 0 $volts 1 $volts \]"
+        }
+        set name state_$index
+        if {$enable ne "" && ![dict get $state $enable]} {
+            set swing [dict get $swings $enable]
+            lappend lines \
+                "alter @v$enable\[pwl\] = \[ 0 $swing 1 $swing \]" \
+                "dc v$enable $swing 0 [format %.6g [expr {-$swing / 24}]]"
+            set last "\[length(v($output)) - 1\]"
+        } else {
+            lappend lines op
+            set last ""
+        }
+        foreach supply $supplies {
+            lappend lines "let ${name}_$supply = (-v($supply) * i(v$supply))$last"
+        }
+        lappend lines \
+            "let ${name}_output = v($output)$last" \
+            "print [join [lmap supply [concat $supplies output] {set supply ${name}_$supply}]]" \
+            "destroy all"
+        incr index
+    }
+    lappend lines .endc .end
+    return $lines
+}
+
+proc shifter::leakage {folder corner netlist cell spice} {
+    set description [cells::shifter $cell]
+    set supplies [expr {"VDDL" in [dict values [dict get $description inputs]] ? {vdd vddl} : {vdd}}]
+    set states [shifter::states $cell]
+    set figures {}
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        foreach supply [concat $supplies output] {
+            lappend figures state_${index}_$supply
+        }
+    }
+    set values [measure::run $folder [shifter::states_deck $corner $netlist $cell $spice] $figures]
+
+    set vdd [dict get $corner vdd]
+    set result [dict create cell $cell corner [dict get $corner name] states {}]
+    set index 0
+    foreach state $states {
+        set level [dict get $values state_${index}_output]
+        set wanted [expr {[shifter::expected $cell $state] ? $vdd : 0}]
+        if {abs($level - $wanted) > 0.1 * $vdd} {
+            error "shifter: $cell in state [shifter::when $state] holds Y at $level V, not at $wanted V"
+        }
+        set powers [dict create VDD [dict get $values state_${index}_vdd] VDDL 0]
+        if {"vddl" in $supplies} {
+            dict set powers VDDL [dict get $values state_${index}_vddl]
+        }
+        dict set result states [shifter::when $state] $powers
+        incr index
+    }
+    return $result
+}
