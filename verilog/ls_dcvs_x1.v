@@ -1,4 +1,4 @@
-// Level shifter from VDDL to VDD.
+// Written by char/verilog.tcl from lib/peerrail_typ_1p20V_25C_vddl1p20.lib
 `timescale 1ns/10ps
 `celldefine
 module ls_dcvs_x1 (
@@ -12,5 +12,8 @@ module ls_dcvs_x1 (
 `endif
 );
     assign Y = A;
+    specify
+        (A => Y) = (1.947, 0.576);
+    endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// Level shifter from VDDL to VDD whose output is held high while EN is low.
+// Written by char/verilog.tcl from lib/peerrail_typ_1p20V_25C_vddl1p20.lib
 `timescale 1ns/10ps
 `celldefine
 module ls_mdcvs_en_x1 (
@@ -13,5 +13,9 @@ module ls_mdcvs_en_x1 (
 `endif
 );
     assign Y = A | ~EN;
+    specify
+        (A => Y) = (2.814, 110.125);
+        (EN => Y) = (2.138, 0.478);
+    endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,21 @@
+// Written by char/verilog.tcl from lib/peerrail_typ_1p20V_25C_vddl0p21.lib
+`timescale 1ns/10ps
+`celldefine
+module ls_mdcvs_en_x1 (
+    input A,
+    input EN,
+    output Y
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VDDL,
+    inout VSS
+`endif
+);
+    assign Y = A | ~EN;
+    specify
+        (A => Y) = (104.097, 924.158);
+        (EN => Y) = (2.138, 0.485);
+    endspecify
+endmodule
+`endcelldefine
