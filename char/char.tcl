@@ -79,31 +79,7 @@ proc measure_job {options config cornerName cell job output} {
     } else {
         set result [shifter::arc $folder $corner $netlist $cell $job $spice]
     }
-    write_result $output $result
-}
-
-# Results are dicts, one key and value a line, written whole or not at all.
-proc write_result {path result} {
-    file mkdir [file dirname $path]
-    set channel [open $path.part w]
-    dict for {key value} $result {
-        puts $channel [list $key $value]
-    }
-    close $channel
-    file rename -force $path.part $path
-}
-
-proc read_result {path} {
-    if {![file isfile $path]} {
-        error "char: no result $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {dict size $text}]} {
-        error "char: $path is not a result"
-    }
-    return $text
+    measure::write_result $output $result
 }
 
 # SHIFTER RECORDS
@@ -118,7 +94,7 @@ proc shifter_record {options cornerName cell ports} {
     set slews [lmap slew $cells::slews {expr {$slew * 1e9}}]
     set loads [lmap load $cells::loads {expr {$load * 1e12}}]
 
-    set states [dict get [read_result [file join $folder states.txt]] states]
+    set states [dict get [measure::read_result [file join $folder states.txt]] states]
     set leakage {}
     set total 0.0
     dict for {when powers} $states {
@@ -129,7 +105,7 @@ proc shifter_record {options cornerName cell ports} {
 
     set arcs [dict create]
     foreach pin [dict keys [dict get $description arcs]] {
-        set result [read_result [file join $folder $pin.txt]]
+        set result [measure::read_result [file join $folder $pin.txt]]
         if {[dict get $result slews] ne $cells::slews || [dict get $result loads] ne $cells::loads} {
             error "char: [file join $folder $pin.txt] was measured on another grid"
         }

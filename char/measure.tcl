@@ -33,6 +33,26 @@ proc measure::finite {text} {
     expr {[string is double -strict $text] && ![catch {expr {abs($text) < 1e300}} small] && $small}
 }
 
+# RESULTS
+# A result is a dict, one key and value a line, written whole or not at all.
+proc measure::write_result {path result} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    dict for {key value} $result {
+        puts $channel [list $key $value]
+    }
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc measure::read_result {path} {
+    set text [measure::text $path "measure: no result $path"]
+    if {[catch {dict size $text}]} {
+        error "measure: $path is not a result"
+    }
+    return $text
+}
+
 # NETLIST
 proc measure::ports {netlist cell} {
     set text [regsub -all {\n\+} [measure::text $netlist "measure: no extracted netlist $netlist"] " "]

@@ -443,13 +443,26 @@ test char-shifter-9 {Y that starts 1.1% of VDD off its rail fails} -body {
     measure_stub char_stub_offset
 } -returnCodes error -result {shifter: ls_dcvs_x1 A trial 0 (rise, slew 0.1e-9, load 2e-15): Y starts at 1.320000e-02 V, not at 0 V}
 
-test char-shifter-10 {a missing extracted netlist fails the job} -body {
+test char-shifter-10 {a DC state whose Y sits 11% of VDD off its level fails} -body {
+    set output [file join $::scratch stubs low.txt]
+    run_char measure -netlists [stub_folder char_stub_low] -work [file join $::scratch stubs runs low] \
+        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 states $output
+} -returnCodes error -result {shifter: ls_dcvs_x1 in state !A holds Y at 1.320000e-01 V, not at 0 V}
+
+test char-shifter-11 {the DC states of the RC stand-in pass} -body {
+    set output [file join $::scratch stubs rc_states.txt]
+    run_char measure -netlists [stub_folder char_stub_rc] -work [file join $::scratch stubs runs rc_states] \
+        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 states $output
+    dict keys [dict get [read_text $output] states]
+} -result {A !A}
+
+test char-shifter-12 {a missing extracted netlist fails the job} -body {
     file mkdir [file join $scratch empty]
     run_char measure -netlists [file join $scratch empty] -work [file join $scratch missing] \
         signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 A [file join $scratch missing.txt]
 } -returnCodes error -match glob -result {measure: no extracted netlist *ls_dcvs_x1.spice}
 
-test char-shifter-11 {a failing ngspice run fails the job and writes no result} -body {
+test char-shifter-13 {a failing ngspice run fails the job and writes no result} -body {
     set folder [file join $scratch garbled_shifter]
     file mkdir $folder
     write_text [file join $folder ls_dcvs_x1.spice] \
@@ -463,21 +476,21 @@ test char-shifter-11 {a failing ngspice run fails the job and writes no result} 
     list $failed [string match {*measure: ngspice failed in *} $message] [file exists $output]
 } -result {1 1 0}
 
-test char-shifter-12 {an input waveform in the configuration is refused} -body {
+test char-shifter-14 {an input waveform in the configuration is refused} -body {
     run_char measure -work [file join $scratch waveform] tests/cases/char_corners_merged.toml typ \
         ls_dcvs_x1 A [file join $scratch waveform.txt]
 } -returnCodes error -result {char: the configuration sets models.waveform, and the characteriser drives straight ramps only}
 
-test char-shifter-13 {a job that the cell does not have is refused} -body {
+test char-shifter-15 {a job that the cell does not have is refused} -body {
     run_char measure -work [file join $scratch nojob] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 \
         ls_dcvs_x1 EN [file join $scratch nojob.txt]
 } -returnCodes error -result {char: ls_dcvs_x1 has no job EN}
 
-test char-shifter-14 {a library whose shifter result is missing fails} -body {
+test char-shifter-16 {a library whose shifter result is missing fails} -body {
     file mkdir [file join $scratch noresult]
     run_char library -work [file join $scratch noresult] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 \
         [file join $scratch noresult.lib] ls_dcvs_x1
-} -returnCodes error -match glob -result {char: no result *noresult/typ_1p20V_25C_vddl1p20/ls_dcvs_x1/states.txt}
+} -returnCodes error -match glob -result {measure: no result *noresult/typ_1p20V_25C_vddl1p20/ls_dcvs_x1/states.txt}
 
 # LIBERTY OF THE SHIFTERS
 proc liberty_cell {path cell} {

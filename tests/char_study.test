@@ -73,17 +73,17 @@ test study-finer-2 {options without reltol fail} -body {
 # REPORT
 test study-report-1 {a missing result fails the report} -body {
     study::report [file join $scratch report.rst] [list [file join $scratch absent.txt]]
-} -returnCodes error -match glob -result {study: no result *absent.txt}
+} -returnCodes error -match glob -result {measure: no result *absent.txt}
 
 test study-report-2 {a result of neither kind fails the report} -body {
     set path [file join $scratch neither.txt]
-    study::write $path {cell ls_dcvs_x1 corner typ}
+    measure::write_result $path {cell ls_dcvs_x1 corner typ}
     study::report [file join $scratch report.rst] [list $path]
 } -returnCodes error -match glob -result {study: *neither.txt holds neither a step nor a hold result}
 
 test study-report-3 {a report without hold results fails} -body {
     set path [file join $scratch step.txt]
-    study::write $path {cell ls_dcvs_x1 corner typ pin A timing {0.001 {rise delay 0 0 1 1}} energy {0.002 {}}}
+    measure::write_result $path {cell ls_dcvs_x1 corner typ pin A timing {0.001 {rise delay 0 0 1 1}} energy {0.002 {}}}
     study::report [file join $scratch report.rst] [list $path]
 } -returnCodes error -result {study: the report needs step and hold results}
 
@@ -93,6 +93,6 @@ test study-report-4 {a garbled result fails the report} -body {
     puts $channel "cell \{ls_dcvs_x1"
     close $channel
     study::report [file join $scratch report.rst] [list $path]
-} -returnCodes error -match glob -result {study: *garbled.txt is not a result}
+} -returnCodes error -match glob -result {measure: *garbled.txt is not a result}
 
 cleanupTests

@@ -80,7 +80,7 @@ proc study::step {config cornerName cell pin folder output} {
     set result [dict create cell $cell corner $cornerName pin $pin \
         timing [study::worst $coarse $fine {delay transition} $study::floor] \
         energy [study::worst $coarse $fine {internal_vdd internal_vddl} $study::energy_floor]]
-    study::write $output $result
+    measure::write_result $output $result
 }
 
 # HOLD
@@ -142,26 +142,7 @@ proc study::hold {config cornerName cell folder output} {
         }
     }
     set values [measure::run $folder [study::hold_deck $corner $netlist $cell $spice] $figures]
-    study::write $output [dict create cell $cell corner $cornerName holds $holds delays $values]
-}
-
-# FILES
-proc study::write {path result} {
-    file mkdir [file dirname $path]
-    set channel [open $path.part w]
-    dict for {key value} $result {
-        puts $channel [list $key $value]
-    }
-    close $channel
-    file rename -force $path.part $path
-}
-
-proc study::read {path} {
-    set text [measure::text $path "study: no result $path"]
-    if {[catch {dict size $text}]} {
-        error "study: $path is not a result"
-    }
-    return $text
+    measure::write_result $output [dict create cell $cell corner $cornerName holds $holds delays $values]
 }
 
 # REPORT
@@ -173,7 +154,7 @@ proc study::report {output paths} {
     set steps {}
     set holds {}
     foreach path $paths {
-        set result [study::read $path]
+        set result [measure::read_result $path]
         if {[dict exists $result timing]} {
             lappend steps $result
         } elseif {[dict exists $result delays]} {
