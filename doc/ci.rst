@@ -1,14 +1,14 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs the Debian packages the project uses, checks that the kit and the machine image's tools are present, sets an empty HOME and calls ``make test``. ``make test`` builds every view from source, runs the own checks and benches, runs the tcltest suites, prints ``signoff/pending`` and ends with ``signoff run`` on ``signoff/peerrail_vmin.toml`` and then ``signoff/peerrail.toml``. Either one failing fails CI. CI must finish within 60 minutes on a 2-core machine.
+``.ci/run`` installs the Debian packages the project uses, checks that the kit and the machine image's tools are present, sets an empty HOME and calls ``make test``. ``make test`` builds every view from source, characterises the cells, runs the own checks and benches, runs the tcltest suites, prints ``signoff/pending`` and ends with ``signoff run`` on ``signoff/peerrail_vmin.toml`` and then ``signoff/peerrail.toml``. Either one failing fails CI. CI must finish within 60 minutes on a 2-core machine.
 
 Measured run time
 -----------------
 
-We measured ``.ci/run`` on a fresh clone of commit 726e12a with a read-only copy of the shared folder beside it, pinned to two cores of this 8-core machine with ``taskset -c 0,1``. It took 17 min 9 s (1029 s), and the tcltest suites gave 271 passed, 0 failed. The run before the shifter bank, at commit c5959fb, took 13 min 11 s.
+We measured ``.ci/run`` on a fresh clone of commit 428585a with a copy of the shared folder beside it, pinned to two cores of this 8-core machine with ``taskset -c 0,1``. It took 27 min 49 s (1669 s), and the tcltest suites gave 313 passed, 0 failed. The other six cores were busy at the same time with the stage timing below and the characterisation study, so the figure is an upper bound for an idle 2-core machine. The run before characterisation, at commit fdce723, took 12 min 17 s when it was measured in the same way.
 
-The stages below were timed in a second fresh clone of 726e12a with ``make STAGE`` in order, from an empty ``build/``, pinned to two other cores while the first run went on.
+The stages below were timed in a second fresh clone of 428585a with ``make STAGE`` in order, from an empty ``build/``, pinned to two other cores while the first run went on.
 
 .. list-table::
    :header-rows: 1
@@ -18,23 +18,23 @@ The stages below were timed in a second fresh clone of 726e12a with ``make STAGE
      - time on 2 cores
    * - netlists, layouts, LEF, extraction
      - ``views extract``
-     - 13 s
-   * - characterisation, 2 Liberty sets, Verilog, area table
+     - 28 s
+   * - characterisation, 4 Liberty sets, Verilog, area table
      - ``lib verilog build/doc/results_area.rst``
-     - 1.6 s
+     - 275 s
    * - shifter bank, placed, routed and streamed
      - ``block``
-     - 25 s
+     - 26 s
    * - own checks and benches
      - ``check-template check-rails check-klayout-lvs check-pin-access check-route-violations bench-well-leakage bench-wiring``
-     - 194 s
+     - 175 s
    * - tcltest
      - ``tcltest``
-     - 199 s
+     - 209 s
    * - signoff run, both configurations
      - ``signoff``
-     - 597 s
+     - 932 s
 
-The shifter bank is small. Its die is 97.92 um by 105.84 um with 164 instances, of which 138 are double-row decaps and fillers, and its GDS is 128 kB. ``make block`` takes 25 s, and signoff's routed check (the kit's DRC and a flat LVS of the block) took 123 s of the CI run, beside the other checks.
+Characterisation runs 14 ngspice jobs under ``make -j``, one for each arc and one for the DC states of each shifter at each corner. The A to Y arc of ls_mdcvs_en_x1 at the low VDDL is the longest job, and the physical cells take under a second.
 
-signoff still takes most of the time. Its spec check runs the shifter benches on the extracted netlists, with a bisection for the lowest converting VDDL at each corner (588 s in the CI run's peerrail configuration, with other checks beside it), and its logic check holds every vector of ls_mdcvs_en_x1 for 1 us because of the slow fall of Y (504 s). The wiring bench and the tcltest suites still simulate the schematics one run after another. The plan's budget allows 15 minutes of characterisation and 25 of sign-off, and the run is at 17 minutes of the 60.
+signoff still takes most of the time. In peerrail.toml its spec check runs the shifter benches on the extracted netlists, with a bisection for the lowest converting VDDL at each corner (750 s of the run, with other checks beside it), and its logic check holds every state of ls_mdcvs_en_x1 for 20 us (648 s). peerrail_vmin.toml takes about 2.5 minutes, most of it in the conversion bench at 0.21 V and in the shorted-diode fault, which builds and judges a patched copy. The plan's budget allows 15 minutes of characterisation and 25 of sign-off, and the run is at 28 minutes of the 60.

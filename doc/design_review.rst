@@ -41,8 +41,8 @@ The plan went through one review before any design work, working only from the b
      - ls_dcvs_x1 sits in the low-VDDL Liberty sets. A minimum-size DCVS shifter stops switching near 0.3 V, so logic and arcs fail at two corners.
      - high
      - Two signoff configurations. peerrail.toml holds every cell at the two 1.2 V corners, and peerrail_vmin.toml holds only the MDCVS shifters at the two low-VDDL corners.
-     - both configurations run in CI
-     - partly (peerrail.toml)
+     - both configurations run whole in CI. peerrail_vmin.toml judges ls_mdcvs_en_x1 at VDDL = 0.21 V, and its routed check stays on the pending list, since the bank holds cells that it does not list
+     - yes
    * - R6
      - A rails check worded as "VDDL never on Metal1" and "VSS only on the outer rails" rejects every correct cell, since contacts land on Metal1 and kit-style cells carry VSS Metal1 off the rail.
      - high
@@ -65,8 +65,8 @@ The plan went through one review before any design work, working only from the b
      - At the low-VDDL corners a contention-limited edge moves by tens of percent with the time step alone, so signoff's re-simulation can miss the 5% bar.
      - medium
      - The characteriser uses exactly the configuration's [spice] options and input waveform, and its time step is chosen where halving it moves no delay by more than 1%.
-     - a convergence test of the characteriser at one low-VDDL point, and signoff's arcs
-     - no
+     - ``make study-characterisation`` halves the step of every arc at every corner (doc/characterisation.rst), tests/char.test checks table entries against a second deck, and signoff's arcs check runs in both configurations
+     - yes
    * - R10
      - xschem with the kit's rc writes the top cell as a commented-out subcircuit into simulations/, so netgen, the KLayout deck and signoff extract find no cell.
      - medium
@@ -88,6 +88,6 @@ The plan went through one review before any design work, working only from the b
    * - S2
      - make test runs only peerrail.toml, so the low-VDDL Liberty sets and the rows that convert at the recorded lowest VDDL are never judged, and the shorted-diode fault sits in a configuration without that row.
      - high
-     - make test runs both configurations and fails when either fails. peerrail_vmin.toml names no cell yet, so its checks stand on the pending list. The shorted-diode fault goes into peerrail_vmin.toml with the shifter, and doc/ci.rst times both runs.
-     - CI running signoff run on both configurations
-     - partly (both run, the low-VDDL one has no cell yet)
+     - make test runs both configurations and fails when either fails. The shorted-diode fault is a fault of peerrail_vmin.toml, beside the row that converts at 0.21 V, and doc/ci.rst times both runs.
+     - CI running signoff run on both configurations. The shorted-diode fault is not caught, since the cell with shorted diodes still converts at 0.21 V, and it stands as a finding on the pending list
+     - yes

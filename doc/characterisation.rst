@@ -1,0 +1,94 @@
+Characterisation
+================
+
+The Liberty views come from our own ngspice runs on the netlists that ``signoff extract`` writes (``build/extracted/CELL.spice``), with the kit's models for the corner's process and the ``[spice]`` options of the configuration that names the corner. ``char/char.tcl`` does the work in two steps. ``measure`` runs one job, which is one arc of a shifter (named by its related input) or the DC states of a shifter, as a single ngspice run in its own folder under ``build/char/CORNER/CELL/``. ``library`` gathers the jobs of a corner, measures the leakage of the physical cells and writes the Liberty file whole. ``make lib`` runs every job of the four corners under ``make -j``, one ngspice thread each, and ``char/verilog.tcl`` then writes the Verilog models from the committed Liberty.
+
+Liberty sets
+------------
+
+==========================================  ======================  ===================  =======  ======  ======
+file                                        configuration           cells                VDD (V)  T (C)   VDDL (V)
+==========================================  ======================  ===================  =======  ======  ======
+lib/peerrail_typ_1p20V_25C_vddl1p20.lib     peerrail.toml           all five             1.20     25      1.20
+lib/peerrail_slow_1p08V_125C_vddl1p20.lib   peerrail.toml           all five             1.08     125     1.20
+lib/peerrail_typ_1p20V_25C_vddl0p21.lib     peerrail_vmin.toml      ls_mdcvs_en_x1       1.20     25      0.21
+lib/peerrail_slow_1p08V_125C_vddl0p21.lib   peerrail_vmin.toml      ls_mdcvs_en_x1       1.08     125     0.21
+==========================================  ======================  ===================  =======  ======  ======
+
+The low VDDL is the lowest converting VDDL of ls_mdcvs_en_x1 at the worse CI corner. ``signoff sim signoff/peerrail.toml vmin_mdcvs_x1`` on the extracted cell gave 0.21 V at tt 25 C and 0.11 V at ss 125 C, so the corners take 0.21 V, which is already on the 10 mV grid. ls_dcvs_x1 does not convert there and has Liberty at 1.2 V only (design review R5). Its Verilog model for the low-VDDL configuration is ``verilog/vddl0p21/ls_mdcvs_en_x1.v``, since its specify delays must come from that configuration's tables.
+
+Shifter arcs
+------------
+
+Every table entry is one transient run. It starts from the DC operating point of the state before the edge, with the related input at its starting level and the other input at the level that lets Y follow (EN high for the A arcs, A low for the EN arcs). The related input then makes one straight ramp from rail to rail of its own supply, 0 to VDDL for A and 0 to VDD for EN, lasting the table's slew over 0.6. Y drives an ideal capacitor of the table's load.
+
+=====================  =================================================
+figure                 definition
+=====================  =================================================
+cell_rise, cell_fall   input at 50% of its swing to Y at 50% of VDD
+rise_transition, ...   Y from 20% to 80% of VDD
+rise_power, ...        energy from VDD or from VDDL over the run, less the power that each draws at its end times the run's length, with C VDD\ :sup:`2` taken from the rising edge's VDD part
+capacitance            charge from the input's source over its swing, at the first slew and load, for its rising and falling edge
+leakage_power          DC power of VDD and of VDDL in each input state
+=====================  =================================================
+
+Each run lasts the ramp and a window of 4 us for ls_mdcvs_en_x1 and 20 ns for ls_dcvs_x1. The window covers the slowest edge, a 0.93 us fall at the low VDDL, and the settling of the latch after it. A job fails when Y starts or ends more than 1% of VDD away from its rail, crosses 50% of VDD more than once, or never crosses it.
+
+The index grids are the same for every arc and corner:
+
+============================  ======================================
+index                         values
+============================  ======================================
+input_net_transition (ns)     0.1, 1, 6, 20
+total_output_net_capacitance  0.002, 0.005, 0.01, 0.02, 0.04, 0.08 pF
+============================  ======================================
+
+The 6 ns slew is the paper's 10 ns input edge, and the Verilog specify delays are the entries at 6 ns and 10 fF. Loads run to 80 fF for the drive comparison of the x2 cell. At a 20 ns slew the A arcs at VDDL = 1.2 V have negative delays, because Y switches well before A reaches half its swing.
+
+With EN low the latch keeps the state that it had when EN fell, and an operating point may settle in either state. The states with EN low are therefore reached by sweeping EN down from VDD with A held, as the shifter benches do, and each state's Y must sit at the level of the function. The leakage figures are the supplies' own. The gate leakage drawn from the EN and A drivers (about 200 pW at tt 25 C) is not in them.
+
+Shifters carry ``is_level_shifter``, ``level_shifter_type : LH``, ``input_voltage_range`` from the lowest converting VDDL to 1.2 V (0.66 V for ls_dcvs_x1), ``output_voltage_range`` 1.08 V to 1.2 V, pg_pins for VDD (``std_cell_main_rail``), VDDL and VSS, ``input_signal_level`` on every input, ``level_shifter_data_pin`` on A and ``level_shifter_enable_pin`` on EN. They are ``dont_use``, so that synthesis never picks ls_dcvs_x1 as a buffer.
+
+Simulation options
+------------------
+
+Both configurations set ``[spice] options = "method=gear reltol=1e-6 chgtol=1e-16"``, and the characteriser takes them as they stand. The input waveform is signoff's default straight ramp, and the characteriser stops when a configuration sets ``models.waveform``.
+
+- Gear integration, because the trapezoidal rule rang in the current of the A source (plus and minus 2 uA from one step to the next at tt 1.2 V), which made the first energies and pin capacitances meaningless.
+- chgtol of 0.1 fC, because the default of 10 fC is more than any node of these cells holds, so the step control passed over their charge.
+- reltol of 1e-6, from the time-step study below. The shifter benches set their own reltol, which comes later in their decks and wins.
+
+Time step
+---------
+
+The step limit of a run is its length over 200, and within it ngspice takes the steps that the truncation error of Gear integration allows at the configuration's reltol. ``make study-characterisation`` runs every arc at every corner twice, once as the characteriser does and once with the step limit halved and reltol divided by 8, which halves the steps that second-order integration takes. Each row gives the largest change of any entry, as a share of the entry but never of less than 200 ps, so that 2 ps counts 1% on an entry near zero.
+
+An earlier run of the same study with reltol at 1e-5 in both configurations moved entries by up to 1.38% (an EN to Y fall at ss 125 C and VDDL = 0.21 V). A run with 400 points a trial instead of 200 left every row within 0.05 of a percentage point of that, so the step was set by reltol and not by the step limit. At 1e-6 no delay or slew moves by more than 0.32% at any corner, and no energy by more than 0.63%. That is the setting we use (design review R9).
+
+Hold before the edge
+--------------------
+
+The state before an edge matters at the low VDDL. After a hold of 1 us, the latch's inner nodes are still far from their DC levels, and the next rise of Y at tt 25 C and VDDL = 0.21 V comes 55% sooner than from the operating point. signoff's arcs check holds every state for at least the cell's ``step_ns`` before the edge it measures, so both configurations set ``step_ns = 20000`` for ls_mdcvs_en_x1, where the delays are within 0.3% of the settled ones, and every trial of the characteriser starts from the operating point.
+
+The tables below are ``doc/characterisation_study.rst``, written by ``make study-characterisation`` at commit 428585a. The holds were run on the A to Y arc of ls_mdcvs_en_x1 at 6 ns and 10 fF.
+
+.. include:: characterisation_study.rst
+
+Checks of the tables
+--------------------
+
+signoff's arcs check simulates the tables again at grid points of its own choosing and at their sharpest bends, and compares pin capacitance, three leakage states and the energy of one pin within a factor of 1.35. In ``signoff run`` of both configurations at commit 428585a, every delay and slew it drew was within 1.1% of ngspice. The largest gap was the A to Y fall slew at ss 125 C, VDDL = 0.21 V and 80 fF (31.48 ns in the table, 31.83 ns in ngspice), and the A to Y fall at tt 25 C and VDDL = 0.21 V agreed to four digits (927.2 ns).
+
+``tests/char.test`` holds our own checks of the characteriser:
+
+- An entry of each A to Y table of ls_mdcvs_en_x1 at tt 1.2 V (1 ns, 10 fF) against a second deck written apart, with PULSE sources, dot statements and a fixed 0.1 ns step limit: 4.595 ns against 4.594 ns for the rise and 111.32 ns against 111.34 ns for the fall, within the test's 2%.
+- The leakage of ls_mdcvs_en_x1 with A low and EN high against an operating point of a second deck, for VDD and VDDL apart, within 1%.
+- A behavioural ls_dcvs_x1 that switches at the middle of the input edge into 50 kohm, so that every delay is R C ln 2 and every slew R C ln 4, within 3% at every entry. At 60 kohm Y is still 1.5% short of VDD when the window ends, and the job fails.
+- A Y that crosses 50% three times, a Y that starts 1.1% of VDD off its rail, a DC state whose Y sits 11% of VDD off its level, a missing netlist, a failing ngspice run, a configuration with an input waveform, a missing result, and Liberty templates and tables whose index falls, which must all fail.
+
+Not characterised
+-----------------
+
+- The inputs have no internal_power, so the energy of A or EN moving while Y holds (A during sleep, for example) is in no table.
+- The EN arcs start from the settled states. After a sleep in which A changed, Y follows the stale latch until Mn1 or Mn2 flips it (design review S1), and the wake-up bench that bounds that time is still open in ``signoff/pending``.
+- There is no fast corner, and no constraint, since the shifters hold no clocked state.
