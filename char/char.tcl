@@ -70,9 +70,6 @@ proc measure_job {options config cornerName cell job output} {
         error "char: $cell has no job $job"
     }
     set netlist [file join [dict get $options -netlists] $cell.spice]
-    if {![file isfile $netlist]} {
-        error "measure: no extracted netlist $netlist"
-    }
     set folder [file join [dict get $options -work] $cornerName $cell $job]
     if {$job eq "states"} {
         set result [shifter::leakage $folder $corner $netlist $cell $spice]
