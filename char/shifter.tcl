@@ -28,6 +28,11 @@ proc shifter::swings {corner cell} {
     return $swings
 }
 
+# The supply sources whose power the decks read
+proc shifter::supplies {cell} {
+    expr {"VDDL" in [dict values [dict get [cells::shifter $cell] inputs]] ? {vdd vddl} : {vdd}}
+}
+
 proc shifter::node {port} {
     expr {$port eq "VSS" ? 0 : [string tolower $port]}
 }
@@ -147,7 +152,7 @@ proc shifter::arc_deck {corner netlist cell pin spice {points ""}} {
             "let power_vdd = -v(vdd) * i(vvdd)" \
             "let excess_vdd = power_vdd - power_vdd\[length(power_vdd) - 1\]" \
             "meas tran ${name}_energy_vdd integ excess_vdd from=0 to=[format %.9g $stop]"
-        if {"VDDL" in [dict values [dict get $description inputs]]} {
+        if {"vddl" in [shifter::supplies $cell]} {
             lappend lines \
                 "let power_vddl = -v(vddl) * i(vvddl)" \
                 "let excess_vddl = power_vddl - power_vddl\[length(power_vddl) - 1\]" \
@@ -286,7 +291,7 @@ proc shifter::states_deck {corner netlist cell spice} {
     set vdd [dict get $corner vdd]
     set output [shifter::node $shifter::output]
     set enable [expr {[dict exists $description enable] ? [dict get $description enable] : ""}]
-    set supplies [expr {"VDDL" in [dict values [dict get $description inputs]] ? {vdd vddl} : {vdd}}]
+    set supplies [shifter::supplies $cell]
 
     set lines [shifter::circuit $corner $netlist $cell $spice]
     lappend lines .control "set num_threads=1"
@@ -321,8 +326,7 @@ proc shifter::states_deck {corner netlist cell spice} {
 }
 
 proc shifter::leakage {folder corner netlist cell spice} {
-    set description [cells::shifter $cell]
-    set supplies [expr {"VDDL" in [dict values [dict get $description inputs]] ? {vdd vddl} : {vdd}}]
+    set supplies [shifter::supplies $cell]
     set states [shifter::states $cell]
     set figures {}
     for {set index 0} {$index < [llength $states]} {incr index} {
