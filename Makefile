@@ -51,6 +51,7 @@ include char/char.mk
 include benches/benches.mk
 include study/device_roles/device_roles.mk
 include study/characterisation/characterisation.mk
+include study/cold/cold.mk
 include flow/flow.mk
 
 # TESTS

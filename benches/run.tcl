@@ -62,7 +62,8 @@ proc bench::digits {value} {
 # The corner's vdd and params and then the overrides follow the deck, since
 # the last .param wins. Figures in optional may be absent, such as the delays
 # at a point that does not convert or vddl_min_v of a cell that never does.
-proc bench::run {deck corner_name netlist folder {overrides {}} {optional {}} {config ""}} {
+# spice holds a [spice] table, given ahead of the deck as signoff gives it.
+proc bench::run {deck corner_name netlist folder {overrides {}} {optional {}} {config ""} {spice {}}} {
     variable root
     variable transient
     if {$config eq ""} {
@@ -81,7 +82,7 @@ proc bench::run {deck corner_name netlist folder {overrides {}} {optional {}} {c
     }
 
     # The netlist is read into the deck, so that a run folder keeps the cell it simulated.
-    set body [measure::header "[file rootname [file tail $deck]] at $corner_name" $corner $netlist]
+    set body [measure::header "[file rootname [file tail $deck]] at $corner_name" $corner $netlist $spice]
     set include [lsearch -exact $body ".include [file normalize $netlist]"]
     if {$include < 0} {
         error "bench: the header does not include $netlist"

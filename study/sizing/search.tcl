@@ -1,25 +1,34 @@
 namespace eval sizing {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable script [file normalize [info script]]
-    variable corners {typ_1p20V_25C_vddl1p20 slow_1p08V_125C_vddl1p20}
+    variable corners_file [file join $root study corners.toml]
+    variable capacitance_file [file join $root study sizing layout_capacitance.spice]
+
+    # SCORE CORNERS
+    # The lowest converting VDDL is taken at every study corner. The fall at
+    # 1.2 V and the energy at 0.30 V are taken at the typical one, and static
+    # power at the two hot ones, where the pull-downs leak most.
+    variable corners {typ_1p20V_25C slow_1p08V_125C typ_1p20V_n40C sf_1p20V_n40C slow_1p08V_n40C}
+    variable typical typ_1p20V_25C
+    variable hot {typ_1p20V_25C slow_1p08V_125C}
 
     # SEARCH SPACE
     # Each variable sets one attribute of a group of devices that stay equal,
-    # and lists the values (um) that the search may step through. The upper
-    # ends keep every device drawable in a cell of about 20 sites.
+    # and lists the values (um) that the search may step through.
     variable space {
         pull_down_width    {Mn1 Mn2} w {1 2 3 4 6 8 10}
         pull_down_length   {Mn1 Mn2} l {0.13 0.18 0.25 0.35 0.5 0.8}
         cross_width        {Mp1 Mp2} w {0.15 0.3 0.5}
-        cross_length       {Mp1 Mp2} l {0.5 1 2 4 6 8}
+        cross_length       {Mp1 Mp2} l {0.5 1 1.5 2 3 4 6 8}
         diode_width        {Mp5 Mp6} w {0.15 0.3 0.6 1}
         diode_length       {Mp5 Mp6} l {0.13 0.25 0.5}
         trim_width         {Mp7 Mp8} w {0.5 1 2 4 6 8 12}
+        trim_length        {Mp7 Mp8} l {0.13 0.18 0.25 0.5}
         input_pmos_width   {Mp3} w {0.5 1 2 4 6 8}
+        input_pmos_length  {Mp3} l {0.13 0.18 0.25 0.35}
         input_nmos_width   {Mn3} w {0.3 0.5 1}
         input_nmos_length  {Mn3} l {0.13 0.25 0.35 0.5}
         footer_width       {Mn5 Mn6} w {0.5 1 2}
-        input_footer_width {Mn7} w {0.5 1}
         output_pmos_width  {Mp4} w {0.3 0.5 1}
         output_nmos_width  {Mn4 Mn8} w {0.3 0.5 1}
     }
@@ -27,14 +36,35 @@ namespace eval sizing {
     # Static power at 0.30 V is held to half the specification's bound of
     # 100 nW, to leave room for the layout.
     variable static_limit_pw 50000
+    variable bound_v 0.30
     variable jobs 7
 
     # The screen takes a 2 ns step where the benches take 1 ns, to run twice
     # as fast. The chosen sizes are measured again with the benches as they are.
     variable screen {step=2n}
+
+    # Two falls within 1% count as equal, about the screen's own scatter.
+    variable fall_tie 0.01
+
+    variable nodes {nA nB nC nD A_N}
 }
 
 source [file join $sizing::root benches run.tcl]
+
+# CORNERS
+# Every score corner must be in the study's corner file, whole.
+proc sizing::check_corners {{path ""}} {
+    variable corners
+    variable corners_file
+    variable root
+    if {$path eq ""} {
+        set path $corners_file
+    }
+    foreach name $corners {
+        config::corner $path $name $root
+    }
+    return $path
+}
 
 # SIZES
 proc sizing::read_sizes {netlist} {
@@ -77,7 +107,9 @@ proc sizing::point {sizes} {
     return $point
 }
 
-proc sizing::write_netlist {template point path} {
+# The candidate is the template at the point's sizes, with the layout's
+# capacitors added inside the subcircuit.
+proc sizing::write_netlist {template point path {capacitors {}}} {
     variable space
     set channel [open $template]
     set text [read $channel]
@@ -92,10 +124,80 @@ proc sizing::write_netlist {template point path} {
             }
         }
     }
+    if {[llength $capacitors]} {
+        if {[regexp -all -nocase -line {^\.ends\M} $text] != 1} {
+            error "sizing: $template does not hold exactly one subcircuit"
+        }
+        regsub -nocase -line {^\.ends\M} $text "[join $capacitors \n]\n.ends" text
+    }
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# LAYOUT CAPACITANCE
+# The extracted cell's capacitors that touch the latch nodes and A_N, renamed
+# and kept between the same two nets. Net names match the schematic's, since
+# SPICE reads them without case.
+proc sizing::layout_capacitors {extracted} {
+    variable nodes
+    set text [measure::text $extracted "sizing: no extracted netlist $extracted"]
+    set wanted [lmap node $nodes {string tolower $node}]
+    set found [dict create]
+    set capacitors {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^C} $line]} {
+            continue
+        }
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]
+                || ![measure::finite $value]} {
+            error "sizing: $extracted: unreadable capacitor: $line"
+        }
+        set touched 0
+        foreach end [list [string tolower $first] [string tolower $second]] {
+            if {$end in $wanted} {
+                dict incr found $end
+                set touched 1
+            }
+        }
+        if {!$touched} {
+            continue
+        }
+        lappend capacitors "Clayout[expr {[llength $capacitors] + 1}] $first $second $value"
+    }
+    foreach node $wanted {
+        if {![dict exists $found $node]} {
+            error "sizing: $extracted has no capacitor on $node"
+        }
+    }
+    return $capacitors
+}
+
+proc sizing::write_capacitance {extracted path} {
+    set capacitors [sizing::layout_capacitors $extracted]
+    set channel [open $path w]
+    puts $channel "* Generated by study/sizing/search.tcl capacitance from $extracted"
+    puts $channel [join $capacitors \n]
+    close $channel
+}
+
+proc sizing::read_capacitance {path} {
+    set text [measure::text $path "sizing: no layout capacitance $path"]
+    set capacitors {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\*.*)?$} $line]} {
+            continue
+        }
+        if {![regexp {^Clayout\d+\s+\S+\s+\S+\s+(\S+)$} $line -> value] || ![measure::finite $value]} {
+            error "sizing: $path: unreadable capacitor: $line"
+        }
+        lappend capacitors $line
+    }
+    if {![llength $capacitors]} {
+        error "sizing: $path holds no capacitor"
+    }
+    return $capacitors
 }
 
 # CANDIDATE
@@ -103,6 +205,11 @@ proc sizing::write_netlist {template point path} {
 proc sizing::evaluate {folder netlist periods} {
     variable root
     variable corners
+    variable typical
+    variable hot
+    variable bound_v
+    variable screen
+    set config [sizing::check_corners]
     set vmin [file join $root benches vmin_mdcvs_x1.sp]
     set convert [file join $root benches convert_mdcvs_x1.sp]
     set optional {delay_rise_ns delay_fall_ns energy_fj}
@@ -110,74 +217,192 @@ proc sizing::evaluate {folder netlist periods} {
     set result [dict create]
     foreach corner $corners {
         set values [bench::run $vmin $corner $netlist [file join $folder vmin_$corner] \
-            [list periods=$periods {*}$sizing::screen] vddl_min_v]
-        dict set result $corner vddl_min_v [expr {[dict exists $values vddl_min_v] ? [dict get $values vddl_min_v] : "none"}]
-        foreach vddl {0.30 0.40} {
-            set values [bench::run $convert $corner $netlist [file join $folder convert_${corner}_$vddl] \
-                [list vddl=$vddl periods=$periods {*}$sizing::screen] $optional]
-            dict for {name value} $values {
-                dict set result $corner $vddl $name $value
-            }
+            [list periods=$periods {*}$screen] vddl_min_v $config]
+        dict set result vddl_min_v $corner [sizing::figure $values vddl_min_v]
+    }
+
+    set values [bench::run $convert $typical $netlist [file join $folder fall] \
+        [list vddl=1.20 periods=$periods {*}$screen] $optional $config]
+    dict set result fall_ns [sizing::figure $values delay_fall_ns]
+
+    foreach corner $hot {
+        set values [bench::run $convert $corner $netlist [file join $folder low_$corner] \
+            [list vddl=$bound_v periods=$periods {*}$screen] $optional $config]
+        dict set result static_pw $corner [dict get $values static_pw]
+        if {$corner eq $typical} {
+            dict set result energy_fj [sizing::figure $values energy_fj]
         }
     }
     return $result
 }
 
-# RANKING
-# A candidate is feasible when it converts somewhere on the grid at both
-# corners and meets the static power limit at 0.30 V at both. Among feasible
-# ones the worse corner's lowest VDDL decides, then the worse corner's
-# energy-delay product at 0.40 V.
+proc sizing::figure {values name} {
+    expr {[dict exists $values $name] ? [dict get $values $name] : "none"}
+}
+
+# SCORE
+# A candidate is feasible when it converts somewhere on the grid at every
+# corner, converts at 1.2 V at the typical corner, and meets the static power
+# limit at 0.30 V at both hot corners. Its score is the worst corner's lowest
+# VDDL, then the fall at 1.2 V, then the energy at 0.30 V, which is none where
+# the typical corner does not convert at 0.30 V.
 proc sizing::score {result} {
     variable corners
+    variable hot
     variable static_limit_pw
-    set vmin 0
-    set product 0
-    foreach corner $corners {
-        foreach key [list vddl_min_v [list 0.30 static_pw] [list 0.40 converts]] {
-            if {![dict exists $result $corner {*}$key]} {
-                error "sizing: the result of $corner has no [join $key { }]"
-            }
+    foreach key {vddl_min_v fall_ns energy_fj static_pw} {
+        if {![dict exists $result $key]} {
+            error "sizing: the result has no $key"
         }
-        set value [dict get $result $corner vddl_min_v]
-        if {$value eq "none"} {
-            return {}
-        }
-        if {![measure::finite $value]} {
-            error "sizing: vddl_min_v at $corner is not a number: $value"
-        }
-        if {[dict get $result $corner 0.30 static_pw] > $static_limit_pw} {
-            return {}
-        }
-        if {[dict get $result $corner 0.40 converts] != 1} {
-            return {}
-        }
-        set vmin [expr {max($vmin, $value)}]
-        set rise [dict get $result $corner 0.40 delay_rise_ns]
-        set fall [dict get $result $corner 0.40 delay_fall_ns]
-        set energy [dict get $result $corner 0.40 energy_fj]
-        set product [expr {max($product, max($rise, $fall) * $energy)}]
     }
-    return [list $vmin $product]
+
+    set feasible 1
+    set worst 0
+    foreach corner $corners {
+        if {![dict exists $result vddl_min_v $corner]} {
+            error "sizing: the result has no vddl_min_v at $corner"
+        }
+        set value [dict get $result vddl_min_v $corner]
+        if {$value eq "none"} {
+            set feasible 0
+        } elseif {![measure::finite $value]} {
+            error "sizing: vddl_min_v at $corner is not a number: $value"
+        } else {
+            set worst [expr {max($worst, $value)}]
+        }
+    }
+    foreach corner $hot {
+        if {![dict exists $result static_pw $corner]} {
+            error "sizing: the result has no static_pw at $corner"
+        }
+        set value [dict get $result static_pw $corner]
+        if {![measure::finite $value]} {
+            error "sizing: static_pw at $corner is not a number: $value"
+        }
+        if {$value > $static_limit_pw} {
+            set feasible 0
+        }
+    }
+    foreach key {fall_ns energy_fj} {
+        set value [dict get $result $key]
+        if {$value ne "none" && ![measure::finite $value]} {
+            error "sizing: $key is not a number: $value"
+        }
+    }
+    if {!$feasible || [dict get $result fall_ns] eq "none"} {
+        return {}
+    }
+    return [list $worst [dict get $result fall_ns] [dict get $result energy_fj]]
 }
 
 # An empty score is infeasible and loses to every feasible one.
 proc sizing::better {score other} {
+    variable fall_tie
     if {![llength $score]} {
         return 0
     }
     if {![llength $other]} {
         return 1
     }
-    lassign $score vmin product
-    lassign $other other_vmin other_product
+    lassign $score vmin fall energy
+    lassign $other other_vmin other_fall other_energy
     if {abs($vmin - $other_vmin) > 0.005} {
         return [expr {$vmin < $other_vmin}]
     }
-    return [expr {$product < $other_product}]
+    if {abs($fall - $other_fall) > $fall_tie * min($fall, $other_fall)} {
+        return [expr {$fall < $other_fall}]
+    }
+    return [sizing::less_energy $energy $other_energy]
 }
 
-# NEIGHBOURS
+proc sizing::less_energy {energy other} {
+    if {$energy eq "none"} {
+        return 0
+    }
+    if {$other eq "none"} {
+        return 1
+    }
+    return [expr {$energy < $other}]
+}
+
+# CHOICE
+# The rule of the study: the least fall among points whose worst corner
+# converts at the bound less the margin, or else the least worst-corner VDDL,
+# with ties going to the energy at 0.30 V. points is a dict of key and score.
+proc sizing::choose {points margin} {
+    variable bound_v
+    variable fall_tie
+    if {![measure::finite $margin]} {
+        error "sizing: the margin is not a number: $margin"
+    }
+    set limit [expr {$bound_v - $margin + 1e-9}]
+    set feasible [dict filter $points script {key score} {llength $score}]
+    if {![dict size $feasible]} {
+        error "sizing: no feasible point to choose from"
+    }
+    set within [dict filter $feasible script {key score} {expr {[lindex $score 0] <= $limit}}]
+    set chosen ""
+    if {[dict size $within]} {
+        dict for {key score} $within {
+            if {$chosen eq ""} {
+                set chosen $key
+                continue
+            }
+            lassign $score vmin fall energy
+            lassign [dict get $within $chosen] best_vmin best_fall best_energy
+            if {abs($fall - $best_fall) > $fall_tie * min($fall, $best_fall)} {
+                set take [expr {$fall < $best_fall}]
+            } else {
+                set take [sizing::less_energy $energy $best_energy]
+            }
+            if {$take} {
+                set chosen $key
+            }
+        }
+        return $chosen
+    }
+    dict for {key score} $feasible {
+        if {$chosen eq ""} {
+            set chosen $key
+            continue
+        }
+        lassign $score vmin fall energy
+        lassign [dict get $feasible $chosen] best_vmin best_fall best_energy
+        if {abs($vmin - $best_vmin) > 0.005} {
+            set take [expr {$vmin < $best_vmin}]
+        } else {
+            set take [sizing::less_energy $energy $best_energy]
+        }
+        if {$take} {
+            set chosen $key
+        }
+    }
+    return $chosen
+}
+
+# The feasible points that no other point beats in both the worst-corner
+# VDDL and the fall, in order of VDDL
+proc sizing::front {points} {
+    set feasible [dict filter $points script {key score} {llength $score}]
+    set front {}
+    dict for {key score} $feasible {
+        lassign $score vmin fall
+        set beaten 0
+        dict for {other other_score} $feasible {
+            lassign $other_score other_vmin other_fall
+            if {$other_vmin <= $vmin && $other_fall <= $fall && ($other_vmin < $vmin || $other_fall < $fall)} {
+                set beaten 1
+                break
+            }
+        }
+        if {!$beaten} {
+            lappend front [list $key $vmin $fall]
+        }
+    }
+    return [lmap entry [lsort -real -index 1 [lsort -real -index 2 $front]] {lindex $entry 0}]
+}
+
+# NEIGHBOURS AND STARTS
 proc sizing::neighbours {point} {
     variable space
     set found {}
@@ -193,12 +418,40 @@ proc sizing::neighbours {point} {
     return $found
 }
 
+# The first start is the given point. Start k moves every variable of it by
+# -2 to +2 steps, drawn with seed k, and stops at the ends of the lists.
+proc sizing::starts {point count} {
+    variable space
+    if {![string is integer -strict $count] || $count < 1} {
+        error "sizing: the start list is empty (count '$count')"
+    }
+    set starts [list $point]
+    for {set seed 2} {$seed <= $count} {incr seed} {
+        expr {srand($seed)}
+        set moved $point
+        foreach {variable devices attribute values} $space {
+            set index [lsearch -real $values [dict get $point $variable]]
+            set index [expr {min([llength $values] - 1, max(0, $index + int(rand() * 5) - 2))}]
+            dict set moved $variable [lindex $values $index]
+        }
+        lappend starts $moved
+    }
+    return $starts
+}
+
+proc sizing::spaces {} {
+    variable space
+    set found [dict create]
+    foreach {variable devices attribute values} $space {
+        dict set found $variable [list $devices $attribute $values]
+    }
+    return $found
+}
+
 # JOB POOL
 # Candidates are evaluated by child tclsh processes, a few at a time, each
 # with its own run folders and one ngspice thread.
 proc sizing::evaluate_all {tasks periods} {
-    variable jobs
-    variable script
     variable pool
     variable output
     array unset output
@@ -248,118 +501,154 @@ proc sizing::collect {channel key periods} {
 }
 
 # SEARCH
-# Coordinate descent: each round evaluates every one-step neighbour of the
-# best point and moves to the best of them if it beats the current one.
-proc sizing::search {template folder periods rounds {start {}}} {
-    set best [sizing::start_point $template $start]
+# Coordinate descent from each start in turn: each round evaluates every
+# one-step neighbour of the best point and moves to the best of them if it
+# beats the current one. A point met before is not simulated again.
+proc sizing::search {template folder periods rounds count} {
+    variable corners
+    sizing::check_corners
+    set capacitors [sizing::read_capacitance $sizing::capacitance_file]
+    set starts [sizing::starts [sizing::point [sizing::read_sizes $template]] $count]
     file delete -force $folder
     file mkdir $folder
     set log [open [file join $folder search.csv] w]
-    puts $log "round,candidate,variable,score_vddl_min_v,score_energy_delay,[join [dict keys $best] ,]"
-    set netlist [file join $folder start cell.spice]
-    sizing::write_netlist $template $best $netlist
-    set results [sizing::evaluate_all [list start [file join $folder start] $netlist] $periods]
-    set best_score [sizing::score [dict get $results start]]
-    sizing::log $log 0 start - $best_score $best
+    puts $log [join [list start round candidate variable {*}[lmap corner $corners {string cat vddl_min_v_ $corner}] \
+        worst_vddl_min_v fall_ns energy_fj {*}[lmap corner $sizing::hot {string cat static_pw_ $corner}] \
+        {*}[dict keys [lindex $starts 0]]] ,]
 
-    for {set round 1} {$round <= $rounds} {incr round} {
-        set tasks {}
-        set candidates [dict create]
-        set index 0
-        foreach {variable point} [sizing::neighbours $best] {
-            set key r${round}c[incr index]
-            set netlist [file join $folder $key cell.spice]
-            sizing::write_netlist $template $point $netlist
-            lappend tasks $key [file join $folder $key] $netlist
-            dict set candidates $key [list $variable $point]
+    set seen [dict create]
+    set found {}
+    set number 0
+    foreach start $starts {
+        incr number
+        set tasks [sizing::tasks $template $folder s${number}r0 [list - $start] $capacitors $seen]
+        dict for {key result} [sizing::evaluate_all $tasks $periods] {
+            dict set seen $start $result
         }
-        set results [sizing::evaluate_all $tasks $periods]
+        set best $start
+        set best_score [sizing::score [dict get $seen $best]]
+        sizing::log $log $number 0 s${number}r0c1 - [dict get $seen $best] $best
 
-        set moved 0
-        dict for {key entry} $candidates {
-            lassign $entry variable point
-            set score [sizing::score [dict get $results $key]]
-            sizing::log $log $round $key $variable $score $point
-            if {[sizing::better $score $best_score]} {
-                set best $point
-                set best_score $score
-                set moved 1
+        for {set round 1} {$round <= $rounds} {incr round} {
+            set candidates [sizing::neighbours $best]
+            set tasks [sizing::tasks $template $folder s${number}r$round $candidates $capacitors $seen]
+            set keys [dict create]
+            foreach {key task_folder netlist} $tasks {
+                dict set keys $key 1
+            }
+            set results [sizing::evaluate_all $tasks $periods]
+
+            set moved 0
+            set index 0
+            foreach {variable point} $candidates {
+                set key s${number}r${round}c[incr index]
+                if {[dict exists $results $key]} {
+                    dict set seen $point [dict get $results $key]
+                }
+                set result [dict get $seen $point]
+                sizing::log $log $number $round $key $variable $result $point
+                set score [sizing::score $result]
+                if {[sizing::better $score $best_score]} {
+                    set best $point
+                    set best_score $score
+                    set moved 1
+                }
+            }
+            flush $log
+            puts "start $number round $round: best $best_score"
+            if {!$moved} {
+                break
             }
         }
-        flush $log
-        puts "round $round: best $best_score"
-        if {!$moved} {
-            break
-        }
+        lappend found [list $number $best $best_score]
     }
     close $log
-    return [list $best $best_score]
-}
-
-# The template's sizes, with some variables moved to another start
-proc sizing::start_point {template pairs} {
-    set point [sizing::point [sizing::read_sizes $template]]
-    foreach pair $pairs {
-        if {![regexp {^(\w+)=([\d.]+)$} $pair -> variable value] || ![dict exists $point $variable]} {
-            error "sizing: '$pair' is not variable=value of a searched variable"
-        }
-        set values [lindex [dict get [sizing::spaces] $variable] 2]
-        if {[lsearch -real $values $value] < 0} {
-            error "sizing: $variable = $value is not among $values"
-        }
-        dict set point $variable $value
-    }
-    return $point
-}
-
-proc sizing::spaces {} {
-    variable space
-    set found [dict create]
-    foreach {variable devices attribute values} $space {
-        dict set found $variable [list $devices $attribute $values]
-    }
     return $found
 }
 
-proc sizing::log {log round key variable score point} {
-    lassign [expr {[llength $score] ? $score : {infeasible infeasible}}] vmin product
-    puts $log "$round,$key,$variable,$vmin,$product,[join [dict values $point] ,]"
+# One task a point not met before, keyed as PREFIXcINDEX
+proc sizing::tasks {template folder prefix candidates capacitors seen} {
+    set tasks {}
+    set index 0
+    foreach {variable point} $candidates {
+        set key ${prefix}c[incr index]
+        if {[dict exists $seen $point]} {
+            continue
+        }
+        set netlist [file join $folder $key cell.spice]
+        sizing::write_netlist $template $point $netlist $capacitors
+        lappend tasks $key [file join $folder $key] $netlist
+    }
+    return $tasks
+}
+
+proc sizing::log {log start round key variable result point} {
+    variable corners
+    variable hot
+    set score [sizing::score $result]
+    set worst [expr {[llength $score] ? [lindex $score 0] : "infeasible"}]
+    set row [list $start $round $key $variable]
+    foreach corner $corners {
+        lappend row [dict get $result vddl_min_v $corner]
+    }
+    lappend row $worst [dict get $result fall_ns] [dict get $result energy_fj]
+    foreach corner $hot {
+        lappend row [dict get $result static_pw $corner]
+    }
+    puts $log [join [concat $row [dict values $point]] ,]
 }
 
 # COMMAND LINE
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
-    set usage "usage: tclsh study/sizing/search.tcl search TEMPLATE FOLDER PERIODS ROUNDS ?VARIABLE=VALUE ...? | evaluate FOLDER NETLIST PERIODS"
-    set start [lassign $argv command first second periods rounds]
-    if {$periods eq "" || ![string is integer -strict $periods]} {
+    set usage "usage: tclsh study/sizing/search.tcl search TEMPLATE FOLDER PERIODS ROUNDS STARTS | evaluate FOLDER NETLIST PERIODS | candidate TEMPLATE NETLIST | capacitance EXTRACTED OUTPUT"
+    set arguments [lassign $argv command]
+    set counts [dict create search 5 evaluate 3 candidate 2 capacitance 2]
+    if {![dict exists $counts $command] || [llength $arguments] != [dict get $counts $command]} {
         puts stderr $usage
         exit 2
     }
     switch -- $command {
         search {
-            if {![string is integer -strict $rounds]} {
+            lassign $arguments template folder periods rounds count
+            if {![string is integer -strict $periods] || ![string is integer -strict $rounds]} {
                 puts stderr $usage
                 exit 2
             }
-            if {[catch {sizing::search $first $second $periods $rounds $start} found]} {
+            if {[catch {sizing::search $template $folder $periods $rounds $count} found]} {
                 puts stderr $found
                 exit 1
             }
-            lassign $found best score
-            puts "best score $score"
-            foreach {variable value} $best {
-                puts [format "%-20s %s" $variable $value]
+            foreach entry $found {
+                lassign $entry number best score
+                puts "start $number: best score $score"
+                foreach {variable value} $best {
+                    puts [format "    %-20s %s" $variable $value]
+                }
             }
         }
         evaluate {
-            if {[catch {sizing::evaluate $first $second $periods} result]} {
+            lassign $arguments folder netlist periods
+            if {[catch {sizing::evaluate $folder $netlist $periods} result]} {
                 puts stderr $result
                 exit 1
             }
             puts $result
         }
-        default {
-            puts stderr $usage
-            exit 2
+        candidate {
+            lassign $arguments template netlist
+            if {[catch {
+                set capacitors [sizing::read_capacitance $sizing::capacitance_file]
+                sizing::write_netlist $template [sizing::point [sizing::read_sizes $template]] $netlist $capacitors
+            } message]} {
+                puts stderr $message
+                exit 1
+            }
+        }
+        capacitance {
+            if {[catch {sizing::write_capacitance {*}$arguments} message]} {
+                puts stderr $message
+                exit 1
+            }
         }
     }
 }

@@ -1,0 +1,34 @@
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {vddl = 1.2}
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+params = {vddl = 1.2}
+
+[[corner]]
+name = "typ_1p20V_n40C"
+process = "tt"
+vdd = 1.2
+temp = "cold"
+params = {vddl = 1.2}
+
+[[corner]]
+name = "sf_1p20V_n40C"
+process = "sf"
+vdd = 1.2
+temp = -40
+params = {vddl = 1.2}
+
+[[corner]]
+name = "slow_1p08V_n40C"
+process = "ss"
+vdd = 1.08
+temp = -40
+params = {vddl = 1.2}

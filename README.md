@@ -31,7 +31,8 @@ The shifter studies are run on their own, since they are reports rather than che
     make bench-wiring         # Mp7 and Mp8 as series headers and as parallel trims (also run by make test)
     make -j8 sweep            # the VDDL sweep of both shifters, written to doc/results_sweep.rst
     make study-characterisation   # the time-step and hold study of doc/characterisation.rst
-    tclsh study/sizing/search.tcl search NETLIST FOLDER PERIODS ROUNDS   # the sizing search of doc/shifter.rst
+    make study-cold           # the vmin deck and both convert decks at the five study corners, on the extracted shifter
+    tclsh study/sizing/search.tcl search NETLIST FOLDER PERIODS ROUNDS STARTS   # the sizing search of doc/shifter.rst
 
 `make block` builds the shifter bank alone (`doc/block.rst`), placed and routed by OpenROAD beside kit flip-flops, into `build/block/`.
 
@@ -51,7 +52,7 @@ The shifter studies are run on their own, since they are reports rather than che
 | char/ | the Tcl characteriser and the Liberty and Verilog writers |
 | lib/, verilog/ | generated Liberty and Verilog views, with the low-VDDL models in `verilog/vddl0p21/` |
 | benches/ | ngspice decks run by signoff and by our own scripts |
-| study/ | the device-role sweep and the sizing search |
+| study/ | the device-role sweep, the sizing search, the cold-corner study and their corners |
 | flow/ | the shifter bank and its OpenROAD flow, with the VDDL pass and the double-row fill |
 | checks/ | the project's own checks (template, rails, KLayout LVS with the kit's deck, pin access and route violations in OpenROAD) |
 | tests/ | tcltest suites, with our own inputs in `tests/cases/` |
