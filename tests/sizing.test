@@ -176,6 +176,20 @@ test sizing-round-trip {a written candidate reads back as the same point} -body 
     expr {[sizing::point [sizing::read_sizes $path]] eq $point}
 } -result 1
 
+test sizing-fingers {the pull-downs take the drawn finger count} -body {
+    set point [sizing::point [sizing::read_sizes $template]]
+    set counts {}
+    foreach width {1 3 8} {
+        set path [file join $scratch fingers_$width.spice]
+        sizing::write_netlist $template [dict replace $point pull_down_width $width] $path
+        set channel [open $path]
+        regexp {\nXMn2 [^\n]* ng=(\d+)} [read $channel] -> count
+        close $channel
+        lappend counts $count
+    }
+    set counts
+} -result {1 4 10}
+
 test sizing-neighbours-ends {a variable at the end of its list steps one way only} -body {
     set point [sizing::point [sizing::read_sizes $template]]
     llength [lsearch -all [sizing::neighbours $point] cross_width]

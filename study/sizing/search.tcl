@@ -47,6 +47,12 @@ namespace eval sizing {
     variable fall_tie 0.01
 
     variable nodes {nA nB nC nD A_N}
+
+    # The layout draws Mn1 and Mn2 as fingers of about 0.80 um, and the kit's
+    # model takes a single finger's junctions as more than twice those drawn,
+    # which doubles the static power at ss 125 C (doc/results.rst). The
+    # candidate gives them the drawn finger count.
+    variable fingers {Mn1 0.8 Mn2 0.8}
 }
 
 source [file join $sizing::root benches run.tcl]
@@ -124,6 +130,13 @@ proc sizing::write_netlist {template point path {capacitors {}}} {
             }
         }
     }
+    dict for {device finger} $sizing::fingers {
+        set width [dict get $point [sizing::variable_of $device w]]
+        set count [expr {max(1, round($width / $finger))}]
+        if {![regsub "(\\nX$device\\s\[^\\n\]*\\sng=)\\d+" $text "\\1$count" text]} {
+            error "sizing: $template has no ng on X$device"
+        }
+    }
     if {[llength $capacitors]} {
         if {[regexp -all -nocase -line {^\.ends\M} $text] != 1} {
             error "sizing: $template does not hold exactly one subcircuit"
@@ -134,6 +147,16 @@ proc sizing::write_netlist {template point path {capacitors {}}} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+proc sizing::variable_of {device attribute} {
+    variable space
+    foreach {variable devices kind values} $space {
+        if {$device in $devices && $kind eq $attribute} {
+            return $variable
+        }
+    }
+    error "sizing: no variable sets $attribute of $device"
 }
 
 # LAYOUT CAPACITANCE
