@@ -52,6 +52,7 @@ include benches/benches.mk
 include study/device_roles/device_roles.mk
 include study/characterisation/characterisation.mk
 include study/cold/cold.mk
+include study/sizing/sizing.mk
 include flow/flow.mk
 
 # TESTS

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one review before any design work, working only from the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells.
+The plan went through one review before any design work, working only from the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells. T1 to T3 came from runs on the extracted shifter and from reading the kit's LVS deck, after the five central cells were drawn and routed. U1 to U5 came from a third review of the brief, the plan and its changes for the cold sizing, the redraw, x2, the row LVS and the antenna check, which worked the cases through without simulating.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,51 @@ The plan went through one review before any design work, working only from the b
      - make test runs both configurations and fails when either fails. The shorted-diode fault is a fault of peerrail_vmin.toml, beside the row that converts at 0.21 V, and doc/ci.rst times both runs.
      - CI running signoff run on both configurations. The shorted-diode fault is not caught, since the cell with shorted diodes still converts at 0.21 V, and it stands as a finding on the pending list
      - yes
+   * - T1
+     - ls_mdcvs_en_x1 was sized at tt 25 C and ss 125 C only. On the extracted cell, with the vmin deck, the lowest converting VDDL is 0.29 V at tt -40 C and 0.42 V at ss 1.08 V -40 C, where the convert deck fails at 0.30 V and 0.40 V and converts at 0.45 V with an 840 ns fall.
+     - high
+     - A second sizing search scores the worst of five study corners, the cold ones among them, and the cell is redrawn at the point that it chooses.
+     - ``make study-cold`` on the extracted cell, and a row in signoff/pending for each study corner above 0.30 V, which the study's report checks
+     - yes
+   * - T2
+     - With VDDL at 1.2 V, Y falls in 79 ns at tt and 207 ns at ss, because every 1.2 V arc waits for the weak Mp1 and Mp2 (0.15/6 um). At L = 1 um the fall is 14.6 ns for 50 mV more of lowest VDDL.
+     - medium
+     - The fall at 1.2 V is the search's first tie-break, and the trade between it and the lowest VDDL is published as a front.
+     - the front in doc/shifter.rst (yes), and the Liberty arcs of the redrawn cell (not yet)
+     - part
+   * - T3
+     - The kit's KLayout LVS deck purges a circuit without devices, so fill2h_1 and vddl_tap2h can never be compared alone, and the two exceptions could never be closed for a release.
+     - medium
+     - The deck also runs on an abutted row of every double-height cell.
+     - the row in ``make check-klayout-lvs``, with a planted VDD-to-VSS short in a filler
+     - no
+   * - U1
+     - sf 1.2 V -40 C already needs 0.31 V, and a stronger pull-up for a faster fall hurts that corner first, yet a first draft of the score left it out.
+     - high
+     - sf 1.2 V -40 C is the fifth study corner, in the score, the report and the pending list.
+     - ``make study-cold`` and the sizing search at five corners, with tests that a missing or garbled corner fails
+     - yes
+   * - U2
+     - After a long sleep the leaking pull-ups and trims can lift both sides of the latch towards VDD. With A held high, nA high turns Mn4 on as Mn8 turns on, so Y can dip for about one conversion delay. A bench that changes A during a short sleep, or starts from the stale latch with .ic, never sees it.
+     - high
+     - wake_mdcvs_x1 also starts from the long-sleep state with A high and with A low, prints y_dip_v, and an own row holds Y at 90% of VDD or more. A dip stays a pending finding and the design is not weakened to hide it.
+     - wake_mdcvs_x1 and its second deck at every corner
+     - no
+   * - U3
+     - Moving the latch drawing into procedures that x1 and x2 share breaks the planted patches, and a patch in a shared procedure would short the diodes of x2 as well.
+     - medium
+     - The patches change only x1's own script and schematic.
+     - swap_a_en and short_diode in CI, and a test that x2's extracted netlist is unchanged in the patched copy
+     - no
+   * - U4
+     - The fall and the lowest VDDL trade one way, so a rule that takes the fastest point under 0.30 V lands at 0.29 to 0.30 V on an estimate that extraction has raised by 30 mV before.
+     - medium
+     - The estimate is calibrated on today's sizes against the extracted cell at every study corner, and the point is chosen at 0.30 V less the largest gap.
+     - the calibration table in doc/shifter.rst (yes), and ``make study-cold`` on the redrawn cell (not yet)
+     - part
+   * - U5
+     - The row cannot catch a broken tap, because VDDL meets no neighbour, and a tap whose island lost its tie contact becomes a floating net that the deck purges.
+     - medium
+     - The row carries the Metal3 VDDL strap with Via2 over the tap and a shifter, and its netlist joins their VDDL. A tap shorted to VSS must fail. The lost tie contact is written as a case and listed as a miss if nothing catches it.
+     - the row's planted cases in tests
+     - no

@@ -64,6 +64,17 @@ The lowest converting VDDL of ls_mdcvs_en_x1 rises by 30 mV at tt 25 C, to 0.21 
 
 Static power falls to less than half of the schematic figure. The schematic gives Mn1 and Mn2 as one finger of 8 um each, for which the kit's model estimates the drain and source junctions itself, while the extracted netlist carries the drawn junctions of ten 0.80 um fingers. We checked this with a second run of the static bench on the schematic netlist with ng = 10 on Mn1 and Mn2 (``tclsh benches/run.tcl benches/convert_mdcvs_x1.sp CORNER NETLIST FOLDER vddl=0.3``): it gives 1884 pW at tt and 21310 pW at ss, within 1% of the extracted figures.
 
+Cold corners
+------------
+
+The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run at commit 75cffbf:
+
+.. include:: cold_extracted.rst
+
+At tt 25 C and ss 125 C the study repeats signoff's own spec run on the same layout to every digit that signoff prints (0.21 and 0.11 V, 64.86566 fJ and 41.67464 fJ, 1903.2 and 21292.96 pW, 262.3411 ns for the fall at 0.30 V at ss), which checks the study's decks and options against signoff's.
+
+The cell misses the specification's 0.30 V at two study corners, 0.31 V at sf 1.2 V -40 C and 0.42 V at ss 1.08 V -40 C. Both stand as rows in ``signoff/pending``, and the report step fails when a corner above 0.30 V has no row there or a row names a corner that meets it. At both corners the cell does not convert at 0.30 V, so there is no energy there. The fall with VDDL at 1.2 V takes 744 ns at ss 1.08 V -40 C, where the weak Mp1 and Mp2 run from 1.08 V in the cold. The second sizing in ``doc/shifter.rst`` is aimed at both.
+
 Area
 ----
 

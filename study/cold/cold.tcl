@@ -144,7 +144,7 @@ proc cold::write_report {rows path title} {
     set body {}
     foreach row $rows {
         lappend body [list [dict get $row corner] \
-            [cold::text [dict get $row vddl_min_v] [expr {[cold::above $row] ? " (above)" : ""}]] \
+            [cold::volts [dict get $row vddl_min_v] [expr {[cold::above $row] ? " (above)" : ""}]] \
             [cold::text [dict get $row fall_ns]] [cold::text [dict get $row rise_ns]] \
             [cold::text [dict get $row energy_fj]] [cold::text [dict get $row static_pw]]]
     }
@@ -153,6 +153,13 @@ proc cold::write_report {rows path title} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+proc cold::volts {value suffix} {
+    if {$value eq "none"} {
+        return "none$suffix"
+    }
+    return "[format %.2f $value]$suffix"
 }
 
 proc cold::text {value {suffix ""}} {

@@ -364,37 +364,28 @@ proc sizing::choose {points margin} {
         error "sizing: no feasible point to choose from"
     }
     set within [dict filter $feasible script {key score} {expr {[lindex $score 0] <= $limit}}]
-    set chosen ""
     if {[dict size $within]} {
-        dict for {key score} $within {
-            if {$chosen eq ""} {
-                set chosen $key
-                continue
-            }
-            lassign $score vmin fall energy
-            lassign [dict get $within $chosen] best_vmin best_fall best_energy
-            if {abs($fall - $best_fall) > $fall_tie * min($fall, $best_fall)} {
-                set take [expr {$fall < $best_fall}]
-            } else {
-                set take [sizing::less_energy $energy $best_energy]
-            }
-            if {$take} {
-                set chosen $key
-            }
-        }
-        return $chosen
+        return [sizing::least $within 1 $fall_tie 0]
     }
-    dict for {key score} $feasible {
+    return [sizing::least $feasible 0 0 0.005]
+}
+
+# The key of the least score element at index. Values closer than the
+# relative or absolute tie go to the energy at 0.30 V.
+proc sizing::least {points index relative absolute} {
+    set chosen ""
+    dict for {key score} $points {
         if {$chosen eq ""} {
             set chosen $key
             continue
         }
-        lassign $score vmin fall energy
-        lassign [dict get $feasible $chosen] best_vmin best_fall best_energy
-        if {abs($vmin - $best_vmin) > 0.005} {
-            set take [expr {$vmin < $best_vmin}]
+        set best [dict get $points $chosen]
+        set value [lindex $score $index]
+        set best_value [lindex $best $index]
+        if {abs($value - $best_value) > max($absolute, $relative * min($value, $best_value))} {
+            set take [expr {$value < $best_value}]
         } else {
-            set take [sizing::less_energy $energy $best_energy]
+            set take [sizing::less_energy [lindex $score 2] [lindex $best 2]]
         }
         if {$take} {
             set chosen $key

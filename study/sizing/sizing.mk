@@ -1,0 +1,16 @@
+SIZING_TEMPLATE := build/netlist/ls_mdcvs_en_x1.spice
+SIZING_DIR := build/study/sizing/cold
+SIZING_PERIODS := 4
+SIZING_ROUNDS := 6
+SIZING_STARTS := 3
+
+.PHONY: study-sizing sizing-front
+
+# The search runs for hours on seven ngspice jobs, and its log stays in SIZING_DIR.
+study-sizing: $(SIZING_TEMPLATE)
+	tclsh study/sizing/search.tcl search $< $(SIZING_DIR) $(SIZING_PERIODS) $(SIZING_ROUNDS) $(SIZING_STARTS)
+
+# The front calibrates on make study-cold, so that runs first.
+sizing-front: $(SIZING_DIR)/search.csv $(call cold_results,extracted) study/sizing/front.tcl study/sizing/search.tcl
+	tclsh study/sizing/front.tcl $(SIZING_DIR)/search.csv $(SIZING_TEMPLATE) doc/sizing_front.rst doc/sizing_front.svg \
+		study/sizing/chosen.spice "sizing search" $(call cold_results,extracted)

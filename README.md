@@ -32,7 +32,8 @@ The shifter studies are run on their own, since they are reports rather than che
     make -j8 sweep            # the VDDL sweep of both shifters, written to doc/results_sweep.rst
     make study-characterisation   # the time-step and hold study of doc/characterisation.rst
     make study-cold           # the vmin deck and both convert decks at the five study corners, on the extracted shifter
-    tclsh study/sizing/search.tcl search NETLIST FOLDER PERIODS ROUNDS STARTS   # the sizing search of doc/shifter.rst
+    make study-sizing         # the sizing search over the five study corners, for hours on seven jobs
+    make sizing-front         # its front, calibration and chosen point, after make study-cold (doc/shifter.rst)
 
 `make block` builds the shifter bank alone (`doc/block.rst`), placed and routed by OpenROAD beside kit flip-flops, into `build/block/`.
 
