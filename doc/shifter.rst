@@ -37,6 +37,8 @@ In the parallel wiring the trims hardly move the lowest converting VDDL. In the 
 Sizing
 ------
 
+The cell as drawn carries the sizes of a first search, which scored tt 25 C and ss 125 C only. A second search adds the cold corners and is described in the next section. Its result is drawn in a later change, so the sizes below are still the ones in the schematic and the layout.
+
 Device roles come from ``doc/device_roles.rst``. The low-Vt role is the 0.35 um NMOS and the 0.13 um PMOS, the high-Vt role the 0.13 um NMOS and the 0.5 um PMOS, and W sets strength. The sizes were then found by ``study/sizing/search.tcl``, a coordinate descent over 14 variables. Each variable moves one group of devices that stay equal (Mn1 and Mn2 together, for example) through a list of widths or lengths. Each round evaluates every one-step neighbour of the best point and moves to the best of them, and the search stops when no neighbour is better.
 
 A candidate is scored as follows:
@@ -56,7 +58,7 @@ role mapping      0.35 V to 0.24 V       10, then stopped
 wide pull-downs   0.17 V throughout      8
 ================  =====================  =====================
 
-The commands that repeat them are::
+The commands that repeat them, with ``study/sizing/search.tcl`` as it stood at commit dea23bb, are::
 
     tclsh study/sizing/search.tcl search tests/cases/sizing_cell.spice build/study/sizing/draft 4 10
     tclsh study/sizing/search.tcl search tests/cases/sizing_cell.spice build/study/sizing/explored 4 12 \
@@ -93,6 +95,103 @@ Mp9        output pull-up in sleep      high Vt    0.3       0.5       holds Y a
 Note that Mn1, Mn2 and Mn3 ended at other lengths than the 0.35 um of the low-Vt role. Near 0.4 um the NMOS current per gate area at 0.30 V is flat (``doc/device_roles.rst``), so the search traded along that plateau for static power and balance.
 
 The chosen point sits at an edge. Of the 22 neighbours in round 8, 12 raise the lowest VDDL by 10 to 30 mV. Layout parasitics on nA to nD will slow the latch, so the lowest VDDL of the extracted cell is expected to be higher than the schematic's. The margin to the specification's 0.30 V is what we keep for that.
+
+Second sizing with the cold corners
+-----------------------------------
+
+On the extracted cell the first sizing misses the specification's 0.30 V at two cold corners, 0.31 V at sf 1.2 V -40 C and 0.42 V at ss 1.08 V -40 C (``make study-cold``, ``doc/results.rst``). Its fall with VDDL at 1.2 V is also slow, 102 ns at tt 25 C, and that fall sets every 1.2 V arc in Liberty. The second search scores the cold corners and takes the fall as its first tie-break, so that the trade between the two is out in the open. It picks a point and reports it. The cell is redrawn at that point in a later change.
+
+Study corners
+~~~~~~~~~~~~~
+
+``study/corners.toml`` holds the five study corners, which both this search and ``make study-cold`` read. They are not signoff corners.
+
+================  =======  ========  ===========  ============================================================
+corner            process  VDD (V)   temp (C)     why it is there
+================  =======  ========  ===========  ============================================================
+typ_1p20V_25C     tt       1.2       25           the CI corner that sets the lowest VDDL today
+slow_1p08V_125C   ss       1.08      125          the CI corner with the most leakage
+typ_1p20V_n40C    tt       1.2       -40          the cold end of the paper's sweep (Section 5)
+sf_1p20V_n40C     sf       1.2       -40          the weakest pull-downs against the strongest pull-ups
+slow_1p08V_n40C   ss       1.08      -40          the worst corner of the extracted cell
+================  =======  ========  ===========  ============================================================
+
+Score
+~~~~~
+
+The rule below was committed with the search at 75cffbf, before it ran.
+
+- A candidate is feasible when it converts somewhere on the grid at all five corners, converts with VDDL at 1.2 V at tt 25 C, and keeps its static power at 0.30 V within 50 nW at tt 25 C and ss 125 C, the hot corners where the pull-downs leak most.
+- The worst corner's lowest converting VDDL ranks first. Two values on the same 10 mV step are equal.
+- Next comes the fall delay with VDDL at 1.2 V at tt 25 C. Two falls within 1% count as equal, so that the energy decides between points of nearly the same fall.
+- Last comes the energy per transition at 0.30 V at tt 25 C.
+
+Each candidate runs ``benches/vmin_mdcvs_x1.sp`` at the five corners and ``benches/convert_mdcvs_x1.sp`` three times, at 1.2 V at tt 25 C and at 0.30 V at both hot corners. The screen takes 4 periods instead of 20 and a 2 ns step instead of 1 ns.
+
+The search space is that of the first search with three changes. Mp1 and Mp2 may take L = 1.5 and 3 um as well, so that the trade with the fall has finer steps. The length of Mp3 (0.13 to 0.35 um) and of the trims Mp7 and Mp8 (0.13 to 0.5 um) are new variables, so that the search can also trade the input stage's threshold and the trims' leakage. Mn7 is left out, because in the first search its width moved no figure by more than 0.01%.
+
+The candidate sees the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each candidate netlist is the schematic at the candidate's sizes with two additions from the layout.
+
+- The 43 capacitors of the extracted cell that have an end on nA, nB, nC, nD or A_N. ``tclsh study/sizing/search.tcl capacitance build/extracted/ls_mdcvs_en_x1.spice study/sizing/layout_capacitance.spice`` copied them from the netlist that ``signoff extract`` writes from the layout, which has not changed since fdce723. They stay between the same two nets, so that couplings such as nC to nD (0.81 fF) and EN to nA (2.06 fF) keep their Miller effect. Summed over all their ends they are 4.82 fF on nA, 2.88 fF on nB, 4.80 fF on nC, 3.35 fF on nD and 3.05 fF on A_N. They do not scale with the candidate's sizes.
+- Mn1 and Mn2 take the drawn finger count, W / 0.80 um rounded. With one finger the kit's model takes junctions of more than twice the drawn area, which doubles the static power at ss 125 C (``doc/results.rst``), and that would have kept the search away from wider pull-downs for no reason.
+
+Calibration
+~~~~~~~~~~~
+
+Before the search chose anything, its own screen ran today's sizes through the candidate netlist, as its first point, and ``make study-cold`` ran the extracted cell with the full benches. The largest gap over the corners is the margin that the rule keeps below 0.30 V. ``make sizing-front`` writes the table:
+
+.. include:: sizing_front_calibration.rst
+
+The screen on the candidate netlist gives the extracted cell's lowest VDDL at all five corners, so the margin is 0 V. The static power at 0.30 V agrees as well, 21310 pW on the candidate against 21293 pW extracted at ss 125 C, and the fall at 1.2 V at tt 25 C is 103 ns against 102 ns.
+
+Starts
+~~~~~~
+
+One candidate took 119 s on one core at five corners (``tclsh study/sizing/search.tcl evaluate`` on today's sizes, with other runs sharing the machine). A round of about 23 one-step neighbours on 7 jobs should then take about 7 minutes. We set 3 starts of at most 6 rounds each, which bounds the search at 21 rounds when each start's own point counts as one. The first start is today's sizes. Starts 2 and 3 move every variable of today's sizes by -2 to +2 steps of its list, drawn by Tcl's rand with seeds 2 and 3. A point already met is not simulated again.
+
+The search ran at 906589d as ``tclsh study/sizing/search.tcl search build/netlist/ls_mdcvs_en_x1.spice build/study/sizing/cold 4 6 3``, which ``make study-sizing`` repeats, on 7 jobs of one ngspice thread each.
+
+Front
+~~~~~
+
+The search simulated 358 points. 7 of them never converted at ss 1.08 V -40 C, not even with VDDL at 1.2 V, and none failed the static screen. At every one of the other 351 points, ss 1.08 V -40 C was the worst corner. Start 1 walked from today's 0.42 V down to 0.30 V in three rounds and then traded energy at 0.30 V for three more, and it stopped at its limit of 6 rounds. Start 2 began with strong pull-ups (Mp1 and Mp2 at 0.5/3 um) and a 41 ns fall at 0.48 V, and it held 0.36 V from its second round on while the fall went down to 39 ns. Start 3 reached 0.30 V in five rounds with a slower fall (135 ns). Rounds of 19 to 23 neighbours took 4 to 7 minutes each, and the whole search 101 minutes.
+
+``make sizing-front`` (``study/sizing/front.tcl``) reads the search log and writes the front, the plot and the netlist of the chosen point. The table holds every visited point that no other point beats in both the worst-corner VDDL and the fall at 1.2 V, and the chosen point. Static power is the larger of the two hot corners.
+
+.. include:: sizing_front.rst
+
+.. image:: sizing_front.svg
+
+Along the front, each 10 mV of worst-corner VDDL buys a faster fall. From 0.30 V to 0.33 V the fall goes from 105 ns to 62 ns, and only at 0.39 V does it reach 27 ns. A fall near 25 ns at 0.30 V or below was not found from any of the three starts.
+
+Chosen point
+~~~~~~~~~~~~
+
+The rule, fixed before the run: take the least fall at 1.2 V among the points whose worst-corner lowest VDDL is at most 0.30 V less the margin. If there is none, take the least worst-corner lowest VDDL. Ties go to the energy at 0.30 V. With a margin of 0 V, two points qualify, s1r5c13 and s1r6c12. Their falls of 105.0 and 106.0 ns are within 1% of each other, so the energy decides, 192 fJ against 111 fJ, and s1r6c12 is the chosen point. ``study/sizing/chosen.spice`` is its candidate netlist.
+
+=========  ===========================  ==================  ===================  ==================================================
+device     function                     today W/L (um)      chosen W/L (um)      effect of the move in the search log
+=========  ===========================  ==================  ===================  ==================================================
+Mn3        input inverter, VSS side     0.5/0.25            1/0.13               L: ss -40 C from 0.42 to 0.32 V (round 1), energy
+                                                                                  65 to 155 fJ. W: energy 187 to 112 fJ (round 5)
+Mp3        input inverter, VDDL side    6/0.13              4/0.13               energy 112 to 111 fJ (round 6)
+Mn1, Mn2   pull-downs                   8/0.5               8/0.8                ss -40 C from 0.32 to 0.31 V (round 2)
+Mp7, Mp8   off-biased trims             2/0.13              4/0.13               ss -40 C from 0.31 to 0.30 V (round 3)
+Mn4, Mn8   output pull-down and footer  0.5/0.13            1/0.13               fall 107 to 106 ns (round 4)
+=========  ===========================  ==================  ===================  ==================================================
+
+Every other device keeps today's size, Mp1 and Mp2 at 0.15/6 um among them.
+
+``make study-cold-chosen`` runs the chosen netlist through the full benches at the five study corners, as ``make study-cold`` runs the extracted cell. This is the schematic with the layout capacitance of today's cell, not a redrawn layout:
+
+.. include:: cold_chosen.rst
+
+The full benches agree with the screen to 10 mV, 0.19 V against 0.20 V at tt 25 C and the same figure at the other four corners, and every study corner converts at 0.30 V or below in the vmin deck. The price is energy. At 0.30 V and tt 25 C a transition takes 111 fJ against today's 65 fJ. In the search log the energy rose with the shorter Mn3 of round 1 and fell back part of the way with its wider W in round 5. Static power at ss 125 C rises from 21.3 to 25.2 nW.
+
+At ss 1.08 V -40 C the chosen point sits on the edge. The vmin deck finds 0.30 V and fails 0.29 V, while the convert deck at 0.30 V fails its first edge there: Y reaches only 0.62 V at the end of the first high half period, from the settled state, and every later edge converts. The vmin deck runs the same check at 0.30 V after a reset from its earlier trials and passes it. We have not traced why the two first edges differ. There is no room left at that corner, and the fall at 1.2 V there is 754 ns of a 1 us half period.
 
 The reference ls_dcvs_x1
 ------------------------
@@ -150,10 +249,12 @@ The EN point at x = 15.36 um lies on a 0.16 um Metal1 wire, where OpenROAD's rou
 Known weaknesses
 ----------------
 
-- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. The delay is about 80 ns at tt 25 C and about 200 ns at ss 125 C even at VDDL = 1.2 V, against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL, and the search log shows the trade (L = 4 um for Mp1 and Mp2 gives 0.19 V at 40% less energy-delay product).
+- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell it takes 102 ns at tt 25 C, 239 ns at ss 125 C and 744 ns at ss 1.08 V -40 C even at VDDL = 1.2 V (``make study-cold``), against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL. The second sizing's front shows the trade, and no visited point at or below 0.30 V falls faster than 105 ns at tt 25 C.
+- On the extracted cell the lowest converting VDDL is 0.31 V at sf 1.2 V -40 C and 0.42 V at ss 1.08 V -40 C, above the specification's 0.30 V at two study corners. The chosen point of the second sizing brings both to 0.30 V or below on the schematic with today's layout capacitance, with no room at ss 1.08 V -40 C, where the convert deck at 0.30 V still fails its first edge.
+- The second sizing's layout capacitance is today's and does not follow the candidate's sizes, so the redrawn cell can land higher than the chosen point's figures. Today's cell gave a calibration gap of 0 V at every study corner, which says nothing yet about a layout with other device sizes.
 - Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound.
 - The sizes were chosen on the schematic with a 4-period screen. For the chosen sizes the screen gave 0.17 V at tt 25 C and the full 20-period bench gives 0.18 V. After extraction the lowest converting VDDL is 0.21 V at tt 25 C (``doc/results.rst``), 90 mV inside the specification's bound.
 - A of ls_mdcvs_en_x1 has exactly two on-grid access points, the least that the pin access check allows, and EN has one more only through the overhanging point above.
 - Long poly lines carry EN (about 7 um), nC and nD (about 4 um each) and nA to Mn4 (about 5 um) in ls_mdcvs_en_x1, and A, A_N and nA (about 4 um each) in ls_dcvs_x1. signoff's extraction keeps capacitance only, so their resistance is in no figure.
 - Each contact column of Mn1 and Mn2 holds one contact, and Mp3's drain in ls_mdcvs_en_x1 has one contact about 1.7 um from the far end of its fingers.
-- The search is local. Its better start came from a hand search, and other starts may hold better points.
+- Both searches are local. The first one's better start came from a hand search, and the second one had three starts, a count set by the time of one candidate. Other starts may hold better points, for example a fall near 25 ns at 0.30 V, which none of the three found.

@@ -43,7 +43,7 @@ namespace eval sizing {
     # as fast. The chosen sizes are measured again with the benches as they are.
     variable screen {step=2n}
 
-    # Two falls within 1% count as equal, about the screen's own scatter.
+    # Two falls within 1% count as equal, so that the energy can decide.
     variable fall_tie 0.01
 
     variable nodes {nA nB nC nD A_N}

@@ -34,6 +34,7 @@ The shifter studies are run on their own, since they are reports rather than che
     make study-cold           # the vmin deck and both convert decks at the five study corners, on the extracted shifter
     make study-sizing         # the sizing search over the five study corners, for hours on seven jobs
     make sizing-front         # its front, calibration and chosen point, after make study-cold (doc/shifter.rst)
+    make study-cold-chosen    # the chosen point through the same benches as make study-cold
 
 `make block` builds the shifter bank alone (`doc/block.rst`), placed and routed by OpenROAD beside kit flip-flops, into `build/block/`.
 
