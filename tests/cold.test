@@ -84,6 +84,12 @@ test cold-rows-other-corner {a result at a corner that is not a study corner fai
     cold::rows [cold::gather [concat $paths $path]] $corners
 } -returnCodes error -match glob -result {*nokit_corner is not a study corner}
 
+test cold-rows-unknown-job {a result of an unknown job fails} -body {
+    set path [file join $scratch unknown_job.txt]
+    measure::write_result $path {job sweep corner typ_1p20V_25C vddl_min_v 0.2}
+    cold::gather [list $path]
+} -returnCodes error -match glob -result {*unknown job sweep}
+
 test cold-rows-garbled {a lowest VDDL that is not a number fails} -body {
     rows garbled {0.21 0.11 0.2g 0.31 0.42}
 } -returnCodes error -match glob -result {*vddl_min_v at typ_1p20V_n40C is not a number*}

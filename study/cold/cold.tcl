@@ -46,6 +46,9 @@ proc cold::gather {paths} {
         }
         set job [dict get $result job]
         set corner [dict get $result corner]
+        if {![dict exists $cold::jobs $job]} {
+            error "cold: $path holds an unknown job $job"
+        }
         if {[dict exists $table $corner $job]} {
             error "cold: $job at $corner is given twice"
         }
@@ -162,11 +165,11 @@ proc cold::volts {value suffix} {
     return "[format %.2f $value]$suffix"
 }
 
-proc cold::text {value {suffix ""}} {
+proc cold::text {value} {
     if {$value eq "none"} {
         return "none"
     }
-    return "[bench::digits $value]$suffix"
+    return [bench::digits $value]
 }
 
 proc cold::table {header body} {
