@@ -170,7 +170,7 @@ Along the front, each 10 mV of worst-corner VDDL buys a faster fall. From 0.30 V
 Chosen point
 ~~~~~~~~~~~~
 
-The rule, fixed before the run: take the least fall at 1.2 V among the points whose worst-corner lowest VDDL is at most 0.30 V less the margin. If there is none, take the least worst-corner lowest VDDL. Ties go to the energy at 0.30 V. With a margin of 0 V, two points qualify, s1r5c13 and s1r6c12. Their falls of 105.0 and 106.0 ns are within 1% of each other, so the energy decides, 192 fJ against 111 fJ, and s1r6c12 is the chosen point. ``study/sizing/chosen.spice`` is its candidate netlist.
+The rule was fixed before the run. It takes the least fall at 1.2 V among the points whose worst-corner lowest VDDL is at most 0.30 V less the margin. If there is none, it takes the least worst-corner lowest VDDL. Ties go to the energy at 0.30 V. With a margin of 0 V, 50 visited points qualify. The fastest fall among them is 105.4 ns (s1r5c13), and the falls within 1% of it count as equal, so the energy decides. s1r6c12 falls in 106.0 ns with 111 fJ, against 192 fJ for s1r5c13, and is the chosen point. ``study/sizing/chosen.spice`` is its candidate netlist.
 
 =========  ===========================  ==================  ===================  ==================================================
 device     function                     today W/L (um)      chosen W/L (um)      effect of the move in the search log
@@ -191,7 +191,7 @@ Every other device keeps today's size, Mp1 and Mp2 at 0.15/6 um among them.
 
 The full benches agree with the screen to 10 mV, 0.19 V against 0.20 V at tt 25 C and the same figure at the other four corners, and every study corner converts at 0.30 V or below in the vmin deck. The price is energy. At 0.30 V and tt 25 C a transition takes 111 fJ against today's 65 fJ. In the search log the energy rose with the shorter Mn3 of round 1 and fell back part of the way with its wider W in round 5. Static power at ss 125 C rises from 21.3 to 25.2 nW.
 
-At ss 1.08 V -40 C the chosen point sits on the edge. The vmin deck finds 0.30 V and fails 0.29 V, while the convert deck at 0.30 V fails its first edge there: Y reaches only 0.62 V at the end of the first high half period, from the settled state, and every later edge converts. The vmin deck runs the same check at 0.30 V after a reset from its earlier trials and passes it. We have not traced why the two first edges differ. There is no room left at that corner, and the fall at 1.2 V there is 754 ns of a 1 us half period.
+At ss 1.08 V -40 C the chosen point sits on the edge. The vmin deck finds 0.30 V and fails 0.29 V, while the convert deck at 0.30 V fails its first edge there. Starting from the settled state, Y reaches only 0.62 V by the end of the first high half period, and every later edge converts. The vmin deck runs the same check at 0.30 V after a reset from its earlier trials and passes it. We have not traced why the two first edges differ. There is no room left at that corner, and the fall at 1.2 V there is 754 ns of a 1 us half period.
 
 The reference ls_dcvs_x1
 ------------------------
