@@ -60,7 +60,7 @@ proc front::read_log {path} {
             continue
         }
         dict set visited points $point [dict get $row candidate]
-        dict set visited rows [dict get $row candidate] [dict create point $point result $result score $score start [dict get $row start]]
+        dict set visited rows [dict get $row candidate] [dict create point $point result $result score $score]
     }
     return [dict get $visited rows]
 }

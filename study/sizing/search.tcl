@@ -546,10 +546,6 @@ proc sizing::search {template folder periods rounds count} {
         for {set round 1} {$round <= $rounds} {incr round} {
             set candidates [sizing::neighbours $best]
             set tasks [sizing::tasks $template $folder s${number}r$round $candidates $capacitors $seen]
-            set keys [dict create]
-            foreach {key task_folder netlist} $tasks {
-                dict set keys $key 1
-            }
             set results [sizing::evaluate_all $tasks $periods]
 
             set moved 0
