@@ -49,6 +49,19 @@ proc bench::overrides {pairs lines} {
     return $overrides
 }
 
+# A printed figure, or none where the deck did not print it
+proc bench::figure {values name} {
+    expr {[dict exists $values $name] ? [dict get $values $name] : "none"}
+}
+
+# The specification's bound on the lowest converting VDDL of ls_mdcvs_en_x1,
+# which is also the VDDL of its power and delay rows
+proc bench::vddl_bound {} {
+    variable config
+    variable root
+    config::spec_bound $config mdcvs_x1_vddl_min max $root
+}
+
 # Three significant digits without an exponent, for tables; blank stays blank
 proc bench::digits {value} {
     if {$value eq ""} {

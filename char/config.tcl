@@ -97,7 +97,7 @@ proc config::corner_tables {path root} {
     return [dict get [config::sections $path $root {}] corners]
 }
 
-proc config::sections {path root wanted} {
+proc config::sections {path root wanted {arrays {}}} {
     if {![file isfile $path] || ![file readable $path]} {
         error "config: cannot read $path"
     }
@@ -106,6 +106,7 @@ proc config::sections {path root wanted} {
     close $channel
 
     set tables {}
+    set collected [dict create]
     set singles [dict create]
     set includes {}
     set section ""
@@ -117,21 +118,17 @@ proc config::sections {path root wanted} {
             continue
         }
         if {[regexp {^\s*\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $line -> name]} {
-            if {$section eq "corner"} {
-                lappend tables $current
-            }
+            config::close_array $section $current $arrays tables collected
             set section $name
             set current {}
             continue
         }
         if {[regexp {^\s*\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$} $line -> name]} {
-            if {$section eq "corner"} {
-                lappend tables $current
-            }
+            config::close_array $section $current $arrays tables collected
             set section [expr {$name in $wanted ? "table $name" : "$name.table"}]
             continue
         }
-        if {$section ni {"" corner} && ![string match "table *" $section]} {
+        if {$section ni [concat {"" corner} $arrays] && ![string match "table *" $section]} {
             continue
         }
 
@@ -155,9 +152,9 @@ proc config::sections {path root wanted} {
             error "config: $path:$number: unexpected text after the value of $key"
         }
 
-        if {$section eq "corner"} {
+        if {$section in [concat corner $arrays]} {
             if {[dict exists $current $key]} {
-                error "config: $path:$number: $key twice in one corner table"
+                error "config: $path:$number: $key twice in one $section table"
             }
             dict set current $key $typed
         } elseif {$section ne ""} {
@@ -170,23 +167,65 @@ proc config::sections {path root wanted} {
             set includes [expr {[lindex $typed 0] eq "string" ? [list [lindex $typed 1]] : [config::plain $typed]}]
         }
     }
-    if {$section eq "corner"} {
-        lappend tables $current
-    }
+    config::close_array $section $current $arrays tables collected
 
     set corners {}
     set found [dict create]
+    set arrays_found [dict create]
     foreach file $includes {
-        set included [config::sections [file join $root $file] $root $wanted]
+        set included [config::sections [file join $root $file] $root $wanted $arrays]
         lappend corners {*}[dict get $included corners]
         dict for {table lists} [dict get $included tables] {
             dict lappend found $table {*}$lists
+        }
+        dict for {array entries} [dict get $included arrays] {
+            dict lappend arrays_found $array {*}$entries
         }
     }
     dict for {table pairs} $singles {
         dict lappend found $table $pairs
     }
-    return [dict create corners [concat $corners $tables] tables $found]
+    dict for {array entries} $collected {
+        dict lappend arrays_found $array {*}$entries
+    }
+    return [dict create corners [concat $corners $tables] tables $found arrays $arrays_found]
+}
+
+proc config::close_array {section current arrays tables_name collected_name} {
+    upvar 1 $tables_name tables $collected_name collected
+    if {$section eq "corner"} {
+        lappend tables $current
+    } elseif {$section in $arrays} {
+        dict lappend collected $section $current
+    }
+}
+
+# SPECIFICATION ROWS
+# One [[spec]] table by its name, with plain values, from the configuration
+# and the files that it includes.
+proc config::spec_row {path name {root .}} {
+    set found {}
+    set scanned [config::sections $path $root {} spec]
+    if {[dict exists $scanned arrays spec]} {
+        foreach typed [dict get $scanned arrays spec] {
+            if {[dict exists $typed name] && [lindex [dict get $typed name] 1] eq $name} {
+                lappend found [config::plain [list table $typed]]
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "config: $path has [llength $found] rows named $name, not one"
+    }
+    return [lindex $found 0]
+}
+
+# A bound of a specification row, which must be a number
+proc config::spec_bound {path name key {root .}} {
+    set row [config::spec_row $path $name $root]
+    if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
+        error "config: the row $name of $path has no $key that is a number"
+    }
+    return [dict get $row $key]
 }
 
 # A single table such as [spice], with its keys from every included file. A

@@ -111,6 +111,34 @@ test char-corners-9 {an unknown corner name fails} -body {
     config::corner [file join $cases char_corners_base.toml] fast
 } -returnCodes error -match glob -result {config: *char_corners_base.toml has no corner fast}
 
+test config-spec-row {a specification row is read with its plain values} -body {
+    config::spec_row [file join $cases config_spec.toml] lowest $root
+} -result {name lowest figure vmin.vddl_min_v max 0.3 at {vddl 0.3}}
+
+test config-spec-included {a bound comes from the locked file that the configuration includes} -body {
+    config::spec_bound signoff/peerrail.toml mdcvs_x1_vddl_min max $root
+} -result 0.3
+
+test config-spec-corners-kept {reading rows leaves the corners of the included file} -body {
+    lmap corner [config::corners [file join $cases config_spec.toml] $root] {dict get $corner name}
+} -result {typ slow}
+
+test config-spec-missing {a row that is not there fails} -body {
+    config::spec_row [file join $cases config_spec.toml] highest $root
+} -returnCodes error -match glob -result {*0 rows named highest, not one}
+
+test config-spec-twice {a row named twice fails} -body {
+    config::spec_row [file join $cases config_spec.toml] twice $root
+} -returnCodes error -match glob -result {*2 rows named twice, not one}
+
+test config-spec-garbled {a bound that is not a number fails} -body {
+    config::spec_bound [file join $cases config_spec.toml] garbled max $root
+} -returnCodes error -match glob -result {*no max that is a number}
+
+test config-spec-no-key {a row without the bound fails} -body {
+    config::spec_bound [file join $cases config_spec.toml] lowest min $root
+} -returnCodes error -match glob -result {*no min that is a number}
+
 # LIBERTY WRITER
 test char-liberty-1 {a table with increasing indices} -body {
     join [liberty::table cell_rise delay_2x2 {0.01 0.1} {0.001 0.01} {{0.02 0.03} {0.04 0.05}}] \n

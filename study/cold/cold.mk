@@ -2,7 +2,7 @@ COLD_DIR := build/study/cold
 COLD_CELL := ls_mdcvs_en_x1
 COLD_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' study/corners.toml)
 COLD_JOBS := vmin fall low
-COLD_SOURCES := study/corners.toml benches/run.tcl benches/shifter.inc benches/vmin_mdcvs_x1.sp benches/convert_mdcvs_x1.sp char/config.tcl char/measure.tcl signoff/peerrail.toml
+COLD_SOURCES := study/corners.toml signoff/peerrail.limits.toml benches/run.tcl benches/shifter.inc benches/vmin_mdcvs_x1.sp benches/convert_mdcvs_x1.sp char/config.tcl char/measure.tcl signoff/peerrail.toml
 
 cold_results = $(foreach corner,$(COLD_CORNERS),$(foreach job,$(COLD_JOBS),$(COLD_DIR)/$1/$(corner)/$(job).txt))
 

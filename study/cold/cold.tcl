@@ -3,17 +3,17 @@ namespace eval cold {
     variable script [file normalize [info script]]
     variable corners_file [file join $root study corners.toml]
     variable config [file join $root signoff peerrail.toml]
-    variable bound_v 0.30
-
-    # One deck a job, each at one study corner, with the benches' own periods and step
-    variable jobs {
-        vmin {vmin_mdcvs_x1 {} vddl_min_v}
-        fall {convert_mdcvs_x1 {vddl=1.20} {delay_rise_ns delay_fall_ns energy_fj}}
-        low  {convert_mdcvs_x1 {vddl=0.30} {delay_rise_ns delay_fall_ns energy_fj}}
-    }
 }
 
 source [file join $cold::root benches run.tcl]
+
+set cold::bound_v [bench::vddl_bound]
+
+# One deck a job, each at one study corner, with the benches' own periods and step
+set cold::jobs [list \
+    vmin {vmin_mdcvs_x1 {} vddl_min_v} \
+    fall {convert_mdcvs_x1 vddl=1.20 {delay_rise_ns delay_fall_ns energy_fj}} \
+    low [list convert_mdcvs_x1 vddl=$cold::bound_v {delay_rise_ns delay_fall_ns energy_fj}]]
 
 # POINT
 # The decks take the [spice] options of signoff/peerrail.toml ahead of their
@@ -82,10 +82,10 @@ proc cold::rows {table corners} {
             }
         }
         set row [dict create corner $corner]
-        dict set row vddl_min_v [cold::value $vmin vddl_min_v]
-        dict set row fall_ns [cold::value $fall delay_fall_ns]
-        dict set row rise_ns [cold::value $fall delay_rise_ns]
-        dict set row energy_fj [cold::value $low energy_fj]
+        dict set row vddl_min_v [bench::figure $vmin vddl_min_v]
+        dict set row fall_ns [bench::figure $fall delay_fall_ns]
+        dict set row rise_ns [bench::figure $fall delay_rise_ns]
+        dict set row energy_fj [bench::figure $low energy_fj]
         dict set row static_pw [dict get $low static_pw]
         dict for {key value} $row {
             if {$key ne "corner" && $value ne "none" && ![measure::finite $value]} {
@@ -95,10 +95,6 @@ proc cold::rows {table corners} {
         lappend rows $row
     }
     return $rows
-}
-
-proc cold::value {result name} {
-    expr {[dict exists $result $name] ? [dict get $result $name] : "none"}
 }
 
 # A corner that converts at no VDDL on the grid is above the bound too.

@@ -33,10 +33,6 @@ namespace eval sizing {
         output_nmos_width  {Mn4 Mn8} w {0.3 0.5 1}
     }
 
-    # Static power at 0.30 V is held to half the specification's bound of
-    # 100 nW, to leave room for the layout.
-    variable static_limit_pw 50000
-    variable bound_v 0.30
     variable jobs 7
 
     # The screen takes a 2 ns step where the benches take 1 ns, to run twice
@@ -56,6 +52,12 @@ namespace eval sizing {
 }
 
 source [file join $sizing::root benches run.tcl]
+
+# BOUNDS
+# Static power at the bound is held to half the specification's limit, to
+# leave room for the layout.
+set sizing::bound_v [bench::vddl_bound]
+set sizing::static_limit_pw [expr {[config::spec_bound $bench::config mdcvs_x1_static_bound max $sizing::root] / 2.0}]
 
 # CORNERS
 # Every score corner must be in the study's corner file, whole.
@@ -241,26 +243,22 @@ proc sizing::evaluate {folder netlist periods} {
     foreach corner $corners {
         set values [bench::run $vmin $corner $netlist [file join $folder vmin_$corner] \
             [list periods=$periods {*}$screen] vddl_min_v $config]
-        dict set result vddl_min_v $corner [sizing::figure $values vddl_min_v]
+        dict set result vddl_min_v $corner [bench::figure $values vddl_min_v]
     }
 
     set values [bench::run $convert $typical $netlist [file join $folder fall] \
         [list vddl=1.20 periods=$periods {*}$screen] $optional $config]
-    dict set result fall_ns [sizing::figure $values delay_fall_ns]
+    dict set result fall_ns [bench::figure $values delay_fall_ns]
 
     foreach corner $hot {
         set values [bench::run $convert $corner $netlist [file join $folder low_$corner] \
             [list vddl=$bound_v periods=$periods {*}$screen] $optional $config]
         dict set result static_pw $corner [dict get $values static_pw]
         if {$corner eq $typical} {
-            dict set result energy_fj [sizing::figure $values energy_fj]
+            dict set result energy_fj [bench::figure $values energy_fj]
         }
     }
     return $result
-}
-
-proc sizing::figure {values name} {
-    expr {[dict exists $values $name] ? [dict get $values $name] : "none"}
 }
 
 # SCORE
