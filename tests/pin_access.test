@@ -269,8 +269,10 @@ namespace eval ::pin_access_test {
     }
 
     # Both counts of one pin of a built cell
-    proc agrees {cell pin} {
-        set lef [built $cell]
+    proc agrees {cell pin {lef {}}} {
+        if {$lef eq {}} {
+            set lef [built $cell]
+        }
         set own [own_count $lef $cell $pin]
         set found [counted [check $lef] $cell $pin R0]
         expr {$own eq $found ? "agree on [lindex $own 0]" : "own $own, check $found"}
@@ -388,12 +390,17 @@ namespace eval ::pin_access_test {
         agrees ls_mdcvs_en_x1 A
     } -result {agree on 2}
 
-    # Listed miss in signoff/pending (brief:miss:pin_access_en): the router
-    # reports no access point at (15.36, 1.68), which the own count finds on the
-    # 0.16 um EN wire, and reports it when the long EN track is cut short in a
-    # copy of the LEF. The case states the disagreement as it stands.
-    test pin_access-3.8 {listed miss: the own count finds one point more than the router on EN of the MDCVS shifter} -body {
+    test pin_access-3.8 {the own count agrees on pin EN of the built MDCVS shifter} -body {
         agrees ls_mdcvs_en_x1 EN
+    } -result {agree on 2}
+
+    # Listed miss in signoff/pending (brief:miss:pin_access_en): on the LEF of
+    # the cell before its redraw, the router reports no access point at
+    # (15.36, 1.68), which the own count finds on the 0.16 um EN wire, and
+    # reports it when the long EN track is cut short in a copy of the LEF. The
+    # case states the disagreement as it stands.
+    test pin_access-3.9 {listed miss: the own count finds one point more than the router on EN of the earlier MDCVS shifter} -body {
+        agrees ls_mdcvs_en_x1 EN [case en_wire]
     } -result {own 4 {15.36,1.68 15.36,2.10 2.40,1.68 2.40,2.10}, check 3 {15.36,2.10 2.40,1.68 2.40,2.10}}
 
     file delete -force $work

@@ -67,7 +67,7 @@ N 20 300 280 300 {lab=VSS}
 N 280 300 820 300 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -520 -100 0 0 {name=Mp3
 l=0.13u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -75,8 +75,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} -500 -100 0 1 {name=l1 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 50 0 0 {name=Mn3
-l=0.25u
-w=0.5u
+l=0.13u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -117,7 +117,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=Mn1
-l=0.5u
+l=0.8u
 w=8u
 ng=1
 m=1
@@ -159,7 +159,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 280 -150 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 50 0 0 {name=Mn2
-l=0.5u
+l=0.8u
 w=8u
 ng=1
 m=1
@@ -183,7 +183,7 @@ C {lab_pin.sym} 280 -80 0 1 {name=l24 sig_type=std_logic lab=nB}
 C {lab_pin.sym} 280 120 0 1 {name=l25 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -300 0 0 {name=Mp7
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -193,7 +193,7 @@ C {lab_pin.sym} -260 -300 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 -300 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=Mp8
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -213,7 +213,7 @@ C {lab_pin.sym} 780 -300 0 0 {name=l30 sig_type=std_logic lab=nC}
 C {lab_pin.sym} 820 -300 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 50 0 0 {name=Mn4
 l=0.13u
-w=0.5u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -223,7 +223,7 @@ C {lab_pin.sym} 780 50 0 0 {name=l32 sig_type=std_logic lab=nA}
 C {lab_pin.sym} 820 50 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mn8
 l=0.13u
-w=0.5u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
