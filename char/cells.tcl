@@ -25,8 +25,8 @@ namespace eval cells {
                 A {sense positive_unate side {EN 1}}
                 EN {sense negative_unate side {A 0}}
             }
-            window 4e-6
-            input_range {0.21 1.2}
+            window 12e-6
+            input_range {0.19 1.2}
         }
         ls_dcvs_x1 {
             function A

@@ -1,10 +1,10 @@
 CHAR_CONFIG := signoff/peerrail.toml
 CHAR_CORNERS := typ_1p20V_25C_vddl1p20 slow_1p08V_125C_vddl1p20
 VMIN_CONFIG := signoff/peerrail_vmin.toml
-VMIN_CORNERS := typ_1p20V_25C_vddl0p21 slow_1p08V_125C_vddl0p21
+VMIN_CORNERS := typ_1p20V_25C_vddl0p19 slow_1p08V_125C_vddl0p19
 CHAR_SOURCES := char/char.tcl char/config.tcl char/measure.tcl char/liberty.tcl char/cells.tcl char/shifter.tcl
 VERILOG_LIBERTY := lib/peerrail_typ_1p20V_25C_vddl1p20.lib
-VMIN_VERILOG_LIBERTY := lib/peerrail_typ_1p20V_25C_vddl0p21.lib
+VMIN_VERILOG_LIBERTY := lib/peerrail_typ_1p20V_25C_vddl0p19.lib
 
 PHYSICAL_CELLS := fill2h_1 decap2h_8 vddl_tap2h
 SHIFTERS := ls_mdcvs_en_x1 ls_dcvs_x1
@@ -16,7 +16,7 @@ JOBS_ls_mdcvs_en_x1 := A EN states
 JOBS_ls_dcvs_x1 := A states
 
 LIBERTY := $(CHAR_CORNERS:%=build/lib/peerrail_%.lib) $(VMIN_CORNERS:%=build/lib/peerrail_%.lib)
-VERILOG := $(CHAR_CELLS:%=build/verilog/%.v) $(VMIN_SHIFTERS:%=build/verilog/vddl0p21/%.v)
+VERILOG := $(CHAR_CELLS:%=build/verilog/%.v) $(VMIN_SHIFTERS:%=build/verilog/vddl0p19/%.v)
 
 .PHONY: lib verilog
 
@@ -54,5 +54,5 @@ $(foreach corner,$(VMIN_CORNERS),$(eval $(call char_library,$(corner),$(VMIN_CON
 build/verilog/%.v: $(VERILOG_LIBERTY) char/verilog.tcl char/liberty.tcl
 	tclsh char/verilog.tcl $< $* $@
 
-build/verilog/vddl0p21/%.v: $(VMIN_VERILOG_LIBERTY) char/verilog.tcl char/liberty.tcl
+build/verilog/vddl0p19/%.v: $(VMIN_VERILOG_LIBERTY) char/verilog.tcl char/liberty.tcl
 	tclsh char/verilog.tcl $< $* $@

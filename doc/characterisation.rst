@@ -11,11 +11,11 @@ file                                        configuration           cells       
 ==========================================  ======================  ===================  =======  ======  ======
 lib/peerrail_typ_1p20V_25C_vddl1p20.lib     peerrail.toml           all five             1.20     25      1.20
 lib/peerrail_slow_1p08V_125C_vddl1p20.lib   peerrail.toml           all five             1.08     125     1.20
-lib/peerrail_typ_1p20V_25C_vddl0p21.lib     peerrail_vmin.toml      ls_mdcvs_en_x1       1.20     25      0.21
-lib/peerrail_slow_1p08V_125C_vddl0p21.lib   peerrail_vmin.toml      ls_mdcvs_en_x1       1.08     125     0.21
+lib/peerrail_typ_1p20V_25C_vddl0p19.lib     peerrail_vmin.toml      ls_mdcvs_en_x1       1.20     25      0.19
+lib/peerrail_slow_1p08V_125C_vddl0p19.lib   peerrail_vmin.toml      ls_mdcvs_en_x1       1.08     125     0.19
 ==========================================  ======================  ===================  =======  ======  ======
 
-The low VDDL is the lowest converting VDDL of ls_mdcvs_en_x1 at the worse CI corner. ``signoff sim signoff/peerrail.toml vmin_mdcvs_x1`` on the extracted cell gave 0.21 V at tt 25 C and 0.11 V at ss 125 C, so the corners take 0.21 V, which is already on the 10 mV grid. ls_dcvs_x1 does not convert there and has Liberty at 1.2 V only (design review R5). Its Verilog model for the low-VDDL configuration is ``verilog/vddl0p21/ls_mdcvs_en_x1.v``, since its specify delays must come from that configuration's tables.
+The low VDDL is the lowest converting VDDL of ls_mdcvs_en_x1 at the worse CI corner. The vmin deck on the extracted cell as redrawn at the second sizing's point gave 0.19 V at tt 25 C and 0.10 V at ss 125 C (``make study-cold``, which runs signoff's deck with signoff's options, see ``doc/results.rst``), so the corners take 0.19 V, which is already on the 10 mV grid. Before the redraw they took 0.21 V. ls_dcvs_x1 does not convert there and has Liberty at 1.2 V only (design review R5). Its Verilog model for the low-VDDL configuration is ``verilog/vddl0p19/ls_mdcvs_en_x1.v``, since its specify delays must come from that configuration's tables.
 
 Shifter arcs
 ------------
@@ -32,7 +32,7 @@ capacitance            charge from the input's source over its swing, at the fir
 leakage_power          DC power of VDD and of VDDL in each input state
 =====================  =================================================
 
-Each run lasts the ramp and a window of 4 us for ls_mdcvs_en_x1 and 20 ns for ls_dcvs_x1. The window covers the slowest edge, a 0.93 us fall at the low VDDL, and the settling of the latch after it. A job fails when Y starts or ends more than 1% of VDD away from its rail, crosses 50% of VDD more than once, or never crosses it.
+Each run lasts the ramp and a window of 12 us for ls_mdcvs_en_x1 and 20 ns for ls_dcvs_x1. The window covers the slowest edge, a 2.6 us fall at the low VDDL of the redrawn cell, and the settling of the latch after it. A 4 us window, enough for the earlier cell's 0.93 us fall at 0.21 V, ended before the latch settled at 0.19 V, and signoff's arcs check found the A to Y energy at tt 25 C 28% short. A job fails when Y starts or ends more than 1% of VDD away from its rail, crosses 50% of VDD more than once, or never crosses it.
 
 The index grids are the same for every arc and corner:
 
@@ -81,7 +81,7 @@ signoff's arcs check simulates the tables again at grid points of its own choosi
 
 ``tests/char.test`` holds our own checks of the characteriser:
 
-- An entry of each A to Y table of ls_mdcvs_en_x1 at tt 1.2 V (1 ns, 10 fF) against a second deck written apart, with PULSE sources, dot statements and a fixed 0.1 ns step limit: 4.595 ns against 4.594 ns for the rise and 111.32 ns against 111.34 ns for the fall, within the test's 2%.
+- An entry of each A to Y table of ls_mdcvs_en_x1 at tt 1.2 V (1 ns, 10 fF) against a second deck written apart, with PULSE sources, dot statements and a fixed 0.1 ns step limit: 5.190 ns against 5.173 ns for the rise and 111.70 ns against 111.73 ns for the fall, within the test's 2%.
 - The leakage of ls_mdcvs_en_x1 with A low and EN high against an operating point of a second deck, for VDD and VDDL apart, within 1%.
 - A behavioural ls_dcvs_x1 that switches at the middle of the input edge into 50 kohm, so that every delay is R C ln 2 and every slew R C ln 4, within 3% at every entry. At 60 kohm Y is still 1.5% short of VDD when the window ends, and the job fails.
 - A Y that crosses 50% three times, a Y that starts 1.1% of VDD off its rail, a DC state whose Y sits 11% of VDD off its level, a missing netlist, a failing ngspice run, a configuration with an input waveform, a missing result, and Liberty templates and tables whose index falls, which must all fail.

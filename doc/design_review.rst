@@ -41,7 +41,7 @@ The plan went through one review before any design work, working only from the b
      - ls_dcvs_x1 sits in the low-VDDL Liberty sets. A minimum-size DCVS shifter stops switching near 0.3 V, so logic and arcs fail at two corners.
      - high
      - Two signoff configurations. peerrail.toml holds every cell at the two 1.2 V corners, and peerrail_vmin.toml holds only the MDCVS shifters at the two low-VDDL corners.
-     - both configurations run whole in CI. peerrail_vmin.toml judges ls_mdcvs_en_x1 at VDDL = 0.21 V, and its routed check stays on the pending list, since the bank holds cells that it does not list
+     - both configurations run whole in CI. peerrail_vmin.toml judges ls_mdcvs_en_x1 at VDDL = 0.19 V, and its routed check stays on the pending list, since the bank holds cells that it does not list
      - yes
    * - R6
      - A rails check worded as "VDDL never on Metal1" and "VSS only on the outer rails" rejects every correct cell, since contacts land on Metal1 and kit-style cells carry VSS Metal1 off the rail.
@@ -88,8 +88,8 @@ The plan went through one review before any design work, working only from the b
    * - S2
      - make test runs only peerrail.toml, so the low-VDDL Liberty sets and the rows that convert at the recorded lowest VDDL are never judged, and the shorted-diode fault sits in a configuration without that row.
      - high
-     - make test runs both configurations and fails when either fails. The shorted-diode fault is a fault of peerrail_vmin.toml, beside the row that converts at 0.21 V, and doc/ci.rst times both runs.
-     - CI running signoff run on both configurations. The shorted-diode fault is not caught, since the cell with shorted diodes still converts at 0.21 V, and it stands as a finding on the pending list
+     - make test runs both configurations and fails when either fails. The shorted-diode fault is a fault of peerrail_vmin.toml, beside the row that converts at the recorded lowest VDDL, and doc/ci.rst times both runs.
+     - CI running signoff run on both configurations. Until the redraw at the second sizing's point the shorted-diode fault was not caught, since the cell with shorted diodes still converted at 0.21 V. The redrawn cell with shorted diodes fails to convert at 0.19 V at tt 25 C, so the fault is caught
      - yes
    * - T1
      - ls_mdcvs_en_x1 was sized at tt 25 C and ss 125 C only. On the extracted cell, with the vmin deck, the lowest converting VDDL is 0.29 V at tt -40 C and 0.42 V at ss 1.08 V -40 C, where the convert deck fails at 0.30 V and 0.40 V and converts at 0.45 V with an 840 ns fall.
@@ -101,8 +101,8 @@ The plan went through one review before any design work, working only from the b
      - With VDDL at 1.2 V, Y falls in 79 ns at tt and 207 ns at ss, because every 1.2 V arc waits for the weak Mp1 and Mp2 (0.15/6 um). At L = 1 um the fall is 14.6 ns for 50 mV more of lowest VDDL.
      - medium
      - The fall at 1.2 V is the search's first tie-break, and the trade between it and the lowest VDDL is published as a front.
-     - the front in doc/shifter.rst (yes), and the Liberty arcs of the redrawn cell (not yet)
-     - part
+     - the front in doc/shifter.rst, and the 1.2 V Liberty arcs of the redrawn cell, whose A to Y fall at tt 25 C is 111 ns at 6 ns and 10 fF (106 ns for the chosen point in the study's bench)
+     - yes
    * - T3
      - The kit's KLayout LVS deck purges a circuit without devices, so fill2h_1 and vddl_tap2h can never be compared alone, and the two exceptions could never be closed for a release.
      - medium
@@ -131,8 +131,8 @@ The plan went through one review before any design work, working only from the b
      - The fall and the lowest VDDL trade one way, so a rule that takes the fastest point under 0.30 V lands at 0.29 to 0.30 V on an estimate that extraction has raised by 30 mV before.
      - medium
      - The estimate is calibrated on today's sizes against the extracted cell at every study corner, and the point is chosen at 0.30 V less the largest gap.
-     - the calibration table in doc/shifter.rst (yes), and ``make study-cold`` on the redrawn cell (not yet)
-     - part
+     - the calibration table in doc/shifter.rst, and ``make study-cold`` on the redrawn cell, which gives the chosen point's lowest VDDL at all five study corners (doc/results.rst)
+     - yes
    * - U5
      - The row cannot catch a broken tap, because VDDL meets no neighbour, and a tap whose island lost its tie contact becomes a floating net that the deck purges.
      - medium

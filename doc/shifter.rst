@@ -26,18 +26,18 @@ With EN low the footers Mn5, Mn6, Mn7 and Mn8 are off, so no current path throug
 Wiring of Mp7 and Mp8
 ---------------------
 
-The paper's Fig. 4 is missing from our copy, and its text (Section 3.1) fits two readings of the off-biased PMOS Mp7 and Mp8: as headers in series above Mp1 and Mp2, or as trims in parallel with them. We simulated both with ``make bench-wiring`` (``benches/wiring.tcl``) at commit 0115fce, which takes the schematic netlist as drawn for the parallel wiring and rewires a copy of it for the series one, so both carry the same sizes. Each header in the series copy feeds the source of its own pull-up from a node of its own.
+The paper's Fig. 4 is missing from our copy, and its text (Section 3.1) fits two readings of the off-biased PMOS Mp7 and Mp8: as headers in series above Mp1 and Mp2, or as trims in parallel with them. We simulate both with ``make bench-wiring`` (``benches/wiring.tcl``), which takes the schematic netlist as drawn for the parallel wiring and rewires a copy of it for the series one, so both carry the same sizes. The table is that run on the schematic at the second sizing's point. Each header in the series copy feeds the source of its own pull-up from a node of its own.
 
 .. include:: wiring.rst
 
-As series headers, Mp7 and Mp8 starve the pull-up, since only their off current reaches Mp1 and Mp2. With the chosen sizes, Y sat at VDD from the first sample on in every series run, so the cell never converts, at 1.2 V or at 0.30 V, at either corner. This confirms design review R1. We build the parallel wiring, with source at VDD, drain on nC or nD and gate at VDD, and limit the pull-up by the length of Mp1 and Mp2 instead. The series wiring stays in the bench as a listed miss in ``signoff/pending``, which does not fail CI.
+As series headers, Mp7 and Mp8 starve the pull-up, since only their off current reaches Mp1 and Mp2. With the first sizing's sizes (at commit 0115fce) Y sat at VDD from the first sample on in every series run, and at the second sizing's point the series runs again never convert, at 1.2 V or at 0.30 V, at either corner. This confirms design review R1. We build the parallel wiring, with source at VDD, drain on nC or nD and gate at VDD, and limit the pull-up by the length of Mp1 and Mp2 instead. The series wiring stays in the bench as a listed miss in ``signoff/pending``, which does not fail CI.
 
 In the parallel wiring the trims hardly move the lowest converting VDDL. In the sizing search below, halving or doubling their width left it at 0.17 V in the first round. In the last round, halving it raised the lowest VDDL to 0.18 V and doubling it raised the energy-delay product by 5%.
 
 Sizing
 ------
 
-The cell as drawn carries the sizes of a first search, which scored tt 25 C and ss 125 C only. A second search adds the cold corners and is described in the next section. Its result is drawn in a later change, so the sizes below are still the ones in the schematic and the layout.
+The cell is drawn at the point that a second search chose over five study corners, described in the next section with the drawn sizes. A first search, which scored tt 25 C and ss 125 C only, fixed the device roles and most of those sizes, and this section keeps its record.
 
 Device roles come from ``doc/device_roles.rst``. The low-Vt role is the 0.35 um NMOS and the 0.13 um PMOS, the high-Vt role the 0.13 um NMOS and the 0.5 um PMOS, and W sets strength. The sizes were then found by ``study/sizing/search.tcl``, a coordinate descent over 14 variables. Each variable moves one group of devices that stay equal (Mn1 and Mn2 together, for example) through a list of widths or lengths. Each round evaluates every one-step neighbour of the best point and moves to the best of them, and the search stops when no neighbour is better.
 
@@ -66,7 +66,7 @@ The commands that repeat them, with ``study/sizing/search.tcl`` as it stood at c
 
 The first start is the draft schematic with the role lengths, which is also the test netlist ``tests/cases/sizing_cell.spice``. Its search lengthened Mp1 and Mp2, lengthened the pull-downs and widened Mp3, one step a round. It reached 0.24 V at round 7 and did not improve on it in rounds 8 to 10, where only the tie-break moved. That run had a limit of 24 rounds and was stopped during round 11. The command above, with a limit of 10, repeats its rounds 0 to 10. One step at a time cannot find a point where the pull-downs, the input PMOS and the pull-up must all move together. The second start moves those together, to a point found by a shorter hand search with a similar 4-period screen: Mn1 and Mn2 at 8/0.5 um, Mp1 and Mp2 at 0.15/8 um, Mp3 at 8 um and Mn3 at L = 0.13 um. The search from there held 0.17 V and lowered the energy-delay product from 10600 to 6490 in 7 rounds, and round 8 found no better neighbour. The runs took 6 and 7 ngspice jobs at a time, one thread each. The second one took 17 minutes on this machine.
 
-The chosen sizes, with the reason for each. The reasons quote round 8 of the second search, in which every other one-step neighbour was simulated.
+The first search chose the sizes below, with the reason for each. The reasons quote round 8 of its second start, in which every other one-step neighbour was simulated.
 
 =========  ===========================  =========  ========  ========  ===============================================================
 device     function                     paper      W (um)    L (um)    reason
@@ -99,7 +99,7 @@ The chosen point sits at an edge. Of the 22 neighbours in round 8, 12 raise the 
 Second sizing with the cold corners
 -----------------------------------
 
-On the extracted cell the first sizing misses the specification's 0.30 V at two cold corners, 0.31 V at sf 1.2 V -40 C and 0.42 V at ss 1.08 V -40 C (``make study-cold``, ``doc/results.rst``). Its fall with VDDL at 1.2 V is also slow, 102 ns at tt 25 C, and that fall sets every 1.2 V arc in Liberty. The second search scores the cold corners and takes the fall as its first tie-break, so that the trade between the two is out in the open. It picks a point and reports it. The cell is redrawn at that point in a later change.
+On the extracted cell the first sizing misses the specification's 0.30 V at two cold corners, 0.31 V at sf 1.2 V -40 C and 0.42 V at ss 1.08 V -40 C (``make study-cold``, ``doc/results.rst``). Its fall with VDDL at 1.2 V is also slow, 102 ns at tt 25 C, and that fall sets every 1.2 V arc in Liberty. The second search scores the cold corners and takes the fall as its first tie-break, so that the trade between the two is out in the open. The cell is now drawn at the point that it picked.
 
 Study corners
 ~~~~~~~~~~~~~
@@ -109,7 +109,7 @@ Study corners
 ================  =======  ========  ===========  ============================================================
 corner            process  VDD (V)   temp (C)     why it is there
 ================  =======  ========  ===========  ============================================================
-typ_1p20V_25C     tt       1.2       25           the CI corner that sets the lowest VDDL today
+typ_1p20V_25C     tt       1.2       25           the CI corner that sets the recorded lowest VDDL
 slow_1p08V_125C   ss       1.08      125          the CI corner with the most leakage
 typ_1p20V_n40C    tt       1.2       -40          the cold end of the paper's sweep (Section 5)
 sf_1p20V_n40C     sf       1.2       -40          the weakest pull-downs against the strongest pull-ups
@@ -141,7 +141,7 @@ Each candidate netlist is the schematic at the candidate's sizes with two additi
 Calibration
 ~~~~~~~~~~~
 
-Before the search chose anything, its own screen ran today's sizes through the candidate netlist, as its first point, and ``make study-cold`` ran the extracted cell with the full benches. The largest gap over the corners is the margin that the rule keeps below 0.30 V. ``make sizing-front`` writes the table:
+Before the search chose anything, its own screen ran the first sizing's point through the candidate netlist, as its first point, and ``make study-cold`` ran the earlier extracted cell with the full benches. The largest gap over the corners is the margin that the rule keeps below 0.30 V. ``make sizing-front`` writes the table:
 
 .. include:: sizing_front_calibration.rst
 
@@ -150,14 +150,14 @@ The screen on the candidate netlist gives the extracted cell's lowest VDDL at al
 Starts
 ~~~~~~
 
-One candidate took 119 s on one core at five corners (``tclsh study/sizing/search.tcl evaluate`` on today's sizes, with other runs sharing the machine). A round of about 23 one-step neighbours on 7 jobs should then take about 7 minutes. We set 3 starts of at most 6 rounds each, which bounds the search at 21 rounds when each start's own point counts as one. The first start is today's sizes. Starts 2 and 3 move every variable of today's sizes by -2 to +2 steps of its list, drawn by Tcl's rand with seeds 2 and 3. A point already met is not simulated again.
+One candidate took 119 s on one core at five corners (``tclsh study/sizing/search.tcl evaluate`` on the first sizing's point, with other runs sharing the machine). A round of about 23 one-step neighbours on 7 jobs should then take about 7 minutes. We set 3 starts of at most 6 rounds each, which bounds the search at 21 rounds when each start's own point counts as one. The first start is the first sizing's point. Starts 2 and 3 move every variable of that point by -2 to +2 steps of its list, drawn by Tcl's rand with seeds 2 and 3. A point already met is not simulated again.
 
 The search ran at 906589d as ``tclsh study/sizing/search.tcl search build/netlist/ls_mdcvs_en_x1.spice build/study/sizing/cold 4 6 3``, which ``make study-sizing`` repeats, on 7 jobs of one ngspice thread each.
 
 Front
 ~~~~~
 
-The search simulated 358 points. 7 of them never converted at ss 1.08 V -40 C, not even with VDDL at 1.2 V, and none failed the static screen. At every one of the other 351 points, ss 1.08 V -40 C was the worst corner. Start 1 walked from today's 0.42 V down to 0.30 V in three rounds and then traded energy at 0.30 V for three more, and it stopped at its limit of 6 rounds. Start 2 began with strong pull-ups (Mp1 and Mp2 at 0.5/3 um) and a 41 ns fall at 0.48 V, and it held 0.36 V from its second round on while the fall went down to 39 ns. Start 3 reached 0.30 V in five rounds with a slower fall (135 ns). Rounds of 19 to 23 neighbours took 4 to 7 minutes each, and the whole search 101 minutes.
+The search simulated 358 points. 7 of them never converted at ss 1.08 V -40 C, not even with VDDL at 1.2 V, and none failed the static screen. At every one of the other 351 points, ss 1.08 V -40 C was the worst corner. Start 1 walked from the earlier cell's 0.42 V down to 0.30 V in three rounds and then traded energy at 0.30 V for three more, and it stopped at its limit of 6 rounds. Start 2 began with strong pull-ups (Mp1 and Mp2 at 0.5/3 um) and a 41 ns fall at 0.48 V, and it held 0.36 V from its second round on while the fall went down to 39 ns. Start 3 reached 0.30 V in five rounds with a slower fall (135 ns). Rounds of 19 to 23 neighbours took 4 to 7 minutes each, and the whole search 101 minutes.
 
 ``make sizing-front`` (``study/sizing/front.tcl``) reads the search log and writes the front, the plot and the netlist of the chosen point. The table holds every visited point that no other point beats in both the worst-corner VDDL and the fall at 1.2 V, and the chosen point. Static power is the larger of the two hot corners.
 
@@ -173,7 +173,7 @@ Chosen point
 The rule was fixed before the run. It takes the least fall at 1.2 V among the points whose worst-corner lowest VDDL is at most 0.30 V less the margin. If there is none, it takes the least worst-corner lowest VDDL. Ties go to the energy at 0.30 V. With a margin of 0 V, 50 visited points qualify. The fastest fall among them is 105.4 ns (s1r5c13), and the falls within 1% of it count as equal, so the energy decides. s1r6c12 falls in 106.0 ns with 111 fJ, against 192 fJ for s1r5c13, and is the chosen point. ``study/sizing/chosen.spice`` is its candidate netlist.
 
 =========  ===========================  ==================  ===================  ==================================================
-device     function                     today W/L (um)      chosen W/L (um)      effect of the move in the search log
+device     function                     first W/L (um)      chosen W/L (um)      effect of the move in the search log
 =========  ===========================  ==================  ===================  ==================================================
 Mn3        input inverter, VSS side     0.5/0.25            1/0.13               L: ss -40 C from 0.42 to 0.32 V (round 1), energy
                                                                                   65 to 155 fJ. W: energy 187 to 112 fJ (round 5)
@@ -183,15 +183,47 @@ Mp7, Mp8   off-biased trims             2/0.13              4/0.13              
 Mn4, Mn8   output pull-down and footer  0.5/0.13            1/0.13               fall 107 to 106 ns (round 4)
 =========  ===========================  ==================  ===================  ==================================================
 
-Every other device keeps today's size, Mp1 and Mp2 at 0.15/6 um among them.
+Every other device keeps the first sizing's size, Mp1 and Mp2 at 0.15/6 um among them.
 
-``make study-cold-chosen`` runs the chosen netlist through the full benches at the five study corners, as ``make study-cold`` runs the extracted cell. This is the schematic with the layout capacitance of today's cell, not a redrawn layout:
+``make study-cold-chosen`` runs the chosen netlist through the full benches at the five study corners, as ``make study-cold`` runs the extracted cell. This is the schematic with the layout capacitance of the earlier cell, before the redraw:
 
 .. include:: cold_chosen.rst
 
-The full benches agree with the screen to 10 mV, 0.19 V against 0.20 V at tt 25 C and the same figure at the other four corners, and every study corner converts at 0.30 V or below in the vmin deck. The price is energy. At 0.30 V and tt 25 C a transition takes 111 fJ against today's 65 fJ. In the search log the energy rose with the shorter Mn3 of round 1 and fell back part of the way with its wider W in round 5. Static power at ss 125 C rises from 21.3 to 25.2 nW.
+The full benches agree with the screen to 10 mV, 0.19 V against 0.20 V at tt 25 C and the same figure at the other four corners, and every study corner converts at 0.30 V or below in the vmin deck. The price is energy. At 0.30 V and tt 25 C a transition takes 111 fJ against the earlier cell's 65 fJ. In the search log the energy rose with the shorter Mn3 of round 1 and fell back part of the way with its wider W in round 5. Static power at ss 125 C rises from 21.3 to 25.2 nW.
 
 At ss 1.08 V -40 C the chosen point sits on the edge. The vmin deck finds 0.30 V and fails 0.29 V, while the convert deck at 0.30 V fails its first edge there. Starting from the settled state, Y reaches only 0.62 V by the end of the first high half period, and every later edge converts. The vmin deck runs the same check at 0.30 V after a reset from its earlier trials and passes it. We have not traced why the two first edges differ. There is no room left at that corner, and the fall at 1.2 V there is 754 ns of a 1 us half period.
+
+Drawn sizes
+~~~~~~~~~~~
+
+The schematic and the layout carry the chosen point, with Mn4 and Mn8 at the widest finger that the NMOS row holds (see Layout below). Each reason names the run that gave it.
+
+=========  ===========================  =========  ========  ========  ===============================================================
+device     function                     paper      W (um)    L (um)    reason
+=========  ===========================  =========  ========  ========  ===============================================================
+Mn1, Mn2   pull-downs                   low Vt     8         0.8       L = 0.8 um lowered ss 1.08 V -40 C from 0.32 to 0.31 V (second
+                                                                       search, round 2). W is the first search's, the widest that
+                                                                       kept static power at 0.30 V within 50 nW at ss 125 C.
+Mp1, Mp2   cross-coupled pull-ups       high Vt    0.15      6         the first search's weakest pull-up that still flips in a half
+                                                                       period. Stronger pull-ups (start 2 of the second search, 0.5/3
+                                                                       um) fall in 39 ns but hold the worst corner at 0.36 V.
+Mp5, Mp6   diodes                       low Vt     0.15      0.13      a larger drop weakens the pull-up most (first search).
+Mp7, Mp8   off-biased trims (parallel)  low Vt     4         0.13      4 um lowered ss 1.08 V -40 C from 0.31 to 0.30 V (second
+                                                                       search, round 3).
+Mp3        input inverter, VDDL side    low Vt     4         0.13      4 um cut the energy at 0.30 V from 112 to 111 fJ (second
+                                                                       search, round 6).
+Mn3        input inverter, VSS side     low Vt     1         0.13      L = 0.13 um lowered ss 1.08 V -40 C from 0.42 to 0.32 V
+                                                                       (round 1), and W = 1 um cut the energy from 187 to 112 fJ
+                                                                       (round 5).
+Mn7        footer under Mn3             high Vt    1         0.13      0.5 um gives the same figures within 0.01% (first search), so
+                                                                       the second search left it out.
+Mn5, Mn6   footers under Mn1 and Mn2    high Vt    2         0.13      the footer's drop lowers the gate drive of Mn1 and Mn2 (paper,
+                                                                       Section 4.1). 1 um gave 0.18 V in the first search.
+Mp4        output pull-up               high Vt    0.3       0.5       0.5 um gave an 8% larger energy-delay product (first search).
+Mn4, Mn8   output pull-down and footer  high Vt    0.96      0.13      the search's 1 um cut the fall from 107 to 106 ns (round 4).
+                                                                       0.96 um is the widest finger that the NMOS row holds.
+Mp9        output pull-up in sleep      high Vt    0.3       0.5       holds Y at VDD in sleep only, so neither search moved it.
+=========  ===========================  =========  ========  ========  ===============================================================
 
 The reference ls_dcvs_x1
 ------------------------
@@ -215,20 +247,27 @@ Both shifters are drawn by Magic Tcl scripts (``layout/ls_mdcvs_en_x1.tcl`` and 
 ==============  =====  ==========  ===========  =============
 cell            sites  width (um)  area (um2)   island x (um)
 ==============  =====  ==========  ===========  =============
-ls_mdcvs_en_x1  34     16.32       123.38       2.45 to 4.83
+ls_mdcvs_en_x1  33     15.84       119.75       2.45 to 4.39
 ls_dcvs_x1      15     7.20        54.43        2.45 to 3.57
 ==============  =====  ==========  ===========  =============
 
-The input PMOS Mp3 is the only device on VDDL. It sits in an NWell island tied to VDDL by its own N+ tie, with 1.8 um of PWell (NW.b1) to the VDD NWell on both sides. The island spans the full NWell height, so the VDD tie under the middle rail stops short of it. The 1.8 um gaps are PWell, and NMOS devices stand in them. VDDL enters on the Metal2 pin at x = 0.48 um and reaches Mp3's source and the island tie through one Via1 and a Metal1 stub in the lower half. No other Metal2 is drawn, so Metal2 stays free for pin access.
+The input PMOS Mp3 is the only device on VDDL. It sits in an NWell island tied to VDDL by its own N+ tie, with 1.8 um of PWell (NW.b1) to the VDD NWell on both sides. The island spans the full NWell height, so the VDD tie under the middle rail stops short of it. The 1.8 um gaps are PWell, and NMOS devices stand in them. VDDL enters on the Metal2 pin at x = 0.48 um and reaches Mp3's source and the island tie through one Via1 and a Metal1 stub in the lower half.
 
 In ls_mdcvs_en_x1 the nA side of the latch lies in the lower half and the nB side in the upper half, mirrored about the middle rail:
 
-- Mn1 and Mn2 are ten fingers of 0.80 um each. They run under and over the island along the outer NMOS rows, with the source contacts low on the strip and the drain contacts high, so that two Metal1 buses run along each strip without crossing.
+- Mn1 and Mn2 are eight fingers of 0.89 um and one of 0.88 um each, so that the merged width is 8 um exactly. They run under and over the island along the outer NMOS rows, tied by a poly bar on the rail side. The source contacts sit low on the strip and the drain contacts in the middle, so that two Metal1 buses run along each strip without crossing.
 - The footers Mn5, Mn6 and Mn7 stand in the left gap on one vertical EN gate, which also carries EN from the lower to the upper half. Mn3 stands in the right gap.
-- Mp3 is two fingers of 3.0 um that reach across the middle rail. Its sources are contacted in the lower half and its drain in the upper half.
+- Mp3 is two fingers of 2.0 um that reach across the middle rail. Its sources are contacted in the lower half and its drain in the upper half. The island tie sits under Mp3's left source, so the island is no wider than Mp3 and its NWell enclosure (1.94 um).
 - Mp1 and Mp2 are 6 um gates on 0.15 um strips right of the island. nC and nD cross the middle rail on two poly lines in the right gap.
-- Mp7 and Mp8 are five fingers of 0.40 um each beside the long gates, their gates on one poly bar contacted to VDD.
-- The output stage Mp4, Mp9, Mn4 and Mn8 sits at the right end, where Y leaves without crossing a gate line.
+- Mp7 and Mp8 are ten fingers of 0.40 um each above and below the long gates, their gates on one poly bar contacted to VDD.
+- The output stage stands at the right end, Mn8 and Mn4 past the end of the pull-down row and Mp9 and Mp4 past the end of Mp1's row. EN reaches Mn8 on poly under the nA wire, and Mn8's gate runs on up as Mp9's gate. nC reaches Mp4's gate on a Metal2 jumper from Mp1's drain, at y = 2.11 to 2.31 um between x = 12.70 and 15.01 um, which the LEF gives as an obstruction. Y leaves on the right without crossing a gate line.
+
+Against the earlier cell (34 sites, 123.38 um2, at the first sizing's point) the redraw is one site narrower, although Mn1, Mn2, Mp7 and Mp8 grew. The island lost its side tie, and Mp9 takes its gate from Mn8's on one poly line instead of a contact of its own. The cell is still three times the paper's MDCVS65 (40.96 um2, ``doc/results_area.rst``), and these rules set its width:
+
+- The NMOS rows hold at most 0.96 um of width. A gate must stay 0.33 um from the VSS tap (pSD.j with pSD.c1 in the kit's Magic rules) and N+ diffusion 0.31 um from the NWell (NW.d). Mn1 and Mn2 at 8/0.8 um therefore take nine fingers and 10.92 um of row each, and Mn4 and Mn8 are drawn at 0.96 um.
+- A PMOS gate must lie 0.30 um inside pSD (pSD.i), and the pSD band stops 0.03 um short of the VDD tie (pSD.d1). The channel of Mp7 and Mp8 can reach 3.30 um at most, so their 4 um take ten fingers and 5.40 um of row.
+- A gate contact needs 0.14 um to active (Cnt.e) and its poly 0.18 um to other poly (Gat.b). Between Mp1's long gate and a PMOS above it that leaves 0.125 um where 0.14 um is needed, so Mp4 and Mp9, whose gates need a contact or a poly path, stand past the end of Mp1's row and add 1.69 um.
+- The island, its two 1.8 um gaps and the 2.45 um to the cell edge take 6.50 um of each PMOS row before the first VDD PMOS, and Mp1 with Mp5 takes 7.31 um after it.
 
 ls_dcvs_x1 keeps the island at 1.12 um by turning Mp3 so that its gate runs along x. Mn1 and Mn2 sit above the island, Mp1 and Mp2 share one strip in the right part of the VDD NWell, and the output inverter is at the right end. A, A_N and nA cross the middle rail on poly beside the island.
 
@@ -238,23 +277,22 @@ Every finger width is chosen so that the merged width equals the schematic's exa
 cell            pin  on-grid Via1 points (um, R0 and MX alike)
 ==============  ===  ======================================================
 ls_mdcvs_en_x1  A    (3.36, 2.10), (3.36, 2.52)
-ls_mdcvs_en_x1  EN   (2.40, 1.68), (2.40, 2.10), (15.36, 2.10)
-ls_mdcvs_en_x1  Y    (15.84, 0.84) to (15.84, 2.52), five points
+ls_mdcvs_en_x1  EN   (2.40, 1.68), (2.40, 2.10)
+ls_mdcvs_en_x1  Y    (14.40, 2.94), and (15.36, 0.84) to (15.36, 2.52), six points
 ls_dcvs_x1      A    (1.92, 1.26), (1.92, 1.68), (1.92, 2.10)
 ls_dcvs_x1      Y    (6.72, 0.84) to (6.72, 2.94), six points
 ==============  ===  ======================================================
 
-The EN point at x = 15.36 um lies on a 0.16 um Metal1 wire, where OpenROAD's router accepts a Via1 whose Metal1 enclosure overhangs the wire.
-
 Known weaknesses
 ----------------
 
-- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell it takes 102 ns at tt 25 C, 239 ns at ss 125 C and 744 ns at ss 1.08 V -40 C even at VDDL = 1.2 V (``make study-cold``), against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL. The second sizing's front shows the trade, and no visited point at or below 0.30 V falls faster than 105 ns at tt 25 C.
-- On the extracted cell the lowest converting VDDL is 0.31 V at sf 1.2 V -40 C and 0.42 V at ss 1.08 V -40 C, above the specification's 0.30 V at two study corners. The chosen point of the second sizing brings both to 0.30 V or below on the schematic with today's layout capacitance, with no room at ss 1.08 V -40 C, where the convert deck at 0.30 V still fails its first edge.
-- The second sizing's layout capacitance is today's and does not follow the candidate's sizes, so the redrawn cell can land higher than the chosen point's figures. Today's cell gave a calibration gap of 0 V at every study corner, which says nothing yet about a layout with other device sizes.
+- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell it takes 105 ns at tt 25 C, 244 ns at ss 125 C and 766 ns at ss 1.08 V -40 C even at VDDL = 1.2 V (``make study-cold``), against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL. The second sizing's front shows the trade, and no visited point at or below 0.30 V falls faster than 105 ns at tt 25 C.
+- At ss 1.08 V -40 C the cell has no room. The vmin deck finds 0.30 V there, and the convert deck at 0.30 V fails its first edge (``signoff/pending``).
+- The second sizing paid for the cold corners in energy. At 0.30 V and tt 25 C a transition takes 111 fJ on the redrawn cell against 64.9 fJ on the earlier one (``doc/results.rst``).
 - Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound.
-- The sizes were chosen on the schematic with a 4-period screen. For the chosen sizes the screen gave 0.17 V at tt 25 C and the full 20-period bench gives 0.18 V. After extraction the lowest converting VDDL is 0.21 V at tt 25 C (``doc/results.rst``), 90 mV inside the specification's bound.
-- A of ls_mdcvs_en_x1 has exactly two on-grid access points, the least that the pin access check allows, and EN has one more only through the overhanging point above.
-- Long poly lines carry EN (about 7 um), nC and nD (about 4 um each) and nA to Mn4 (about 5 um) in ls_mdcvs_en_x1, and A, A_N and nA (about 4 um each) in ls_dcvs_x1. signoff's extraction keeps capacitance only, so their resistance is in no figure.
-- Each contact column of Mn1 and Mn2 holds one contact, and Mp3's drain in ls_mdcvs_en_x1 has one contact about 1.7 um from the far end of its fingers.
+- The cell is 119.75 um2, three times the paper's 65 nm cell. The rules that set its width are listed under Layout, and a narrower cell needs a PMOS with a gate contact above the long gates, which the kit's rules do not leave room for.
+- Mn4 and Mn8 are drawn at 0.96 um, not at the search's 1 um, because the NMOS row holds no wider finger. Their effect in the search was 1 ns of fall at 1.2 V.
+- A and EN of ls_mdcvs_en_x1 have exactly two on-grid access points each, the least that the pin access check allows.
+- Long poly lines carry EN (about 7 um in the left gap, and about 3 um from its contact past Mn8 to Mp9), nC and nD (about 4 um each) in ls_mdcvs_en_x1, and A, A_N and nA (about 4 um each) in ls_dcvs_x1. signoff's extraction keeps capacitance only, so their resistance is in no figure.
+- Each contact column of Mn1 and Mn2 holds one contact. Mp3's drain and each of its sources in ls_mdcvs_en_x1 have one contact, at one end of its 2 um fingers.
 - Both searches are local. The first one's better start came from a hand search, and the second one had three starts, a count set by the time of one candidate. Other starts may hold better points, for example a fall near 25 ns at 0.30 V, which none of the three found.

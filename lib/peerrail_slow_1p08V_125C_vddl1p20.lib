@@ -102,51 +102,51 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     }
   }
   cell (ls_mdcvs_en_x1) {
-    area : 123.379;
-    cell_leakage_power : 12193.9;
+    area : 119.75;
+    cell_leakage_power : 14308.2;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.21, 1.2);
+    input_voltage_range (0.19, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 21002.7;
+      value : 25497.6;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2986.25;
+      value : 2019.95;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 791.116;
+      value : 969.905;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 216.363;
+      value : 206.809;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 21079.3;
+      value : 25479.5;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1985.98;
+      value : 2228.83;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 591.342;
+      value : 743.395;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 122.594;
+      value : 86.8344;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -165,9 +165,9 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0502684;
-      rise_capacitance : 0.0502703;
-      fall_capacitance : 0.0502665;
+      capacitance : 0.0711483;
+      rise_capacitance : 0.0711497;
+      fall_capacitance : 0.071147;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -176,9 +176,9 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0146459;
-      rise_capacitance : 0.0149569;
-      fall_capacitance : 0.0143349;
+      capacitance : 0.0150727;
+      rise_capacitance : 0.0153907;
+      fall_capacitance : 0.0147547;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -199,34 +199,34 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("4.54155, 6.75357, 10.2091, 16.8615, 29.5689, 52.8712", \
-    "4.31516, 6.53209, 10.0104, 16.6905, 29.4224, 52.7284", \
-    "2.37557, 4.45524, 7.94429, 14.6405, 27.3902, 50.7324", \
-    "-4.30838, -2.03307, 1.51124, 7.93497, 20.8022, 44.1809");
+          values ("5.79623, 7.9761, 11.3626, 17.7566, 29.8537, 52.1411", \
+    "5.66354, 7.79679, 11.1452, 17.5394, 29.6894, 52.0239", \
+    "3.59684, 5.78469, 9.17347, 15.5798, 27.7424, 50.1079", \
+    "-3.14214, -0.943547, 2.45896, 8.66094, 21.0377, 43.427");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("3.2071, 5.6262, 9.58865, 17.2764, 31.454, 55.187", \
-    "3.2174, 5.63464, 9.59319, 17.2795, 31.4576, 55.187", \
-    "3.11503, 5.4975, 9.55946, 17.3028, 31.4708, 55.1989", \
-    "3.35269, 5.78904, 9.5625, 17.1317, 31.3721, 55.3112");
+          values ("3.84644, 6.16655, 9.93956, 17.2404, 30.7861, 53.8606", \
+    "3.86677, 6.18719, 9.95592, 17.2506, 30.7902, 53.8531", \
+    "3.89157, 6.28224, 10.0865, 17.3022, 30.8003, 53.8442", \
+    "4.04669, 6.37903, 9.90749, 17.2869, 30.9521, 53.9933");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("240.201, 245.793, 251.801, 259.327, 268.467, 279.618", \
-    "238.086, 243.675, 249.675, 257.202, 266.339, 277.488", \
-    "237.349, 242.939, 248.941, 256.462, 265.6, 276.752", \
-    "235.345, 240.931, 246.929, 254.456, 263.593, 274.744");
+          values ("250.914, 255.706, 261.218, 268.37, 277.002, 287.148", \
+    "239.349, 244.094, 249.575, 256.688, 265.295, 275.431", \
+    "238.887, 243.631, 249.102, 256.218, 264.823, 274.96", \
+    "237.843, 242.588, 248.069, 255.183, 263.79, 273.924");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("17.0796, 19.501, 21.7151, 24.1474, 27.1549, 31.4605", \
-    "17.0404, 19.5281, 21.7203, 24.1498, 27.1576, 31.4515", \
-    "17.0328, 19.5281, 21.7149, 24.1481, 27.1428, 31.4585", \
-    "17.0617, 19.5211, 21.7186, 24.1486, 27.1408, 31.4586");
+          values ("21.4022, 23.5173, 25.5905, 27.786, 30.0163, 32.7591", \
+    "21.3999, 23.5114, 25.6137, 27.783, 30.0174, 32.767", \
+    "21.4019, 23.5092, 25.5844, 27.7859, 30.0182, 32.7591", \
+    "21.3965, 23.5117, 25.6264, 27.7889, 30.0141, 32.7457");
         }
       }
       timing () {
@@ -236,34 +236,34 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.296352, 0.457074, 0.718201, 1.23465, 2.26284, 4.31593", \
-    "0.653747, 0.846021, 1.10579, 1.62317, 2.65415, 4.71054", \
-    "1.58587, 2.09073, 2.72242, 3.63911, 4.90658, 6.95312", \
-    "3.2047, 4.04285, 5.12857, 6.80019, 9.26176, 12.7153");
+          values ("0.354188, 0.515426, 0.77846, 1.29768, 2.32873, 4.38479", \
+    "0.740076, 0.908405, 1.168, 1.68534, 2.71737, 4.77612", \
+    "1.9672, 2.39214, 2.95215, 3.79918, 5.0095, 7.04603", \
+    "4.37194, 5.05712, 5.98766, 7.47345, 9.74249, 13.0257");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.252669, 0.462061, 0.811028, 1.50951, 2.90598, 5.70008", \
-    "0.384884, 0.527814, 0.825942, 1.51007, 2.90612, 5.7001", \
-    "0.984219, 1.35328, 1.78565, 2.38034, 3.35411, 5.76633", \
-    "1.78312, 2.445, 3.28085, 4.5115, 6.19973, 8.42945");
+          values ("0.319973, 0.529434, 0.878576, 1.57702, 2.97391, 5.76896", \
+    "0.408082, 0.571873, 0.88618, 1.57858, 2.97496, 5.76844", \
+    "1.00575, 1.33877, 1.75334, 2.34724, 3.36642, 5.82144", \
+    "1.76878, 2.34098, 3.10396, 4.27947, 5.96551, 8.24972");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.101328, 0.13423, 0.187698, 0.293898, 0.506426, 0.932885", \
-    "0.275871, 0.370637, 0.48127, 0.64083, 0.87785, 1.307", \
-    "0.343283, 0.645416, 0.997635, 1.47995, 2.11998, 2.97484", \
-    "-0.261317, 0.328633, 1.04274, 2.05769, 3.43754, 5.254");
+          values ("0.0781897, 0.0941127, 0.119417, 0.169715, 0.270134, 0.471119", \
+    "0.192298, 0.257612, 0.335834, 0.446905, 0.604833, 0.836768", \
+    "-0.065997, 0.162547, 0.437608, 0.818948, 1.32172, 1.97034", \
+    "-1.55401, -1.10465, -0.539717, 0.281483, 1.40865, 2.88476");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.048933, 0.090997, 0.162142, 0.305023, 0.592123, 1.1694", \
-    "0.171489, 0.221946, 0.289314, 0.402848, 0.634079, 1.17388", \
-    "0.667451, 0.810942, 0.970254, 1.18893, 1.50639, 2.01225", \
-    "1.53435, 1.88473, 2.27344, 2.77447, 3.40607, 4.2413");
+          values ("0.033048, 0.051405, 0.083962, 0.151991, 0.288591, 0.562582", \
+    "0.148759, 0.180635, 0.221812, 0.288105, 0.398126, 0.613576", \
+    "0.646705, 0.739033, 0.848435, 0.998786, 1.20527, 1.50767", \
+    "1.57382, 1.81245, 2.09324, 2.4655, 2.93192, 3.51611");
         }
       }
       internal_power () {
@@ -272,18 +272,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0337981, 0.0338206, 0.0338207, 0.0338028, 0.0337743, 0.0337408", \
-    "0.0337458, 0.0337705, 0.0337861, 0.0337926, 0.0337809, 0.0337553", \
-    "0.0337623, 0.0337788, 0.0337928, 0.0338045, 0.0338068, 0.0337919", \
-    "0.0340237, 0.0340423, 0.0340479, 0.0340566, 0.0340601, 0.0340591");
+          values ("0.0327125, 0.0327974, 0.0328699, 0.0329042, 0.0328671, 0.0327966", \
+    "0.0326172, 0.0326555, 0.0326879, 0.0327171, 0.0327249, 0.0327119", \
+    "0.0325808, 0.0326077, 0.0326312, 0.0326541, 0.0326687, 0.0326814", \
+    "0.0327591, 0.0327878, 0.0328029, 0.0328188, 0.0328343, 0.032848");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0382159, 0.0380575, 0.0378833, 0.0376674, 0.0374233, 0.0371857", \
-    "0.037602, 0.0374434, 0.0372681, 0.0370479, 0.0368021, 0.0365675", \
-    "0.0375826, 0.0374232, 0.0372454, 0.0370283, 0.0367843, 0.0365446", \
-    "0.0376326, 0.0374734, 0.0372999, 0.0370803, 0.0368366, 0.0365972");
+          values ("0.040969, 0.0407129, 0.0404328, 0.0400639, 0.0396259, 0.0391565", \
+    "0.0378553, 0.0375925, 0.0372985, 0.0369213, 0.0364754, 0.0359992", \
+    "0.0378091, 0.0375473, 0.0372555, 0.0368772, 0.0364334, 0.0359568", \
+    "0.0378735, 0.0376121, 0.0373185, 0.0369397, 0.0364935, 0.0360183");
         }
       }
       internal_power () {
@@ -292,18 +292,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-0.0043202, -0.00432019, -0.00432011, -0.00432009, -0.00432009, -0.00432008", \
-    "-0.00086253, -0.000862625, -0.000862748, -0.000862885, -0.000862902, -0.000862868", \
-    "0.0329425, 0.0329427, 0.0329425, 0.0329424, 0.0329423, 0.0329422", \
-    "0.1433, 0.143318, 0.143317, 0.143319, 0.14332, 0.14332");
+          values ("-0.00283588, -0.00283588, -0.00283593, -0.00283593, -0.00283591, -0.00283585", \
+    "-0.000201793, -0.000201899, -0.000202006, -0.000202072, -0.000202021, -0.000202105", \
+    "0.0309424, 0.0309417, 0.0309419, 0.0309421, 0.0309426, 0.0309427", \
+    "0.139662, 0.139681, 0.139674, 0.139681, 0.139681, 0.139681");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0718787, 0.0718787, 0.0718788, 0.0718788, 0.0718788, 0.0718786", \
-    "0.0762279, 0.0762279, 0.0762279, 0.0762279, 0.0762279, 0.0762278", \
-    "0.114877, 0.114877, 0.114877, 0.114877, 0.114877, 0.114877", \
-    "0.231571, 0.231571, 0.231571, 0.231571, 0.231571, 0.231571");
+          values ("0.102021, 0.102021, 0.102021, 0.102021, 0.102021, 0.102021", \
+    "0.106007, 0.106007, 0.106007, 0.106007, 0.106007, 0.106007", \
+    "0.142777, 0.142777, 0.142777, 0.142777, 0.142777, 0.142777", \
+    "0.258205, 0.258196, 0.2582, 0.2582, 0.2582, 0.2582");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0114022, 0.0114648, 0.011504, 0.0115265, 0.0115223, 0.0114974", \
-    "0.0109918, 0.0109884, 0.0110009, 0.0110288, 0.0110579, 0.0110694", \
-    "0.0122194, 0.0120646, 0.0118914, 0.0116748, 0.0114344, 0.0112288", \
-    "0.0166703, 0.016379, 0.0160077, 0.0154619, 0.0147321, 0.0138448");
+          values ("0.0133711, 0.0134194, 0.0134609, 0.0134929, 0.0135023, 0.0134734", \
+    "0.0130187, 0.013007, 0.0130021, 0.0130099, 0.0130268, 0.0130279", \
+    "0.0147379, 0.0145887, 0.0144079, 0.014163, 0.0138598, 0.0135387", \
+    "0.0207912, 0.0204865, 0.0200926, 0.0195068, 0.018692, 0.0176349");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.000819206, 0.000891229, 0.000930133, 0.000954544, 0.000967777, 0.000974445", \
-    "0.000575718, 0.000642545, 0.000722885, 0.000808061, 0.000874761, 0.000916739", \
-    "0.00179899, 0.00163758, 0.0014787, 0.00131491, 0.00118288, 0.00109435", \
-    "0.00643861, 0.00607631, 0.00561484, 0.00496588, 0.00417436, 0.00334815");
+          values ("0.00247451, 0.00251889, 0.00254571, 0.00256427, 0.00257588, 0.00258257", \
+    "0.00230244, 0.00235203, 0.00240821, 0.00246831, 0.00251458, 0.00254308", \
+    "0.00389341, 0.00373672, 0.00356727, 0.00337287, 0.00318379, 0.00301484", \
+    "0.0101941, 0.00980009, 0.00928171, 0.00853598, 0.00759188, 0.00654796");
         }
       }
       internal_power () {
@@ -332,18 +332,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00127014, 0.00127017, 0.00127019, 0.0012702, 0.00127018, 0.00127041", \
-    "0.000925881, 0.000925883, 0.000925838, 0.000925728, 0.000925575, 0.000925494", \
-    "0.000774073, 0.000773987, 0.000773832, 0.000773653, 0.000773399, 0.00077317", \
-    "0.000726845, 0.000726544, 0.000726393, 0.000726128, 0.000725779, 0.000725384");
+          values ("0.00162489, 0.0016248, 0.00162493, 0.00162526, 0.00162517, 0.001625", \
+    "0.00127836, 0.0012784, 0.00127822, 0.00127822, 0.00127832, 0.00127822", \
+    "0.00110049, 0.00110068, 0.00110061, 0.00110059, 0.00110079, 0.00110021", \
+    "0.00104958, 0.00104929, 0.00104896, 0.00104871, 0.00104821, 0.00104788");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0365876, 0.0365905, 0.036588, 0.0365855, 0.0365843, 0.0365841", \
-    "0.0365885, 0.0365997, 0.0365988, 0.0365971, 0.036596, 0.0365956", \
-    "0.0365813, 0.0365886, 0.0365882, 0.0365872, 0.0365863, 0.0365862", \
-    "0.036565, 0.0365673, 0.0365674, 0.0365659, 0.0365651, 0.0365649");
+          values ("0.0691657, 0.0691669, 0.0691761, 0.0691867, 0.0691794, 0.0691716", \
+    "0.0691861, 0.0691787, 0.0691797, 0.0691939, 0.0691978, 0.0691915", \
+    "0.069178, 0.0691759, 0.0691701, 0.0691824, 0.0691849, 0.0691809", \
+    "0.0691532, 0.0691523, 0.069148, 0.0691593, 0.0691589, 0.0691569");
         }
       }
     }

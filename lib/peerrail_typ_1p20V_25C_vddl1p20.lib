@@ -102,51 +102,51 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     }
   }
   cell (ls_mdcvs_en_x1) {
-    area : 123.379;
-    cell_leakage_power : 1772.33;
+    area : 119.75;
+    cell_leakage_power : 2309.53;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.21, 1.2);
+    input_voltage_range (0.19, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 1890.94;
+      value : 2303.11;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 245.604;
+      value : 173.561;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 128.16;
+      value : 153.176;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 25.4195;
+      value : 24.975;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 1881.69;
+      value : 2282.41;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2711.08;
+      value : 4109.05;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 92.0592;
+      value : 117.113;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 114.38;
+      value : 74.7305;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -165,9 +165,9 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.052831;
-      rise_capacitance : 0.0528262;
-      fall_capacitance : 0.0528359;
+      capacitance : 0.0743775;
+      rise_capacitance : 0.0743754;
+      fall_capacitance : 0.0743796;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -176,9 +176,9 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0148228;
-      rise_capacitance : 0.0152667;
-      fall_capacitance : 0.0143789;
+      capacitance : 0.0152339;
+      rise_capacitance : 0.0156713;
+      fall_capacitance : 0.0147965;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -199,34 +199,34 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("2.1568, 3.17874, 4.78024, 7.8725, 13.82, 24.8751", \
-    "1.97259, 2.98806, 4.59498, 7.70367, 13.6708, 24.7369", \
-    "0.246706, 1.27602, 2.8145, 5.94816, 11.9278, 23.0088", \
-    "-5.60074, -4.55963, -2.92975, 0.207333, 6.07836, 17.2646");
+          values ("2.71964, 3.74324, 5.34774, 8.40192, 14.2139, 25.0203", \
+    "2.61553, 3.6119, 5.18996, 8.2331, 14.0676, 24.9184", \
+    "0.847889, 1.84779, 3.39768, 6.50702, 12.3458, 23.21", \
+    "-5.09646, -4.07331, -2.46822, 0.605723, 6.37026, 17.3847");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("1.4425, 2.56105, 4.40988, 8.02499, 14.7794, 26.374", \
-    "1.44495, 2.56513, 4.41355, 8.02849, 14.7819, 26.3744", \
-    "1.49871, 2.54927, 4.37497, 8.01705, 14.8246, 26.3864", \
-    "1.52424, 2.64238, 4.49314, 8.06379, 14.7705, 26.4091");
+          values ("1.72839, 2.82399, 4.62506, 8.13986, 14.736, 26.2125", \
+    "1.74232, 2.83697, 4.63561, 8.14911, 14.7476, 26.2246", \
+    "1.79196, 2.84343, 4.6906, 8.23583, 14.8039, 26.2468", \
+    "1.82875, 2.93314, 4.74124, 8.18522, 14.8278, 26.3704");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("107.18, 109.37, 111.69, 114.619, 118.249, 122.772", \
-    "106.814, 109.005, 111.324, 114.25, 117.879, 122.402", \
-    "105.614, 107.805, 110.125, 113.052, 116.682, 121.205", \
-    "103.41, 105.6, 107.919, 110.846, 114.474, 118.998");
+          values ("109.804, 111.634, 113.665, 116.257, 119.435, 123.309", \
+    "107.857, 109.679, 111.701, 114.286, 117.462, 121.333", \
+    "107.199, 109.02, 111.045, 113.632, 116.804, 120.676", \
+    "105.587, 107.409, 109.434, 112.021, 115.194, 119.064");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("6.5096, 7.354, 8.1318, 9.0894, 10.3873, 12.2378", \
-    "6.5079, 7.353, 8.1311, 9.0885, 10.3866, 12.2364", \
-    "6.5069, 7.3514, 8.1311, 9.0906, 10.387, 12.2372", \
-    "6.5047, 7.3478, 8.1339, 9.0939, 10.3856, 12.2387");
+          values ("7.8921, 8.5719, 9.1997, 9.9099, 10.8048, 12.0494", \
+    "7.8919, 8.5716, 9.2038, 9.9149, 10.8032, 12.0504", \
+    "7.8919, 8.5687, 9.2014, 9.917, 10.7955, 12.0504", \
+    "7.8921, 8.5695, 9.2025, 9.9119, 10.7995, 12.0503");
         }
       }
       timing () {
@@ -236,34 +236,34 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.201713, 0.301659, 0.464542, 0.785575, 1.42274, 2.69336", \
-    "0.508471, 0.662367, 0.849356, 1.16725, 1.80299, 3.07428", \
-    "1.34648, 1.6877, 2.13812, 2.83395, 3.84927, 5.27396", \
-    "3.09061, 3.63772, 4.35655, 5.4926, 7.25811, 9.90764");
+          values ("0.243913, 0.343728, 0.507236, 0.829893, 1.46916, 2.74172", \
+    "0.594145, 0.726659, 0.897944, 1.21525, 1.85006, 3.12089", \
+    "1.69253, 1.97926, 2.37669, 3.01396, 3.97436, 5.36038", \
+    "4.14688, 4.59055, 5.20088, 6.20147, 7.81078, 10.3021");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.159699, 0.291088, 0.510309, 0.949253, 1.82676, 3.58154", \
-    "0.302499, 0.413684, 0.574733, 0.95952, 1.82663, 3.58215", \
-    "0.693529, 0.977456, 1.3384, 1.86346, 2.58998, 3.91747", \
-    "1.28592, 1.74542, 2.33996, 3.26962, 4.67023, 6.64385");
+          values ("0.199651, 0.331157, 0.550492, 0.989384, 1.86733, 3.62283", \
+    "0.318334, 0.421897, 0.596541, 0.995239, 1.86766, 3.62324", \
+    "0.705777, 0.961356, 1.30171, 1.81651, 2.54885, 3.92054", \
+    "1.28747, 1.68032, 2.21334, 3.08128, 4.44131, 6.42263");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0714487, 0.0907347, 0.119568, 0.176521, 0.290208, 0.517949", \
-    "0.161985, 0.23924, 0.328033, 0.45108, 0.623717, 0.877435", \
-    "-0.022013, 0.205407, 0.477562, 0.85939, 1.3722, 2.04576", \
-    "-1.08633, -0.659777, -0.135007, 0.626513, 1.68861, 3.11901");
+          values ("0.0561647, 0.0680107, 0.0839917, 0.112277, 0.168511, 0.280857", \
+    "0.0942467, 0.149623, 0.215463, 0.306947, 0.431459, 0.60479", \
+    "-0.377017, -0.200326, 0.017113, 0.325113, 0.737954, 1.27242", \
+    "-2.21657, -1.88534, -1.46384, -0.840147, 0.0377433, 1.21911");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.031999, 0.051835, 0.088196, 0.165258, 0.320415, 0.631512", \
-    "0.147862, 0.184623, 0.23022, 0.303033, 0.424938, 0.674988", \
-    "0.555432, 0.674891, 0.807638, 0.984496, 1.22172, 1.56101", \
-    "1.26239, 1.53866, 1.85483, 2.27204, 2.79807, 3.46031");
+          values ("0.024601, 0.034763, 0.051003, 0.086629, 0.162939, 0.317502", \
+    "0.131062, 0.155517, 0.185828, 0.231866, 0.304767, 0.426952", \
+    "0.55311, 0.629924, 0.721178, 0.846041, 1.01245, 1.23895", \
+    "1.3147, 1.50461, 1.73561, 2.05006, 2.44902, 2.94173");
         }
       }
       internal_power () {
@@ -272,18 +272,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0553324, 0.0553883, 0.0554178, 0.0554196, 0.0553885, 0.0553433", \
-    "0.0552869, 0.0553226, 0.0553613, 0.0553971, 0.0554095, 0.0553924", \
-    "0.0554586, 0.0554786, 0.0555003, 0.0555275, 0.0555461, 0.0555544", \
-    "0.0562332, 0.0562521, 0.0562718, 0.0562807, 0.0562888, 0.0562942");
+          values ("0.0563195, 0.0564449, 0.0565748, 0.0566789, 0.0566919, 0.05663", \
+    "0.0563078, 0.0563623, 0.0564198, 0.0564873, 0.0565477, 0.0565809", \
+    "0.0564635, 0.0564954, 0.0565288, 0.0565692, 0.056605, 0.0566461", \
+    "0.0571838, 0.057213, 0.0572446, 0.0572645, 0.0572853, 0.0573079");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0605424, 0.0604276, 0.0603081, 0.0601658, 0.0600245, 0.0599091", \
-    "0.0602377, 0.0601183, 0.0599965, 0.059858, 0.0597172, 0.0596015", \
-    "0.0599115, 0.0597945, 0.0596702, 0.0595287, 0.0593876, 0.0592716", \
-    "0.0597741, 0.0596565, 0.0595351, 0.0593938, 0.0592535, 0.059138");
+          values ("0.0642691, 0.0640657, 0.0638576, 0.0636133, 0.0633561, 0.0631271", \
+    "0.0623246, 0.0621195, 0.0619092, 0.0616625, 0.0613928, 0.0611621", \
+    "0.0621612, 0.0619581, 0.0617412, 0.06149, 0.0612294, 0.0609976", \
+    "0.0620185, 0.0618144, 0.061598, 0.0613472, 0.0610855, 0.0608572");
         }
       }
       internal_power () {
@@ -292,18 +292,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-0.00475461, -0.00475464, -0.00475464, -0.00475459, -0.00475457, -0.00475454", \
-    "-0.000490132, -0.000489845, -0.000489821, -0.00048999, -0.000490315, -0.000490457", \
-    "0.0393055, 0.0393075, 0.0393081, 0.0393082, 0.039308, 0.0393078", \
-    "0.170968, 0.170955, 0.170966, 0.170977, 0.170978, 0.170979");
+          values ("-0.0031263, -0.00312631, -0.0031263, -0.00312634, -0.00312636, -0.00312636", \
+    "-0.000406278, -0.000406344, -0.000406303, -0.000406376, -0.000406414, -0.000406528", \
+    "0.0321676, 0.0321682, 0.0321688, 0.0321691, 0.0321691, 0.032168", \
+    "0.14763, 0.147618, 0.147641, 0.147651, 0.147652, 0.147653");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0753842, 0.0753843, 0.0753844, 0.0753844, 0.0753844, 0.0753844", \
-    "0.0811362, 0.0811362, 0.0811362, 0.0811362, 0.0811362, 0.0811362", \
-    "0.127984, 0.127984, 0.127984, 0.127984, 0.127984, 0.127984", \
-    "0.267655, 0.267654, 0.267654, 0.267655, 0.267655, 0.267655");
+          values ("0.106489, 0.106489, 0.106489, 0.106489, 0.106489, 0.106489", \
+    "0.111122, 0.111122, 0.111122, 0.111122, 0.111122, 0.111122", \
+    "0.151108, 0.151108, 0.151106, 0.151106, 0.151106, 0.151106", \
+    "0.275308, 0.27531, 0.27531, 0.275312, 0.275313, 0.275313");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0107179, 0.0108109, 0.0108951, 0.0109643, 0.0110013, 0.0109841", \
-    "0.0106289, 0.0105715, 0.0105236, 0.0104925, 0.0104883, 0.0104886", \
-    "0.0139316, 0.0136422, 0.013294, 0.012829, 0.0122597, 0.0116268", \
-    "0.0243222, 0.0238197, 0.0231621, 0.0221639, 0.0207515, 0.0189428");
+          values ("0.0126961, 0.0127651, 0.0128466, 0.012935, 0.0130044, 0.013018", \
+    "0.0127101, 0.0126559, 0.0126001, 0.012545, 0.0125046, 0.0124757", \
+    "0.0169695, 0.0166891, 0.0163477, 0.0158766, 0.0152681, 0.0145258", \
+    "0.03052, 0.0299787, 0.0292645, 0.0281854, 0.0266838, 0.0247449");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00295346, 0.00307251, 0.00314526, 0.00319269, 0.00321965, 0.00323395", \
-    "0.00290848, 0.00292767, 0.00297848, 0.00305635, 0.00313316, 0.00318714", \
-    "0.00649508, 0.00615597, 0.00576888, 0.00529554, 0.00480592, 0.00437299", \
-    "0.0179564, 0.0173626, 0.0165629, 0.0153481, 0.0136938, 0.0117275");
+          values ("0.00620426, 0.00628344, 0.00633579, 0.00637241, 0.00639529, 0.00640792", \
+    "0.00626558, 0.00627895, 0.00631052, 0.00635768, 0.00640031, 0.00642447", \
+    "0.0107626, 0.0104224, 0.0100218, 0.00950997, 0.00893934, 0.00837627", \
+    "0.0256134, 0.0249839, 0.0241146, 0.0227719, 0.0209069, 0.0186246");
         }
       }
       internal_power () {
@@ -332,18 +332,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00181194, 0.0018119, 0.00181187, 0.00181189, 0.00181184, 0.00181175", \
-    "0.0013888, 0.00138893, 0.00138888, 0.00138879, 0.00138869, 0.00138842", \
-    "0.00122841, 0.00122819, 0.00122788, 0.00122763, 0.00122729, 0.00122684", \
-    "0.00118913, 0.00118893, 0.00118857, 0.00118814, 0.00118764, 0.00118702");
+          values ("0.00318329, 0.0031833, 0.00318323, 0.00318311, 0.00318326, 0.00318314", \
+    "0.00275309, 0.00275354, 0.00275363, 0.00275355, 0.00275344, 0.00275344", \
+    "0.00257077, 0.00257069, 0.00257053, 0.0025706, 0.0025705, 0.00257005", \
+    "0.00254279, 0.00254229, 0.0025419, 0.00254125, 0.00254038, 0.00253975");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0439189, 0.0439262, 0.0439247, 0.0439204, 0.0439186, 0.0439182", \
-    "0.0439199, 0.0439278, 0.0439318, 0.0439297, 0.0439282, 0.0439271", \
-    "0.0439111, 0.0439186, 0.0439191, 0.0439172, 0.0439164, 0.0439162", \
-    "0.0438895, 0.0438913, 0.0438918, 0.0438905, 0.0438899, 0.0438893");
+          values ("0.0757844, 0.0757847, 0.0757905, 0.0758033, 0.075801, 0.0757903", \
+    "0.0758013, 0.0757963, 0.0757941, 0.0758112, 0.0758119, 0.0758067", \
+    "0.0757844, 0.075784, 0.0757787, 0.0757904, 0.0757911, 0.0757885", \
+    "0.0757457, 0.0757423, 0.0757388, 0.0757509, 0.0757496, 0.0757493");
         }
       }
     }

@@ -14,8 +14,8 @@ module ls_mdcvs_en_x1 (
 );
     assign Y = A | ~EN;
     specify
-        (A => Y) = (2.814, 110.125);
-        (EN => Y) = (2.138, 0.478);
+        (A => Y) = (3.398, 111.045);
+        (EN => Y) = (2.377, 0.017);
     endspecify
 endmodule
 `endcelldefine

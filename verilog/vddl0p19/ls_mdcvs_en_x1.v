@@ -1,4 +1,4 @@
-// Written by char/verilog.tcl from lib/peerrail_typ_1p20V_25C_vddl0p21.lib
+// Written by char/verilog.tcl from lib/peerrail_typ_1p20V_25C_vddl0p19.lib
 `timescale 1ns/10ps
 `celldefine
 module ls_mdcvs_en_x1 (
@@ -14,8 +14,8 @@ module ls_mdcvs_en_x1 (
 );
     assign Y = A | ~EN;
     specify
-        (A => Y) = (104.097, 924.158);
-        (EN => Y) = (2.138, 0.485);
+        (A => Y) = (782.003, 2593.450);
+        (EN => Y) = (2.377, 0.017);
     endspecify
 endmodule
 `endcelldefine

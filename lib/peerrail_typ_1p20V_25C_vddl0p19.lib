@@ -1,5 +1,5 @@
-/* Written by char/char.tcl from signoff/peerrail_vmin.toml, corner slow_1p08V_125C_vddl0p21 */
-library (peerrail_slow_1p08V_125C_vddl0p21) {
+/* Written by char/char.tcl from signoff/peerrail_vmin.toml, corner typ_1p20V_25C_vddl0p19 */
+library (peerrail_typ_1p20V_25C_vddl0p19) {
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -17,16 +17,16 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
   slew_upper_threshold_pct_fall : 80;
   slew_upper_threshold_pct_rise : 80;
   nom_process : 1;
-  nom_temperature : 125;
-  nom_voltage : 1.08;
-  operating_conditions (slow_1p08V_125C_vddl0p21) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (typ_1p20V_25C_vddl0p19) {
     process : 1;
-    temperature : 125;
-    voltage : 1.08;
+    temperature : 25;
+    voltage : 1.2;
   }
-  default_operating_conditions : slow_1p08V_125C_vddl0p21;
-  voltage_map (VDD, 1.08);
-  voltage_map (VDDL, 0.21);
+  default_operating_conditions : typ_1p20V_25C_vddl0p19;
+  voltage_map (VDD, 1.2);
+  voltage_map (VDDL, 0.19);
   voltage_map (VSS, 0);
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
@@ -41,51 +41,51 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
   }
   cell (ls_mdcvs_en_x1) {
-    area : 123.379;
-    cell_leakage_power : 10994.4;
+    area : 119.75;
+    cell_leakage_power : 1225.09;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.21, 1.2);
+    input_voltage_range (0.19, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 21610.4;
+      value : 2430.55;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 198.204;
+      value : 10.2382;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 534.979;
+      value : 89.4847;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 13.9575;
+      value : 0.936025;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 21079.3;
+      value : 2282.41;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 53.6664;
+      value : 1.50664;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 477.862;
+      value : 84.8912;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 9.31334;
+      value : 0.350086;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -104,9 +104,9 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0369993;
-      rise_capacitance : 0.0370299;
-      fall_capacitance : 0.0369687;
+      capacitance : 0.0455834;
+      rise_capacitance : 0.0456013;
+      fall_capacitance : 0.0455656;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -115,9 +115,9 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0144621;
-      rise_capacitance : 0.0146109;
-      fall_capacitance : 0.0143134;
+      capacitance : 0.0149089;
+      rise_capacitance : 0.0151161;
+      fall_capacitance : 0.0147017;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -138,34 +138,34 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("11.5876, 14.1408, 17.9821, 25.2398, 38.9421, 63.6875", \
-    "12.0236, 14.5766, 18.4179, 25.6755, 39.3724, 64.1296", \
-    "14.4648, 17.0163, 20.8548, 28.1064, 41.7946, 66.542", \
-    "21.5497, 24.1054, 27.9424, 35.188, 48.8697, 73.612");
+          values ("737.917, 755.666, 778.739, 811.107, 848.083, 881.218", \
+    "738.423, 756.174, 779.214, 811.608, 848.56, 881.719", \
+    "741.301, 758.972, 782.003, 814.402, 851.374, 884.511", \
+    "749.22, 766.823, 789.888, 822.269, 859.243, 892.38");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("4.00057, 6.46563, 10.6049, 18.7482, 33.7005, 58.1826", \
-    "4.00028, 6.46575, 10.6048, 18.7482, 33.7014, 58.185", \
-    "4.00043, 6.46638, 10.6057, 18.7489, 33.7062, 58.1899", \
-    "4.05103, 6.49177, 10.6148, 18.7482, 33.6966, 58.1805");
+          values ("104.626, 107.496, 110.607, 110.843, 101.256, 81.4718", \
+    "104.588, 107.414, 110.523, 110.839, 101.222, 81.4728", \
+    "104.172, 107.349, 110.532, 110.842, 101.259, 81.471", \
+    "104.171, 107.478, 110.563, 110.839, 101.258, 81.4707");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("345.359, 350.947, 356.966, 364.501, 373.655, 384.826", \
-    "345.546, 351.137, 357.149, 364.685, 373.837, 385.012", \
-    "347.442, 353.041, 359.051, 366.584, 375.738, 386.909", \
-    "353.557, 359.152, 365.167, 372.701, 381.854, 393.025");
+          values ("2600.98, 2602.91, 2604.63, 2607.59, 2611.06, 2615.1", \
+    "2597.99, 2599.94, 2601.97, 2604.77, 2608.01, 2612.16", \
+    "2589.39, 2591.31, 2593.45, 2596.18, 2599.51, 2603.5", \
+    "2584.91, 2586.87, 2589.02, 2591.77, 2595.11, 2599.13");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("17.096, 19.5671, 21.7488, 24.1975, 27.2099, 31.4833", \
-    "17.0957, 19.5433, 21.7546, 24.1977, 27.2096, 31.4844", \
-    "17.0963, 19.5635, 21.7683, 24.1977, 27.2099, 31.4817", \
-    "17.0818, 19.5505, 21.754, 24.1979, 27.2004, 31.4903");
+          values ("8.499, 9.21, 9.866, 10.559, 11.411, 12.592", \
+    "8.498, 9.211, 9.86, 10.568, 11.411, 12.593", \
+    "8.5, 9.21, 9.861, 10.57, 11.411, 12.593", \
+    "8.497, 9.211, 9.865, 10.571, 11.413, 12.593");
         }
       }
       timing () {
@@ -175,34 +175,34 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.296366, 0.457079, 0.718224, 1.2346, 2.26286, 4.31598", \
-    "0.653759, 0.846031, 1.10581, 1.62318, 2.65429, 4.71058", \
-    "1.58587, 2.09073, 2.72241, 3.63906, 4.9066, 6.95335", \
-    "3.20439, 4.04223, 5.12851, 6.79948, 9.26176, 12.7154");
+          values ("0.243929, 0.343749, 0.507272, 0.829905, 1.46919, 2.74166", \
+    "0.594153, 0.726673, 0.897957, 1.21524, 1.85008, 3.12093", \
+    "1.69254, 1.97927, 2.37669, 3.01396, 3.97436, 5.36043", \
+    "4.14689, 4.5905, 5.20083, 6.20148, 7.81078, 10.3022");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.252674, 0.461971, 0.811124, 1.5096, 2.90577, 5.70009", \
-    "0.38486, 0.527952, 0.826149, 1.51011, 2.9063, 5.7002", \
-    "0.984008, 1.35353, 1.78579, 2.37985, 3.35422, 5.76488", \
-    "1.78391, 2.44537, 3.28043, 4.51075, 6.19948, 8.42874");
+          values ("0.199689, 0.331239, 0.550586, 0.989408, 1.86734, 3.62279", \
+    "0.318338, 0.421822, 0.596466, 0.995288, 1.86768, 3.62337", \
+    "0.70578, 0.961338, 1.30172, 1.81651, 2.54859, 3.91925", \
+    "1.28742, 1.6803, 2.21332, 3.08127, 4.44131, 6.42263");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.102431, 0.136173, 0.190967, 0.299638, 0.51644, 0.950475", \
-    "0.277451, 0.372681, 0.484215, 0.64551, 0.885551, 1.32203", \
-    "0.350082, 0.652689, 1.00528, 1.48793, 2.12905, 2.98757", \
-    "-0.241277, 0.348853, 1.06262, 2.07634, 3.45532, 5.27173");
+          values ("0.0561667, 0.0680167, 0.0840047, 0.112294, 0.168516, 0.280773", \
+    "0.0942577, 0.149641, 0.215483, 0.306974, 0.431476, 0.604737", \
+    "-0.376929, -0.200216, 0.017259, 0.325275, 0.738119, 1.27231", \
+    "-2.21602, -1.8848, -1.46335, -0.839727, 0.0379833, 1.21777");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.050006, 0.09317, 0.165963, 0.311636, 0.603261, 1.18857", \
-    "0.171772, 0.223163, 0.291919, 0.407465, 0.643649, 1.19249", \
-    "0.665951, 0.810467, 0.970316, 1.18998, 1.51051, 2.02351", \
-    "1.52959, 1.8812, 2.26964, 2.77078, 3.40521, 4.24824");
+          values ("0.024605, 0.034772, 0.051022, 0.086634, 0.162886, 0.317077", \
+    "0.131096, 0.155534, 0.185841, 0.231883, 0.304757, 0.426515", \
+    "0.553139, 0.629967, 0.72127, 0.846345, 1.01259, 1.23854", \
+    "1.31508, 1.50478, 1.73652, 2.0509, 2.44979, 2.94099");
         }
       }
       internal_power () {
@@ -211,18 +211,18 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0417809, 0.0417944, 0.0418057, 0.0418131, 0.0418122, 0.0418102", \
-    "0.0417733, 0.0417874, 0.0417979, 0.0418055, 0.0418044, 0.041802", \
-    "0.0417715, 0.041785, 0.0417928, 0.0417954, 0.0417848, 0.0417798", \
-    "0.0423991, 0.0424074, 0.0424114, 0.0424099, 0.0423965, 0.0423851");
+          values ("1.40786, 1.40621, 1.4041, 1.40149, 1.39889, 1.3965", \
+    "1.4078, 1.40615, 1.40403, 1.40143, 1.39882, 1.39644", \
+    "1.40753, 1.40585, 1.40374, 1.40114, 1.39854, 1.39615", \
+    "1.40678, 1.40509, 1.403, 1.4004, 1.39779, 1.3954");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0480294, 0.0478679, 0.0476938, 0.0474757, 0.0472277, 0.0469876", \
-    "0.0479565, 0.0477959, 0.04762, 0.0473999, 0.0471529, 0.0469135", \
-    "0.0478369, 0.047678, 0.0475046, 0.047282, 0.0470364, 0.046795", \
-    "0.0477694, 0.0476095, 0.0474327, 0.0472139, 0.0469651, 0.0467252");
+          values ("0.836875, 0.83665, 0.836269, 0.836058, 0.835752, 0.835447", \
+    "0.835013, 0.834807, 0.834544, 0.834269, 0.83391, 0.833625", \
+    "0.829093, 0.828869, 0.828634, 0.828336, 0.828014, 0.827685", \
+    "0.82321, 0.822997, 0.822751, 0.822461, 0.82214, 0.821823");
         }
       }
       internal_power () {
@@ -231,18 +231,18 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-7.33849e-05, -7.33857e-05, -7.33862e-05, -7.33877e-05, -7.339e-05, -7.33758e-05", \
-    "-7.41503e-05, -7.41443e-05, -7.41491e-05, -7.4152e-05, -7.41589e-05, -7.41436e-05", \
-    "-7.79674e-05, -7.79621e-05, -7.79646e-05, -7.79701e-05, -7.79698e-05, -7.79528e-05", \
-    "-8.70283e-05, -8.70371e-05, -8.70292e-05, -8.70392e-05, -8.7039e-05, -8.70286e-05");
+          values ("-7.2072e-05, -7.20719e-05, -7.20714e-05, -7.20769e-05, -7.20807e-05, -7.20781e-05", \
+    "-7.21227e-05, -7.21214e-05, -7.21238e-05, -7.21247e-05, -7.21302e-05, -7.21282e-05", \
+    "-7.23676e-05, -7.23671e-05, -7.23654e-05, -7.23704e-05, -7.2375e-05, -7.23741e-05", \
+    "-7.3034e-05, -7.30322e-05, -7.30347e-05, -7.30374e-05, -7.30408e-05, -7.30396e-05");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00163898, 0.001639, 0.00163899, 0.00163899, 0.00163899, 0.00163897", \
-    "0.00163866, 0.00163869, 0.00163865, 0.00163867, 0.00163866, 0.00163865", \
-    "0.00163686, 0.00163685, 0.00163683, 0.00163687, 0.00163685, 0.00163684", \
-    "0.00163275, 0.00163275, 0.00163273, 0.00163273, 0.00163273, 0.00163271");
+          values ("0.00165846, 0.00165849, 0.00165832, 0.00165836, 0.00165846, 0.0016585", \
+    "0.00165845, 0.00165847, 0.00165836, 0.00165836, 0.00165838, 0.00165848", \
+    "0.00165827, 0.0016583, 0.00165827, 0.00165824, 0.00165829, 0.00165825", \
+    "0.00165773, 0.0016577, 0.00165767, 0.00165771, 0.00165772, 0.00165771");
         }
       }
       internal_power () {
@@ -251,18 +251,18 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0115038, 0.0115668, 0.0116062, 0.0116278, 0.0116243, 0.0115981", \
-    "0.0110729, 0.01107, 0.0110815, 0.0111103, 0.0111383, 0.0111501", \
-    "0.0122922, 0.0121373, 0.011964, 0.0117485, 0.0115047, 0.0113013", \
-    "0.0167393, 0.0164482, 0.0160771, 0.015531, 0.0148028, 0.0139182");
+          values ("0.0129966, 0.0130671, 0.0131474, 0.0132355, 0.0133061, 0.0133172", \
+    "0.0129446, 0.0128896, 0.0128355, 0.0127796, 0.0127386, 0.0127086", \
+    "0.0171759, 0.0168958, 0.0165539, 0.0160809, 0.015474, 0.0147308", \
+    "0.0307131, 0.0301716, 0.029457, 0.0283777, 0.0268779, 0.0249387");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00182199, 0.00189385, 0.0019327, 0.00195593, 0.00196922, 0.00197556", \
-    "0.00157699, 0.0016442, 0.00172419, 0.0018089, 0.00187528, 0.0019171", \
-    "0.00279168, 0.00263087, 0.00247145, 0.00230904, 0.00217821, 0.00208997", \
-    "0.00740639, 0.00704295, 0.0065816, 0.00593571, 0.00514801, 0.00432702");
+          values ("0.00639538, 0.00647416, 0.00652671, 0.00656279, 0.00658416, 0.00659613", \
+    "0.00645566, 0.00646829, 0.00650113, 0.00654697, 0.00658884, 0.00661218", \
+    "0.0109523, 0.0106123, 0.010212, 0.00969887, 0.00912624, 0.00856296", \
+    "0.0258032, 0.0251716, 0.024302, 0.0229572, 0.0210902, 0.0188105");
         }
       }
       internal_power () {
@@ -271,18 +271,18 @@ library (peerrail_slow_1p08V_125C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.000103274, 0.000103273, 0.000103269, 0.000103275, 0.000103268, 0.000103673", \
-    "7.32187e-05, 7.32085e-05, 7.32146e-05, 7.32033e-05, 7.32277e-05, 7.36596e-05", \
-    "5.97413e-05, 5.96934e-05, 5.96529e-05, 5.96162e-05, 5.96352e-05, 6.00435e-05", \
-    "5.36656e-05, 5.36708e-05, 5.36863e-05, 5.36327e-05, 5.35685e-05, 5.39307e-05");
+          values ("8.17412e-05, 8.17262e-05, 8.17453e-05, 8.16865e-05, 8.17519e-05, 8.16444e-05", \
+    "5.8972e-05, 5.88579e-05, 5.89437e-05, 5.89308e-05, 5.88634e-05, 5.88607e-05", \
+    "4.94158e-05, 4.93202e-05, 4.92915e-05, 4.9178e-05, 4.91782e-05, 4.90975e-05", \
+    "4.49948e-05, 4.49236e-05, 4.48994e-05, 4.47778e-05, 4.46954e-05, 4.45567e-05");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00103005, 0.00103005, 0.00103005, 0.00103005, 0.00103005, 0.00103006", \
-    "0.00103001, 0.00103001, 0.00103001, 0.00103001, 0.00103001, 0.00103002", \
-    "0.00102985, 0.00102985, 0.00102985, 0.00102985, 0.00102985, 0.00102985", \
-    "0.00102941, 0.00102942, 0.00102943, 0.00102943, 0.00102941, 0.00102941");
+          values ("0.00105578, 0.00105578, 0.00105581, 0.0010558, 0.00105579, 0.00105582", \
+    "0.00105577, 0.00105579, 0.0010558, 0.0010558, 0.00105579, 0.00105581", \
+    "0.0010558, 0.00105581, 0.00105576, 0.00105579, 0.00105579, 0.00105577", \
+    "0.00105577, 0.00105575, 0.00105577, 0.00105577, 0.00105579, 0.0010558");
         }
       }
     }

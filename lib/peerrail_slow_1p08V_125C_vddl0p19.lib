@@ -1,5 +1,5 @@
-/* Written by char/char.tcl from signoff/peerrail_vmin.toml, corner typ_1p20V_25C_vddl0p21 */
-library (peerrail_typ_1p20V_25C_vddl0p21) {
+/* Written by char/char.tcl from signoff/peerrail_vmin.toml, corner slow_1p08V_125C_vddl0p19 */
+library (peerrail_slow_1p08V_125C_vddl0p19) {
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -17,16 +17,16 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
   slew_upper_threshold_pct_fall : 80;
   slew_upper_threshold_pct_rise : 80;
   nom_process : 1;
-  nom_temperature : 25;
-  nom_voltage : 1.2;
-  operating_conditions (typ_1p20V_25C_vddl0p21) {
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  operating_conditions (slow_1p08V_125C_vddl0p19) {
     process : 1;
-    temperature : 25;
-    voltage : 1.2;
+    temperature : 125;
+    voltage : 1.08;
   }
-  default_operating_conditions : typ_1p20V_25C_vddl0p21;
-  voltage_map (VDD, 1.2);
-  voltage_map (VDDL, 0.21);
+  default_operating_conditions : slow_1p08V_125C_vddl0p19;
+  voltage_map (VDD, 1.08);
+  voltage_map (VDDL, 0.19);
   voltage_map (VSS, 0);
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
@@ -41,51 +41,51 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
   }
   cell (ls_mdcvs_en_x1) {
-    area : 123.379;
-    cell_leakage_power : 990.197;
+    area : 119.75;
+    cell_leakage_power : 14074.8;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.21, 1.2);
+    input_voltage_range (0.19, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 1907.12;
+      value : 29492;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 16.2347;
+      value : 117.798;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 77.5363;
+      value : 615.828;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1.22131;
+      value : 11.4347;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 1881.68;
+      value : 25479.4;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4.00588;
+      value : 12.8088;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 72.2609;
+      value : 564.526;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 0.719621;
+      value : 5.57403;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -104,9 +104,9 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0407498;
-      rise_capacitance : 0.040741;
-      fall_capacitance : 0.0407586;
+      capacitance : 0.0426595;
+      rise_capacitance : 0.0427069;
+      fall_capacitance : 0.0426121;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -115,9 +115,9 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0145747;
-      rise_capacitance : 0.0148077;
-      fall_capacitance : 0.0143417;
+      capacitance : 0.0148977;
+      rise_capacitance : 0.0149489;
+      fall_capacitance : 0.0148465;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -138,34 +138,34 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("58.0027, 75.8733, 100.713, 138.253, 183.707, 222.972", \
-    "58.5158, 76.3847, 101.22, 138.78, 184.214, 223.491", \
-    "61.3853, 79.2572, 104.097, 141.647, 187.094, 226.364", \
-    "69.5661, 87.4263, 112.281, 149.832, 195.286, 234.557");
+          values ("15.6531, 18.1828, 21.9454, 28.9321, 42.0166, 65.7344", \
+    "16.0589, 18.5881, 22.351, 29.338, 42.4251, 66.1253", \
+    "18.3352, 20.8639, 24.627, 31.6124, 44.6976, 68.3852", \
+    "24.9879, 27.5121, 31.2675, 38.2408, 51.3041, 74.9951");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("31.7959, 48.1576, 67.9352, 88.8064, 95.2955, 79.3607", \
-    "31.7955, 48.1673, 67.9626, 88.8007, 95.3076, 79.3529", \
-    "31.7982, 48.168, 67.9388, 88.8186, 95.3013, 79.3665", \
-    "31.8, 48.1731, 67.958, 88.8236, 95.3251, 79.3536");
+          values ("5.04053, 7.38774, 11.2764, 18.922, 33.1119, 56.798", \
+    "5.04088, 7.38701, 11.2765, 18.9222, 33.1135, 56.8002", \
+    "5.0402, 7.38741, 11.2762, 18.9221, 33.1139, 56.8052", \
+    "5.06057, 7.40028, 11.2813, 18.9183, 33.1008, 56.7842");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("919.42, 921.647, 924.002, 926.981, 930.662, 935.217", \
-    "919.15, 921.435, 923.769, 926.742, 930.416, 934.978", \
-    "919.627, 921.841, 924.158, 927.175, 930.846, 935.41", \
-    "924.672, 926.97, 929.325, 932.293, 935.965, 940.529");
+          values ("457.506, 462.267, 467.748, 474.885, 483.523, 493.684", \
+    "457.524, 462.282, 467.77, 474.91, 483.539, 493.698", \
+    "458.994, 463.752, 469.237, 476.374, 485.004, 495.167", \
+    "464.5, 469.259, 474.749, 481.886, 490.519, 500.684");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("6.634, 7.4938, 8.2783, 9.2341, 10.5203, 12.361", \
-    "6.6416, 7.4931, 8.2702, 9.2284, 10.5203, 12.3619", \
-    "6.6373, 7.4933, 8.2771, 9.2368, 10.518, 12.3552", \
-    "6.6412, 7.4933, 8.2764, 9.2346, 10.5128, 12.3579");
+          values ("21.4797, 23.5987, 25.7141, 27.8802, 30.0972, 32.8432", \
+    "21.4807, 23.5952, 25.7163, 27.8847, 30.1146, 32.8484", \
+    "21.4802, 23.6027, 25.7163, 27.8853, 30.1121, 32.8552", \
+    "21.4819, 23.5974, 25.7137, 27.8809, 30.0928, 32.8662");
         }
       }
       timing () {
@@ -175,34 +175,34 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.201724, 0.301679, 0.464571, 0.785605, 1.42268, 2.69326", \
-    "0.508477, 0.662372, 0.849369, 1.16725, 1.80293, 3.0745", \
-    "1.34639, 1.68771, 2.13812, 2.83402, 3.8493, 5.27394", \
-    "3.09058, 3.63769, 4.35622, 5.49257, 7.25831, 9.90764");
+          values ("0.354201, 0.515425, 0.778442, 1.29764, 2.32869, 4.38477", \
+    "0.74009, 0.908451, 1.16799, 1.68534, 2.71732, 4.77583", \
+    "1.96719, 2.39216, 2.95215, 3.79919, 5.00951, 7.04638", \
+    "4.37167, 5.05657, 5.98777, 7.47344, 9.74249, 13.0257");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.159691, 0.291152, 0.510358, 0.949107, 1.82641, 3.58197", \
-    "0.302535, 0.41374, 0.574651, 0.95947, 1.82664, 3.58112", \
-    "0.693555, 0.977463, 1.33838, 1.86358, 2.59001, 3.91697", \
-    "1.28603, 1.74554, 2.33983, 3.26966, 4.67042, 6.64388");
+          values ("0.319954, 0.529355, 0.878753, 1.57753, 2.97404, 5.76931", \
+    "0.408045, 0.571794, 0.886436, 1.5784, 2.97532, 5.76912", \
+    "1.00587, 1.33866, 1.75335, 2.34726, 3.36626, 5.82143", \
+    "1.76858, 2.34051, 3.10399, 4.27944, 5.9655, 8.24973");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0720357, 0.0916867, 0.121261, 0.179609, 0.295744, 0.527769", \
-    "0.163351, 0.240828, 0.32998, 0.453775, 0.627872, 0.884478", \
-    "-0.015447, 0.212448, 0.484978, 0.866834, 1.3795, 2.05387", \
-    "-1.06706, -0.640547, -0.116537, 0.643793, 1.70507, 3.13519");
+          values ("0.0781947, 0.0941237, 0.119438, 0.169746, 0.270143, 0.470967", \
+    "0.192294, 0.257621, 0.335862, 0.446945, 0.604913, 0.83674", \
+    "-0.065936, 0.162626, 0.437717, 0.819035, 1.32177, 1.96996", \
+    "-1.55361, -1.10425, -0.539297, 0.281803, 1.40864, 2.88305");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.032432, 0.052869, 0.090197, 0.168827, 0.326554, 0.64198", \
-    "0.147528, 0.184759, 0.231065, 0.305039, 0.4288, 0.683641", \
-    "0.553034, 0.673457, 0.806556, 0.983526, 1.2215, 1.56399", \
-    "1.25441, 1.5317, 1.84805, 2.26541, 2.79352, 3.45938");
+          values ("0.033056, 0.051418, 0.083978, 0.151995, 0.288481, 0.561833", \
+    "0.148787, 0.180662, 0.221838, 0.28815, 0.398113, 0.61293", \
+    "0.646793, 0.739163, 0.848456, 0.998894, 1.20517, 1.50671", \
+    "1.57392, 1.81243, 2.09412, 2.46625, 2.93215, 3.51509");
         }
       }
       internal_power () {
@@ -211,18 +211,18 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.226526, 0.226257, 0.225912, 0.225379, 0.22468, 0.224095", \
-    "0.226506, 0.226245, 0.22589, 0.225359, 0.224656, 0.224074", \
-    "0.2264, 0.226139, 0.225784, 0.225257, 0.224554, 0.223972", \
-    "0.226249, 0.225988, 0.225636, 0.225106, 0.224403, 0.22382");
+          values ("0.195212, 0.19521, 0.195228, 0.195235, 0.195254, 0.195239", \
+    "0.195171, 0.195188, 0.195208, 0.195214, 0.195219, 0.195217", \
+    "0.19511, 0.195132, 0.195125, 0.195156, 0.195136, 0.195101", \
+    "0.195332, 0.195344, 0.195369, 0.195371, 0.19534, 0.195319");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.324954, 0.324833, 0.324704, 0.324559, 0.324409, 0.32428", \
-    "0.324455, 0.324356, 0.324221, 0.324073, 0.323924, 0.323796", \
-    "0.323042, 0.322915, 0.32277, 0.322645, 0.322493, 0.322365", \
-    "0.321764, 0.321669, 0.321542, 0.321392, 0.32124, 0.321113");
+          values ("0.0563605, 0.0560942, 0.0557982, 0.0554204, 0.0549718, 0.0544925", \
+    "0.0562431, 0.0559781, 0.0556837, 0.0553035, 0.0548542, 0.0543744", \
+    "0.0560518, 0.055783, 0.0554885, 0.0551107, 0.0546618, 0.0541814", \
+    "0.0559915, 0.0557261, 0.0554303, 0.0550531, 0.0546038, 0.0541236");
         }
       }
       internal_power () {
@@ -231,18 +231,18 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-7.68624e-05, -7.68609e-05, -7.68553e-05, -7.68552e-05, -7.68684e-05, -7.68407e-05", \
-    "-7.7039e-05, -7.70371e-05, -7.70361e-05, -7.70351e-05, -7.70445e-05, -7.70214e-05", \
-    "-7.79301e-05, -7.79265e-05, -7.79251e-05, -7.79262e-05, -7.79383e-05, -7.79135e-05", \
-    "-8.02701e-05, -8.02681e-05, -8.02673e-05, -8.02645e-05, -8.0276e-05, -8.0252e-05");
+          values ("-0.000102563, -0.000102566, -0.000102563, -0.000102567, -0.000102565, -0.000102558", \
+    "-0.000102817, -0.000102821, -0.000102813, -0.00010282, -0.000102815, -0.000102811", \
+    "-0.000104127, -0.00010412, -0.000104126, -0.000104122, -0.000104123, -0.000104126", \
+    "-0.000107613, -0.000107613, -0.000107615, -0.000107613, -0.000107617, -0.000107613");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00181396, 0.00181396, 0.00181397, 0.00181397, 0.00181398, 0.00181399", \
-    "0.00181384, 0.00181389, 0.00181386, 0.00181387, 0.00181387, 0.00181388", \
-    "0.00181314, 0.00181314, 0.0018131, 0.00181315, 0.00181315, 0.00181316", \
-    "0.00181093, 0.00181102, 0.00181102, 0.00181103, 0.00181103, 0.00181104");
+          values ("0.00152074, 0.00152083, 0.00152088, 0.0015209, 0.0015209, 0.00152088", \
+    "0.00152072, 0.00152081, 0.00152086, 0.0015209, 0.00152088, 0.00152086", \
+    "0.00152051, 0.00152062, 0.00152066, 0.00152067, 0.00152065, 0.00152064", \
+    "0.00151976, 0.00151985, 0.00151991, 0.00151992, 0.00151991, 0.0015199");
         }
       }
       internal_power () {
@@ -251,18 +251,18 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0108229, 0.0109164, 0.0110003, 0.01107, 0.0111068, 0.0110878", \
-    "0.0106951, 0.0106381, 0.0105901, 0.0105587, 0.0105541, 0.0105555", \
-    "0.0139828, 0.013693, 0.0133452, 0.0128792, 0.0123112, 0.0116759", \
-    "0.024366, 0.0238636, 0.0232069, 0.0222092, 0.0207966, 0.0189925");
+          values ("0.0150971, 0.0151462, 0.0151871, 0.01522, 0.0152285, 0.0151993", \
+    "0.014704, 0.0146929, 0.0146884, 0.0146959, 0.0147125, 0.0147142", \
+    "0.0164097, 0.0162601, 0.0160813, 0.0158361, 0.0155317, 0.0152118", \
+    "0.0224642, 0.0221598, 0.0217645, 0.0211795, 0.0203649, 0.0193093");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00440787, 0.00452744, 0.00459927, 0.00464596, 0.00467256, 0.00468703", \
-    "0.00435948, 0.00437851, 0.00442905, 0.00450781, 0.00458424, 0.00463943", \
-    "0.00792538, 0.00758652, 0.00719967, 0.00672774, 0.00624057, 0.00581244", \
-    "0.019323, 0.0187297, 0.0179319, 0.016722, 0.0150758, 0.0131217");
+          values ("0.00259227, 0.00263672, 0.00266382, 0.00268181, 0.00269237, 0.0026985", \
+    "0.0024199, 0.00246924, 0.00252622, 0.00258552, 0.0026312, 0.00265886", \
+    "0.00401157, 0.00385464, 0.0036847, 0.00348951, 0.00329938, 0.00313045", \
+    "0.0103159, 0.00992025, 0.00940074, 0.00865285, 0.00770703, 0.00666295");
         }
       }
       internal_power () {
@@ -271,18 +271,18 @@ library (peerrail_typ_1p20V_25C_vddl0p21) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.000148186, 0.000148204, 0.000148209, 0.000148193, 0.000148209, 0.000148145", \
-    "0.000114811, 0.000114782, 0.000114738, 0.000114727, 0.000114713, 0.000114735", \
-    "0.000101036, 0.000100951, 0.000100884, 0.000100813, 0.000100778, 0.000100714", \
-    "9.47142e-05, 9.47102e-05, 9.47381e-05, 9.47236e-05, 9.46228e-05, 9.45035e-05");
+          values ("-0.000139563, -0.000139561, -0.000139582, -0.000139573, -0.000139578, -0.000139567", \
+    "-0.000160438, -0.000160455, -0.000160463, -0.000160465, -0.000160464, -0.000160403", \
+    "-0.000170038, -0.000170072, -0.000170111, -0.000170137, -0.000170154, -0.000170108", \
+    "-0.000174708, -0.00017476, -0.000174835, -0.000174916, -0.000175, -0.000175024");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00112446, 0.00112445, 0.00112447, 0.00112444, 0.00112442, 0.00112446", \
-    "0.00112446, 0.0011244, 0.00112447, 0.00112447, 0.00112436, 0.00112447", \
-    "0.0011244, 0.00112444, 0.00112443, 0.0011244, 0.00112434, 0.00112445", \
-    "0.00112429, 0.00112433, 0.00112434, 0.00112434, 0.00112436, 0.00112435");
+          values ("0.00102397, 0.00102398, 0.00102398, 0.00102397, 0.00102394, 0.00102398", \
+    "0.00102398, 0.00102394, 0.00102397, 0.0010237, 0.00102397, 0.00102397", \
+    "0.00102394, 0.00102393, 0.00102391, 0.00102394, 0.00102394, 0.00102394", \
+    "0.00102386, 0.00102387, 0.00102364, 0.00102387, 0.00102386, 0.00102386");
         }
       }
     }

@@ -10,11 +10,11 @@ The template, the pin grid and the VDDL track are fixed in `doc/template.rst`. W
 |---|---|---|---|
 | fill2h_1 | double-height filler | 1 | drawn, characterised |
 | decap2h_8 | double-height decoupling capacitor | 8 | drawn, characterised |
-| ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | 34 | drawn, characterised at 1.2 V and at VDDL = 0.21 V |
+| ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | 33 | drawn, characterised at 1.2 V and at VDDL = 0.19 V |
 | ls_dcvs_x1 | conventional DCVS level shifter, Y = A | 15 | drawn, characterised at 1.2 V |
 | vddl_tap2h | VDDL strap landing and VDDL NWell tie | 12 | drawn, characterised |
 
-Liberty comes in four sets, the two locked 1.2 V corners for every cell and two corners at the lowest VDDL that converts (0.21 V) for ls_mdcvs_en_x1, as `doc/characterisation.rst` describes. The Verilog models take their function and specify delays from the typical Liberty of each set. The other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
+Liberty comes in four sets, the two locked 1.2 V corners for every cell and two corners at the lowest VDDL that converts (0.19 V) for ls_mdcvs_en_x1, as `doc/characterisation.rst` describes. The Verilog models take their function and specify delays from the typical Liberty of each set. The other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -52,7 +52,7 @@ The shifter studies are run on their own, since they are reports rather than che
 | layout/ | Magic Tcl layout scripts and the template procedures |
 | lef/ | LEF written by Magic, and the site |
 | char/ | the Tcl characteriser and the Liberty and Verilog writers |
-| lib/, verilog/ | generated Liberty and Verilog views, with the low-VDDL models in `verilog/vddl0p21/` |
+| lib/, verilog/ | generated Liberty and Verilog views, with the low-VDDL models in `verilog/vddl0p19/` |
 | benches/ | ngspice decks run by signoff and by our own scripts |
 | study/ | the device-role sweep, the sizing search, the cold-corner study and their corners |
 | flow/ | the shifter bank and its OpenROAD flow, with the VDDL pass and the double-row fill |
