@@ -6,7 +6,7 @@ Continuous integration
 Measured run time
 -----------------
 
-We measured ``.ci/run`` on a fresh clone of commit 428585a with a copy of the shared folder beside it, pinned to two cores of this 8-core machine with ``taskset -c 0,1``. It took 27 min 49 s (1669 s), and the tcltest suites gave 313 passed, 0 failed. The other six cores were busy at the same time with the stage timing below and the characterisation study, so the figure is an upper bound for an idle 2-core machine. The run before characterisation, at commit fdce723, took 12 min 17 s when it was measured in the same way.
+We measured ``.ci/run`` on a fresh clone of commit 428585a with a copy of the shared folder beside it, pinned to two cores of this 8-core machine with ``taskset -c 0,1``. It took 27 min 49 s (1669 s), and the tcltest suites gave 313 passed, 0 failed. The other six cores were busy at the same time with the stage timing below and the characterisation study, so the figure is an upper bound for an idle 2-core machine. The run before characterisation, at commit fdce723, took 12 min 17 s when it was measured in the same way. At commit d5fb271, which redrew ls_mdcvs_en_x1 and lengthened its characterisation window from 4 us to 12 us, the same measurement took 22 min 59 s with the other cores idle, and tcltest gave 383 passed, 0 failed.
 
 The stages below were timed in a second fresh clone of 428585a with ``make STAGE`` in order, from an empty ``build/``, pinned to two other cores while the first run went on.
 

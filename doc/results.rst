@@ -67,11 +67,11 @@ The earlier cell's extracted static power was less than half of the schematic fi
 Cold corners
 ------------
 
-The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run on the cell as redrawn at the second sizing's point (``doc/shifter.rst``):
+The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run on the cell as redrawn at the second sizing's point (``doc/shifter.rst``), on the layout of 579811c:
 
 .. include:: cold_extracted.rst
 
-Three runs side by side. The earlier cell is the one drawn at the first sizing's point (``make study-cold`` at 75cffbf). The chosen point is the second sizing's on the schematic, with the earlier cell's layout capacitance (``make study-cold-chosen`` at 393fdd6). The redrawn cell is the table above.
+Three runs side by side. The earlier cell is the one drawn at the first sizing's point (``make study-cold`` at 75cffbf). The chosen point is the second sizing's on the schematic, with the earlier cell's layout capacitance (``make study-cold-chosen`` at 393fdd6). The redrawn cell is the table above (``make study-cold`` on the layout of 579811c).
 
 ===============  ===========  ===========  ===========  ===========  ===========  ===========
 corner           lowest VDDL (V)                         fall at 1.2 V (ns)
