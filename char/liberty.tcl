@@ -120,11 +120,14 @@ proc liberty::library {name corner cells generator {templates {}}} {
         "  voltage_map (VDD, $vdd);" \
         "  voltage_map (VDDL, $vddl);" \
         "  voltage_map (VSS, 0);"
+    # Power templates take input_transition_time, since OpenSTA stops with
+    # unsupported table axes on power tables indexed by input_net_transition.
     foreach template $templates {
         lassign $template kind template_name index1 index2
+        set slew [expr {$kind eq "power_lut_template" ? "input_transition_time" : "input_net_transition"}]
         lappend lines \
             "  $kind ($template_name) \{" \
-            "    variable_1 : input_net_transition;" \
+            "    variable_1 : $slew;" \
             "    variable_2 : total_output_net_capacitance;" \
             "    index_1 [liberty::index $index1 "$template_name index_1"];" \
             "    index_2 [liberty::index $index2 "$template_name index_2"];" \

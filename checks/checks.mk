@@ -48,3 +48,18 @@ check-pin-access: checks/pin_access.tcl lef/site.lef $(CELLS:%=build/gds/%.gds)
 	@rm -f reports/pin_access.rpt
 	PIN_ACCESS_LEFS="$(PIN_ACCESS_LEFS)" PIN_ACCESS_REPORT=reports/pin_access.rpt openroad -no_init -no_splash -exit checks/pin_access.tcl > build/checks/pin_access.log 2>&1 || (cat reports/pin_access.rpt || tail -20 build/checks/pin_access.log; exit 1)
 	@tail -1 reports/pin_access.rpt
+
+# OPENSTA POWER
+# Each set must hold the cells that char/char.mk characterises for it.
+STA_POWER_SETS := $(CHAR_CORNERS:%=lib/peerrail_%.lib)
+STA_POWER_VMIN_SETS := $(VMIN_CORNERS:%=lib/peerrail_%.lib)
+
+.PHONY: check-sta-power
+
+check-sta-power: checks/sta_power.tcl char/liberty.tcl $(STA_POWER_SETS) $(STA_POWER_VMIN_SETS)
+	@mkdir -p build/checks
+	@rm -f build/checks/sta_power.rpt build/checks/sta_power_vmin.rpt
+	tclsh checks/sta_power.tcl -work build/checks/sta_power -report build/checks/sta_power.rpt -cells "$(CHAR_CELLS)" $(STA_POWER_SETS) > build/checks/sta_power.log 2>&1 || (cat build/checks/sta_power.log; exit 1)
+	tclsh checks/sta_power.tcl -work build/checks/sta_power -report build/checks/sta_power_vmin.rpt -cells "$(VMIN_CELLS)" $(STA_POWER_VMIN_SETS) > build/checks/sta_power_vmin.log 2>&1 || (cat build/checks/sta_power_vmin.log; exit 1)
+	@tail -1 build/checks/sta_power.rpt
+	@tail -1 build/checks/sta_power_vmin.rpt
