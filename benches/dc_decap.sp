@@ -2,13 +2,16 @@ decap2h_8 against sg13g2_decap_8: capacitance and leakage
 
 .param step = 0.02
 
+* The sources' DC level, which the leakage point sets to 1.2 V
+.param bias = {vdd}
+
 * CELLS
 xdecap vdd_decap 0 decap2h_8
 xkit vdd_kit 0 sg13g2_decap_8
 
 * SUPPLIES
-vdecap vdd_decap 0 dc {vdd} ac 1 pwl(0 '{vdd} - step / 2' 10n '{vdd} - step / 2' 11n '{vdd} + step / 2' 60n '{vdd} + step / 2')
-vkit vdd_kit 0 dc {vdd} ac 1 pwl(0 '{vdd} - step / 2' 10n '{vdd} - step / 2' 11n '{vdd} + step / 2' 60n '{vdd} + step / 2')
+vdecap vdd_decap 0 dc {bias} ac 1 pwl(0 '{vdd} - step / 2' 10n '{vdd} - step / 2' 11n '{vdd} + step / 2' 60n '{vdd} + step / 2')
+vkit vdd_kit 0 dc {bias} ac 1 pwl(0 '{vdd} - step / 2' 10n '{vdd} - step / 2' 11n '{vdd} + step / 2' 60n '{vdd} + step / 2')
 
 .control
 * CAPACITANCE BY AC AT 1 MHZ
@@ -21,7 +24,9 @@ print decap_cap_ac_ff kit_cap_ac_ff
 * The transient starts from the operating point at vdd and first drops to the
 * step's lower level, so saving starts at 5 ns, once that has settled. The
 * supply current before and after the step is taken off the charge, so that
-* leakage over the window does not count as capacitance.
+* leakage over the window does not count as capacitance. Each analysis after
+* the first follows a reset, so that none starts from the state of another.
+reset
 tran 10p 60n 5n
 let last = length(time) - 1
 let swing = v(vdd_decap)[last] - v(vdd_decap)[0]
@@ -33,9 +38,10 @@ set kit_cap = $&kit_cap_ff
 
 * LEAKAGE AT 1.2 V
 * Leakage is taken at 1.2 V at every corner, the bias that the rows state,
-* while capacitance is taken around the corner's own supply.
-alter @vdecap[dc] = 1.2
-alter @vkit[dc] = 1.2
+* while capacitance is taken around the corner's own supply. The level is a
+* parameter, since the reset would undo an alter of the sources.
+alterparam bias = 1.2
+reset
 op
 let decap_leak_pa = -i(vdecap) * 1e12
 let kit_leak_pa = -i(vkit) * 1e12

@@ -207,6 +207,33 @@ proc measure::run {folder deck figures {optional {}}} {
     return $values
 }
 
+# CONVERGENCE
+# The notes that ngspice writes when every DC method has failed and it takes
+# the end of a short UIC transient as the operating point instead. That state
+# is no DC solution, and ngspice keeps it for the next analysis until a reset.
+proc measure::fallback {log} {
+    set text [measure::text $log "measure: no log $log"]
+    set found {}
+    foreach note {"source stepping failed" "Transient op started"} {
+        if {[string match -nocase "*$note*" $text]} {
+            lappend found $note
+        }
+    }
+    return $found
+}
+
+# measure::run for the characteriser and the studies, which also fails the
+# job when an operating point or DC sweep of the run fell back.
+proc measure::run_converged {job folder deck figures {optional {}}} {
+    set values [measure::run $folder $deck $figures $optional]
+    set log [file join $folder run.log]
+    set found [measure::fallback $log]
+    if {[llength $found]} {
+        error "measure: $job: an operating point or DC sweep did not converge and ngspice fell back to its transient op ([join $found {, }]) in $log"
+    }
+    return $values
+}
+
 # LEAKAGE
 # Power drawn from VDD at an operating point, in W.
 proc measure::leakage {folder corner netlist cell {spice {}}} {
@@ -225,5 +252,6 @@ proc measure::leakage {folder corner netlist cell {spice {}}} {
         "print leakage_vdd_w" \
         .endc \
         .end
-    return [dict get [measure::run $folder $deck leakage_vdd_w] leakage_vdd_w]
+    set job "$cell leakage at [dict get $corner name]"
+    return [dict get [measure::run_converged $job $folder $deck leakage_vdd_w] leakage_vdd_w]
 }

@@ -43,8 +43,10 @@ proc shifter::ramp {slew} {
 }
 
 # DECK
-# The cell sits between ideal supplies with a load on Y. The inputs are
-# sources that the trials alter, and every port of the netlist is named.
+# The cell sits between ideal supplies with a load on Y, and every port of
+# the netlist is named. Each input ramps once, A from a_from at the edge's
+# start to a_to at a_end, and the trials set these and cload by alterparam.
+# An alter would not do, since the reset before each analysis undoes it.
 proc shifter::circuit {corner netlist cell spice} {
     set ports [measure::ports $netlist $cell]
     set inputs [dict get [cells::shifter $cell] inputs]
@@ -65,18 +67,42 @@ proc shifter::circuit {corner netlist cell spice} {
             lappend lines "v$supply [shifter::node $supply] 0 [shifter::supply $corner $supply]"
         }
     }
+    # An input that a run holds keeps its ramp's end at 1 s, past every run,
+    # so that its source adds no time point to those of the edge.
     dict for {pin supply} $inputs {
-        lappend lines "v$pin [shifter::node $pin] 0 pwl(0 0 1 0)"
+        set from [shifter::parameter $pin from]
+        set to [shifter::parameter $pin to]
+        set end [shifter::parameter $pin end]
+        lappend lines ".param $from=0 $to=0 $end=1" \
+            "v$pin [shifter::node $pin] 0 pwl(0 {$from} $shifter::start {$from} {$end} {$to})"
     }
-    lappend lines "cload [shifter::node $shifter::output] 0 [lindex $cells::loads 0]" \
+    lappend lines ".param cload=[lindex $cells::loads 0]" \
+        "cload [shifter::node $shifter::output] 0 {cload}" \
         "xcell [join [lmap port $ports {shifter::node $port}]] $cell"
+    return $lines
+}
+
+proc shifter::parameter {pin part} {
+    return [string tolower $pin]_$part
+}
+
+# The lines that set an input's ramp for the next reset
+proc shifter::drive {pin from to {end ""}} {
+    set lines [list \
+        "alterparam [shifter::parameter $pin from] = $from" \
+        "alterparam [shifter::parameter $pin to] = $to"]
+    if {$end ne ""} {
+        lappend lines "alterparam [shifter::parameter $pin end] = $end"
+    }
     return $lines
 }
 
 # TRIALS
 # A trial starts from the operating point of the state before the edge, as
 # signoff's does after a long hold (doc/characterisation.rst). The related
-# input then ramps once, and the run goes on for the cell's window.
+# input then ramps once, and the run goes on for the cell's window. Every
+# analysis follows a reset, so that none starts from the state that the one
+# before it left, such as the end of a transient op that ngspice fell back to.
 proc shifter::trials {} {
     set trials {}
     foreach edge {rise fall} {
@@ -116,7 +142,7 @@ proc shifter::arc_deck {corner netlist cell pin spice {points ""}} {
     lappend lines .control "set num_threads=1"
     dict for {side level} [dict get $arc side] {
         set volts [expr {$level ? [dict get $swings $side] : 0}]
-        lappend lines "alter @v$side\[pwl\] = \[ 0 $volts 1 $volts \]"
+        lappend lines {*}[shifter::drive $side $volts $volts]
     }
 
     set start $shifter::start
@@ -139,9 +165,8 @@ proc shifter::arc_deck {corner netlist cell pin spice {points ""}} {
         set name trial_$index
         set first [expr {$edge eq "rise" ? $liberty::slew_lower : $liberty::slew_upper}]
         set second [expr {$edge eq "rise" ? $liberty::slew_upper : $liberty::slew_lower}]
-        lappend lines \
-            "alter cload = $load" \
-            "alter @v$pin\[pwl\] = \[ 0 $from $start $from [expr {$start + $ramp}] $to \]" \
+        lappend lines "alterparam cload = $load" {*}[shifter::drive $pin $from $to [expr {$start + $ramp}]] \
+            reset \
             "tran [format %.6g $step] [format %.9g $stop] 0 [format %.6g $step]" \
             "meas tran ${name}_cross when v($output)=[expr {$vdd * $liberty::output_threshold}] $edge=1" \
             "meas tran ${name}_last when v($output)=[expr {$vdd * $liberty::output_threshold}] $edge=last" \
@@ -192,7 +217,7 @@ proc shifter::arc {folder corner netlist cell pin spice {points ""}} {
     for {set index 0} {$index < [llength $trials]} {incr index} {
         lappend figures {*}[shifter::trial_figures $index]
     }
-    set values [measure::run $folder $deck $figures]
+    set values [measure::run_converged "$cell $pin at [dict get $corner name]" $folder $deck $figures]
 
     set start $shifter::start
     set tables [dict create]
@@ -297,16 +322,20 @@ proc shifter::states_deck {corner netlist cell spice} {
     lappend lines .control "set num_threads=1"
     set index 0
     foreach state [shifter::states $cell] {
-        dict for {pin level} $state {
-            set volts [expr {$level ? [dict get $swings $pin] : 0}]
-            lappend lines "alter @v$pin\[pwl\] = \[ 0 $volts 1 $volts \]"
+        set sweep [expr {$enable ne "" && ![dict get $state $enable]}]
+        set levels $state
+        if {$sweep} {
+            dict set levels $enable 1
         }
+        dict for {pin level} $levels {
+            set volts [expr {$level ? [dict get $swings $pin] : 0}]
+            lappend lines {*}[shifter::drive $pin $volts $volts]
+        }
+        lappend lines reset
         set name state_$index
-        if {$enable ne "" && ![dict get $state $enable]} {
+        if {$sweep} {
             set swing [dict get $swings $enable]
-            lappend lines \
-                "alter @v$enable\[pwl\] = \[ 0 $swing 1 $swing \]" \
-                "dc v$enable $swing 0 [format %.6g [expr {-$swing / 24}]]"
+            lappend lines "dc v$enable $swing 0 [format %.6g [expr {-$swing / 24}]]"
             set last "\[length(v($output)) - 1\]"
         } else {
             lappend lines op
@@ -334,7 +363,8 @@ proc shifter::leakage {folder corner netlist cell spice} {
             lappend figures state_${index}_$supply
         }
     }
-    set values [measure::run $folder [shifter::states_deck $corner $netlist $cell $spice] $figures]
+    set values [measure::run_converged "$cell states at [dict get $corner name]" $folder \
+        [shifter::states_deck $corner $netlist $cell $spice] $figures]
 
     set vdd [dict get $corner vdd]
     set result [dict create cell $cell corner [dict get $corner name] states {}]

@@ -274,6 +274,17 @@ proc fill_layout {path boxes} {
     return $path
 }
 
+# RESET RULE
+source [file join $root tests reset_rule.tcl]
+
+test benches-dc-reset "the DC benches run every analysis after the first from a reset, with no alter" -body {
+    set faults {}
+    foreach bench {dc_decap dc_fill dc_tap} {
+        lappend faults {*}[reset_faults [split [read_text [file join $root benches $bench.sp]] \n]]
+    }
+    set faults
+} -result {}
+
 # DECAP CAPACITANCE
 foreach corner [dict keys $corners] {
     test benches-decap-step-ac-$corner "step and AC capacitance agree within 2%" -body {

@@ -70,6 +70,37 @@ test study-finer-2 {options without reltol fail} -body {
     study::finer {options {method=gear}}
 } -returnCodes error -result {study: the [spice] options set no reltol}
 
+# HOLD DECK
+source [file join $root tests reset_rule.tcl]
+
+proc hold_deck {} {
+    set config [file join $::root signoff peerrail.toml]
+    study::hold_deck [config::corner $config typ_1p20V_25C_vddl1p20 $::root] \
+        [file join $::root tests cases char_stub_enable.spice] ls_mdcvs_en_x1 [config::table $config spice $::root]
+}
+
+test study-hold-deck-1 {the hold deck keeps the reset rule} -body {
+    reset_faults [hold_deck]
+} -result {}
+
+test study-hold-deck-2 {held trials start A at the level after the edge, and the trial from the operating point at the level before it} -body {
+    lmap line [lsearch -all -inline -glob [hold_deck] "alterparam a_held = *"] {lindex $line end}
+} -result {0 1.2 1.2 1.2 1.2 1.2 1.2 0 0 0 0 0}
+
+# The stand-in keeps no state, so every hold gives R C ln 2 into 10 fF. The
+# deck prints each crossing to seven digits, 10 ps at 20 us.
+test study-hold-deck-3 {the hold deck on an ls_mdcvs_en_x1 stand-in gives R C ln 2 after every hold} -body {
+    set figures {}
+    foreach edge {rise fall} {
+        foreach hold [concat 0 $study::holds] {
+            lappend figures delay_${edge}_[expr {round($hold * 1e6)}]
+        }
+    }
+    set values [measure::run_converged "stand-in hold" [file join $scratch hold] [hold_deck] $figures]
+    set expected [expr {50e3 * $study::hold_load * log(2)}]
+    dict filter $values script {name delay} {expr {abs($delay / $expected - 1) > 0.02}}
+} -result {}
+
 # REPORT
 test study-report-1 {a missing result fails the report} -body {
     study::report [file join $scratch report.rst] [list [file join $scratch absent.txt]]

@@ -256,6 +256,13 @@ test roles-table-3 {a missing point file fails} -body {
     roles::table [file join $::scratch table.csv] [list [file join $::scratch nothing point.txt]]
 } -returnCodes error -match glob -result {roles: no point *}
 
+# RESET RULE
+source [file join $root tests reset_rule.tcl]
+
+test roles-deck-reset {every operating point after the gate sweep follows a reset, with no alter} -body {
+    concat [reset_faults [roles::deck $::typ nmos 1.0 0.13]] [reset_faults [roles::deck $::slow pmos 4.0 0.5]]
+} -result {}
+
 test roles-device-1 {a device the study does not know fails} -body {
     roles::deck $::typ nokit 1.0 0.13
 } -returnCodes error -result {roles: no device 'nokit'}

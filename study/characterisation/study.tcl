@@ -96,29 +96,42 @@ proc study::hold_deck {corner netlist cell spice} {
     set ramp [shifter::ramp $study::hold_slew]
     set window [dict get [cells::shifter $cell] window]
 
+    # A moves from a_held to a_from between 1 and 1.1 ns and ramps to a_to
+    # from a_begin to a_end. The trial from the operating point holds a_from
+    # throughout, with its edge 1 ns after that move.
     set lines [shifter::circuit $corner $netlist $cell $spice]
-    lappend lines .control "set num_threads=1" "alter cload = $study::hold_load"
+    set source [lsearch -glob $lines "vA *"]
+    if {$source < 0} {
+        error "study: the deck of $cell has no source vA"
+    }
+    set lines [lreplace $lines $source $source \
+        ".param a_held=0 a_begin=1.5e-9" \
+        "vA a 0 pwl(0 {a_held} 1e-9 {a_held} 1.1e-9 {a_from} {a_begin} {a_from} {a_end} {a_to})"]
+
+    lappend lines .control "set num_threads=1" "alterparam cload = $study::hold_load"
     dict for {side level} [dict get $arc side] {
         set volts [expr {$level ? [dict get [shifter::swings $corner $cell] $side] : 0}]
-        lappend lines "alter @v$side\[pwl\] = \[ 0 $volts 1 $volts \]"
+        lappend lines {*}[shifter::drive $side $volts $volts]
     }
     foreach edge {rise fall} {
         set after [expr {$edge eq "rise" ? $swing : 0}]
         set before [expr {$edge eq "rise" ? 0 : $swing}]
         foreach hold [concat 0 $holds] {
             if {$hold == 0} {
-                set points [list 0 $before]
-                set begin 1e-9
+                set held $before
+                set begin [expr {1.1e-9 + $shifter::start}]
             } else {
-                set points [list 0 $after 1e-9 $after 1.1e-9 $before]
+                set held $after
                 set begin [expr {1.1e-9 + $hold}]
             }
-            lappend points [format %.9g $begin] $before [format %.9g [expr {$begin + $ramp}]] $after
             set stop [expr {$begin + $ramp + $window}]
             set step [expr {$stop / $study::hold_points}]
             set name ${edge}_[expr {round($hold * 1e6)}]
             lappend lines \
-                "alter @vA\[pwl\] = \[ $points \]" \
+                "alterparam a_held = $held" \
+                "alterparam a_begin = [format %.9g $begin]" \
+                {*}[shifter::drive A $before $after [format %.9g [expr {$begin + $ramp}]]] \
+                reset \
                 "tran [format %.6g $step] [format %.9g $stop] 0 [format %.6g $step]" \
                 "meas tran cross_$name when v(y)=[expr {$vdd / 2}] $edge=1 td=[format %.9g $begin]" \
                 "let delay_$name = cross_$name - [format %.9g [expr {$begin + $ramp / 2}]]" \
@@ -141,7 +154,8 @@ proc study::hold {config cornerName cell folder output} {
             lappend figures delay_${edge}_[expr {round($hold * 1e6)}]
         }
     }
-    set values [measure::run $folder [study::hold_deck $corner $netlist $cell $spice] $figures]
+    set values [measure::run_converged "$cell hold at $cornerName" $folder \
+        [study::hold_deck $corner $netlist $cell $spice] $figures]
     measure::write_result $output [dict create cell $cell corner $cornerName holds $holds delays $values]
 }
 

@@ -31,8 +31,9 @@ proc roles::deck {corner device width length} {
     set title "device roles: $device W = $width um L = $length um at [dict get $corner name]"
     set deck [measure::header $title $corner [file join $root study device_roles devices.spice]]
     lappend deck \
-        "Vd d 0 $drain" \
-        "Vg g 0 0" \
+        ".param drain_voltage=$drain gate_voltage=0" \
+        "Vd d 0 {drain_voltage}" \
+        "Vg g 0 {gate_voltage}" \
         "Vs s 0 0" \
         "Vb b 0 0" \
         "Xdut d g s b [dict get $devices $device subckt] w=${width}u l=${length}u" \
@@ -43,7 +44,9 @@ proc roles::deck {corner device width length} {
 
     # Gates at 0.30 V and 0.15 V are the shifter's pull-downs at those VDDL.
     # The last point also drops the drain to 0.30 V, as the input inverter
-    # sees it at VDDL = 0.30 V.
+    # sees it at VDDL = 0.30 V. Each point's bias is a parameter and takes
+    # effect at the reset before its operating point, which starts from the
+    # circuit as read and not from the analysis before it.
     set low [expr {$sign * 0.30}]
     foreach {gate drain_voltage figures} [list \
             0 $drain {ioff_pa_per_um Vd 1e12 ioff_channel_pa_per_um Vs 1e12} \
@@ -51,7 +54,7 @@ proc roles::deck {corner device width length} {
             [expr {$sign * 0.15}] $drain {i015_na_per_um Vd 1e9} \
             $drain $drain {ion_ua_per_um Vd 1e6} \
             $low $low {i030_vds030_na_per_um Vd 1e9}] {
-        lappend deck "alter Vg dc = $gate" "alter Vd dc = $drain_voltage" op
+        lappend deck "alterparam gate_voltage = $gate" "alterparam drain_voltage = $drain_voltage" reset op
         foreach {figure source scale} $figures {
             lappend deck \
                 "let $figure = abs(i($source)) / $width * $scale" \
@@ -133,7 +136,8 @@ proc roles::threshold {curve target} {
 proc roles::point {folder corner device width length} {
     variable unit_current
     variable figures
-    set values [measure::run $folder [roles::deck $corner $device $width $length] $figures]
+    set job "$device W = $width um L = $length um at [dict get $corner name]"
+    set values [measure::run_converged $job $folder [roles::deck $corner $device $width $length] $figures]
 
     set vdd [dict get $corner vdd]
     set target [expr {$unit_current * $width / $length}]
