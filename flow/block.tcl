@@ -4,8 +4,9 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
 source [file join $root flow vddl.tcl]
 source [file join $root flow fill.tcl]
+source [file join $root flow bank.tcl]
 
-set design shifter_bank
+set design $::env(BLOCK_DESIGN)
 set die {0 0 97.92 105.84}
 set core {20.16 22.68 77.76 83.16}
 set kit_fillers {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
@@ -25,6 +26,15 @@ read_verilog [file join $root flow $design.v]
 link_design $design
 read_sdc [file join $root flow $design.sdc]
 source [file join $platform setRC.tcl]
+
+# CELL LIST
+# The list also sets the GDS that is merged under the DEF, so a listed cell
+# that the block never holds is refused here rather than streamed unused.
+set held [lsort -unique [lmap inst [[ord::get_db_block] getInsts] {[$inst getMaster] getName}]]
+set unused [bank::unused $::env(BLOCK_CELLS) $held [list $vddl::tap $fill::decap $fill::filler]]
+if {[llength $unused]} {
+    error "block: BLOCK_CELLS lists [join $unused {, }], which $design does not hold and the flow does not place"
+}
 
 # FLOORPLAN
 initialize_floorplan -site CoreSite -additional_sites CoreSite2h -die_area $die -core_area $core

@@ -6,6 +6,10 @@ namespace eval ::flow_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     namespace eval :: [list source [file join $root flow vddl.tcl]]
     namespace eval :: [list source [file join $root flow fill.tcl]]
+    namespace eval :: [list source [file join $root flow bank.tcl]]
+    variable work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] flow-test-[pid]]
+    file delete -force $work
+    file mkdir $work
 
     # HELPERS
     # Exit status and output lines of the VDDL pass on a block of two double
@@ -25,6 +29,25 @@ namespace eval ::flow_test {
         }
         set lines [lsearch -all -inline -regexp [split $output \n] {^(rows|strap|Error)}]
         return [list $code {*}$lines]
+    }
+
+    # Exit status and first error line of the block flow on a netlist of
+    # flow/ and a cell list
+    proc block {design cells} {
+        variable root
+        variable work
+        set status [catch {
+            exec env BLOCK_DIR=$work BLOCK_DESIGN=$design BLOCK_CELLS=$cells \
+                openroad -no_init -no_splash -exit [file join $root flow block.tcl] 2>@1
+        } output options]
+        set code 0
+        if {$status} {
+            lassign [dict get $options -errorcode] kind pid code
+            if {$kind ne "CHILDSTATUS"} {
+                error $output
+            }
+        }
+        return [list $code [lindex [lsearch -all -inline -regexp [split $output \n] {^(Error|\[ERROR)}] 0]]
     }
 
     # STRAP POSITION
@@ -139,6 +162,45 @@ namespace eval ::flow_test {
         fill::pieces -1 8
     } -returnCodes error -result {fill: cannot fill -1 sites with 8-site decaps}
 
+    # CELL LIST OF A BANK
+    test bank-1.1 {every cell of the low-VDDL list is held or placed} -body {
+        bank::unused {fill2h_1 decap2h_8 vddl_tap2h ls_mdcvs_en_x1} {ls_mdcvs_en_x1 sg13g2_dfrbpq_1} {vddl_tap2h decap2h_8 fill2h_1}
+    } -result {}
+
+    test bank-1.2 {ls_dcvs_x1 left in the low-VDDL list is unused} -body {
+        bank::unused {fill2h_1 decap2h_8 vddl_tap2h ls_mdcvs_en_x1 ls_dcvs_x1} {ls_mdcvs_en_x1 sg13g2_dfrbpq_1} {vddl_tap2h decap2h_8 fill2h_1}
+    } -result ls_dcvs_x1
+
+    test bank-1.3 {two unused cells come in the list's order, given either way} -body {
+        list [bank::unused {ls_dcvs_x1 fill2h_1 nocell} {} fill2h_1] [bank::unused {nocell fill2h_1 ls_dcvs_x1} {} fill2h_1]
+    } -result {{ls_dcvs_x1 nocell} {nocell ls_dcvs_x1}}
+
+    test bank-1.4 {a flow-placed cell missing from the list is no unused cell} -body {
+        bank::unused {ls_mdcvs_en_x1} {ls_mdcvs_en_x1} {vddl_tap2h decap2h_8 fill2h_1}
+    } -result {}
+
+    # THE FLOW ON A WRONG LIST
+    test bank-2.1 {the low-VDDL bank stops on a list that still holds ls_dcvs_x1} -body {
+        lassign [block shifter_bank_vmin "fill2h_1 decap2h_8 vddl_tap2h ls_mdcvs_en_x1 ls_dcvs_x1"] code line
+        list $code [string match "*BLOCK_CELLS lists ls_dcvs_x1, which shifter_bank_vmin does not hold and the flow does not place" $line]
+    } -result {1 1}
+
+    test bank-2.2 {a list without the bank's shifter stops at the link} -body {
+        lassign [block shifter_bank_vmin "fill2h_1 decap2h_8 vddl_tap2h"] code line
+        list $code [string match "*ORD-2013*ls_mdcvs_en_x1 not found*" $line]
+    } -result {1 1}
+
+    test bank-2.3 {a netlist that flow/ does not hold stops the flow} -body {
+        lassign [block nodesign "fill2h_1 decap2h_8 vddl_tap2h ls_mdcvs_en_x1"] code line
+        list $code [string match "*cannot read file*nodesign.v*" $line]
+    } -result {1 1}
+
+    test bank-2.4 {a listed cell without LEF stops the flow} -body {
+        lassign [block shifter_bank_vmin "fill2h_1 decap2h_8 vddl_tap2h ls_mdcvs_en_x1 nocell"] code line
+        list $code [string match "*nocell.lef does not exist*" $line]
+    } -result {1 1}
+
+    file delete -force $work
     cleanupTests
 }
 namespace delete ::flow_test
