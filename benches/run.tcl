@@ -2,6 +2,7 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config [file join $root signoff peerrail.toml]
     variable transient {delay_rise_ns delay_fall_ns energy_fj}
+    variable first {first_rise_ns first_fall_ns}
 }
 
 source [file join $bench::root char config.tcl]
@@ -23,10 +24,11 @@ proc bench::switch {lines name} {
 # The figures that a deck prints when its cell converts
 proc bench::figures {lines} {
     variable transient
+    variable first
     if {[bench::switch $lines search]} {
         return vddl_min_v
     }
-    set figures [list converts {*}$transient static_pw]
+    set figures [list converts {*}$first {*}$transient static_pw]
     if {[bench::switch $lines enable]} {
         lappend figures sleep_pw enable_pw
     }
@@ -114,6 +116,13 @@ proc bench::run {deck corner_name netlist folder {overrides {}} {optional {}} {c
         }
     }
     set printed [measure::run $folder $body $required $optional]
+
+    # A condition on a vector that the plot lacks is false in ngspice, with
+    # only a warning, so a deck that names one would count nothing.
+    set log [measure::text [file join $folder run.log] "bench: no log in $folder"]
+    if {[regexp -line {^Warning from checkvalid: (.*)$} $log -> warning]} {
+        error "bench: $folder: $warning"
+    }
     set values [dict create]
     foreach figure $figures {
         if {[dict exists $printed $figure]} {
@@ -121,11 +130,17 @@ proc bench::run {deck corner_name netlist folder {overrides {}} {optional {}} {c
         }
     }
 
-    # A converting point has every transient figure, and no other point has any.
+    # A converting point has every transient figure and both first edges, and
+    # no other point has a transient figure.
     if {[dict exists $values converts]} {
         set converts [dict get $values converts]
         if {$converts != 0 && $converts != 1} {
             error "bench: $folder: converts is $converts, not 0 or 1"
+        }
+        foreach figure $bench::first {
+            if {$converts == 1 && ![dict exists $values $figure]} {
+                error "bench: $folder: the cell converts but $figure is missing"
+            }
         }
         foreach figure $transient {
             if {$converts == 1 && ![dict exists $values $figure]} {

@@ -45,7 +45,7 @@ proc sweep::point {config point out} {
     } elseif {[string is double -strict $level] && $level > 0} {
         set deck [sweep::deck convert $cell]
         set overrides [list vddl=$level]
-        set optional $bench::transient
+        set optional [concat $bench::transient $bench::first]
     } else {
         error "sweep: point $point has no VDDL"
     }

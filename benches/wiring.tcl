@@ -68,7 +68,7 @@ proc wiring::table {config netlist folder corners} {
             foreach level $levels {
                 set values [bench::run [file join $root benches wiring.sp] $corner $path \
                     [file join $folder $wiring $corner $level] [list vddl=$level] \
-                    {delay_rise_ns delay_fall_ns energy_fj} $config]
+                    [concat $bench::transient $bench::first] $config]
                 set row [list $wiring $corner $level [expr {int([dict get $values converts])}]]
                 foreach figure [lrange $columns 4 end] {
                     lappend row [expr {[dict exists $values $figure] ? [dict get $values $figure] : ""}]

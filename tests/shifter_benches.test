@@ -234,26 +234,26 @@ test shifter-vmin-never-required "a missing vddl_min_v fails unless the caller a
 # a period.
 test shifter-converts-threshold "VDDL just under and just over the stub's threshold" -body {
     lmap {name level} {threshold_under 0.10 threshold_over 0.11} {
-        expr {int([dict get [stub $name convert $typical [list vddl=$level] $bench::transient] converts])}
+        expr {int([dict get [stub $name convert $typical [list vddl=$level] [concat $bench::transient $bench::first]] converts])}
     }
 } -result {0 1}
 
 test shifter-converts-levels "Y just under and over 90% high, just over and under 10% low" -body {
     lmap {name pair} {high_short stub_high=0.88 high_full stub_high=0.92 low_short stub_low=0.12 low_full stub_low=0.08} {
-        expr {int([dict get [stub $name convert $typical [list $pair] $bench::transient] converts])}
+        expr {int([dict get [stub $name convert $typical [list $pair] [concat $bench::transient $bench::first]] converts])}
     }
 } -result {0 1 0 1}
 
 test shifter-converts-late "an edge 990 ns late converts, 1010 ns late does not" -body {
     lmap delay {990n 1010n} {
-        expr {int([dict get [stub late_$delay convert $typical [list stub_delay=$delay] $bench::transient shifter_stub_late.spice] converts])}
+        expr {int([dict get [stub late_$delay convert $typical [list stub_delay=$delay] [concat $bench::transient $bench::first] shifter_stub_late.spice] converts])}
     }
 } -result {1 0}
 
 test shifter-converts-no-delays "a point that does not convert prints no delay or energy, and needs leave to omit them" -body {
-    set values [stub no_delays convert $typical {vddl=0.10} $bench::transient]
+    set values [stub no_delays convert $typical {vddl=0.10} [concat $bench::transient $bench::first]]
     list [lsort [dict keys $values]] [catch {stub no_delays_required convert $typical {vddl=0.10}} message] \
-        [string match "*has no delay_rise_ns" $message]
+        [string match "*has no first_rise_ns" $message]
 } -result {{converts enable_pw sleep_pw static_pw} 1 1}
 
 # STUB FIGURES
@@ -277,7 +277,7 @@ test shifter-stub-dcvs "the DCVS decks: static power without EN, no sleep power,
     list [dict keys $values] \
         [near [dict get $values static_pw] [expr {(1.2 ** 2 + 1.5 * $vddl ** 2) * 1e6}] 1e-6] \
         [format %.2f [dict get $search vddl_min_v]]
-} -result {{converts delay_rise_ns delay_fall_ns energy_fj static_pw} 1 0.11}
+} -result {{converts first_rise_ns first_fall_ns delay_rise_ns delay_fall_ns energy_fj static_pw} 1 0.11}
 
 # An odd number of periods measures the last 3 of 7.
 test shifter-stub-delays "a threshold at a quarter of VDDL puts the rise 2.5 ns before and the fall 2.5 ns after A's midpoint" -body {
@@ -336,7 +336,7 @@ proc fake_ngspice {log} {
 test shifter-driver-figures "the driver prints the figures in the deck's order" -body {
     lassign [driver [deck convert] $typical [file join $cases shifter_stub.spice] [file join $scratch driver] vddl=0.5] failed output
     list $failed [regexp -all -inline -line {^\w+(?= = )} $output]
-} -result {0 {converts delay_rise_ns delay_fall_ns energy_fj static_pw sleep_pw enable_pw}}
+} -result {0 {converts first_rise_ns first_fall_ns delay_rise_ns delay_fall_ns energy_fj static_pw sleep_pw enable_pw}}
 
 test shifter-driver-missing-netlist "a missing netlist fails" -body {
     driver [deck convert] $typical [file join $scratch none.spice] [file join $scratch driver_none]

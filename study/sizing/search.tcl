@@ -237,7 +237,7 @@ proc sizing::evaluate {folder netlist periods} {
     set config [sizing::check_corners]
     set vmin [file join $root benches vmin_mdcvs_x1.sp]
     set convert [file join $root benches convert_mdcvs_x1.sp]
-    set optional {delay_rise_ns delay_fall_ns energy_fj}
+    set optional [concat $bench::transient $bench::first]
 
     set result [dict create]
     foreach corner $corners {
