@@ -13,7 +13,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 export PDK := ihp-sg13g2
 
-all: views extract lib verilog build/doc/results_area.rst block
+all: views extract lib verilog build/doc/results_area.rst block block-vmin
 
 views: $(NETLISTS) $(LAYOUTS)
 
@@ -46,8 +46,8 @@ build/doc/results_area.rst: doc/area.tcl $(CELLS:%=lef/%.lef)
 	@mkdir -p build/doc
 	tclsh doc/area.tcl $@ $(CELLS)
 
-include checks/checks.mk
 include char/char.mk
+include checks/checks.mk
 include benches/benches.mk
 include study/device_roles/device_roles.mk
 include study/characterisation/characterisation.mk
@@ -69,7 +69,7 @@ signoff: all
 
 # The pending list is printed before the run, so that signoff's verdict is the last line.
 test: all
-	$(MAKE) check-template check-rails check-klayout-lvs check-pin-access check-route-violations bench-well-leakage bench-wiring
+	$(MAKE) check-template check-rails check-klayout-lvs check-pin-access check-route-violations check-sta-power bench-well-leakage bench-wiring
 	$(MAKE) tcltest
 	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; echo
 	$(MAKE) signoff

@@ -26,7 +26,7 @@ namespace eval cells {
                 EN {sense negative_unate side {A 0}}
             }
             window 12e-6
-            input_range {0.19 1.2}
+            input_range {vddl_min 1.2}
         }
         ls_dcvs_x1 {
             function A
@@ -40,6 +40,25 @@ namespace eval cells {
         }
     }
     variable output_range {1.08 1.2}
+
+    # The lowest VDDL of the modified shifter is the one of the low-VDDL
+    # configuration, which names its corners by it.
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable vddl_config [file join $root signoff peerrail_vmin.toml]
+}
+
+# An input range whose bound is vddl_min takes the configuration's [vars] entry.
+proc cells::input_range {cell} {
+    variable vddl_config
+    variable root
+    set range {}
+    foreach bound [dict get [cells::shifter $cell] input_range] {
+        if {$bound eq "vddl_min"} {
+            set bound [config::var [config::table $vddl_config vars $root] vddl_min "the input range of $cell"]
+        }
+        lappend range $bound
+    }
+    return $range
 }
 
 proc cells::shifter {cell} {

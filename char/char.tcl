@@ -172,7 +172,7 @@ proc shifter_record {options cornerName cell ports} {
         leakage [expr {$total / [dict size $leakage]}] \
         states $leakage \
         attributes [list dont_touch true dont_use true is_level_shifter true level_shifter_type LH] \
-        ranges [list input [dict get $description input_range] output $cells::output_range] \
+        ranges [list input [cells::input_range $cell] output $cells::output_range] \
         main_rail VDD \
         pins $pins]
 }

@@ -6,6 +6,7 @@ namespace eval config {
 # Tables merge by name across included files, so a later table may add keys
 # such as lib but may not change a key that an earlier one set.
 proc config::corners {path {root .}} {
+    set vars [config::table $path vars $root]
     set merged [dict create]
     foreach table [config::corner_tables $path $root] {
         if {![dict exists $table name]} {
@@ -22,7 +23,7 @@ proc config::corners {path {root .}} {
 
     set corners {}
     dict for {name typed} $merged {
-        lappend corners [config::check_corner $name $typed]
+        lappend corners [config::check_corner $name $typed $vars]
     }
     return $corners
 }
@@ -36,7 +37,7 @@ proc config::corner {path name {root .}} {
     error "config: $path has no corner $name"
 }
 
-proc config::check_corner {name typed} {
+proc config::check_corner {name typed {vars {}}} {
     variable required
     foreach {key kind} $required {
         if {![dict exists $typed $key]} {
@@ -59,10 +60,13 @@ proc config::check_corner {name typed} {
             error "config: corner $name: params is not a table"
         }
         foreach {param value} $pairs {
-            if {[lindex $value 0] ne "number"} {
+            lassign $value kind text
+            if {$kind eq "string" && [regexp {^\$([A-Za-z_]\w*)$} $text -> var]} {
+                set text [config::var $vars $var "corner $name: param $param"]
+            } elseif {$kind ne "number"} {
                 error "config: corner $name: param $param is not a number"
             }
-            dict set params $param [lindex $value 1]
+            dict set params $param $text
         }
     }
     dict set corner params $params
@@ -198,6 +202,20 @@ proc config::close_array {section current arrays tables_name collected_name} {
     } elseif {$section in $arrays} {
         dict lappend collected $section $current
     }
+}
+
+# VARIABLES
+# signoff puts an entry of [vars] in place of "$NAME" in a string. A
+# parameter taken from one must still be a number.
+proc config::var {vars name where} {
+    if {![dict exists $vars $name]} {
+        error "config: $where: no \[vars\] entry $name"
+    }
+    set value [dict get $vars $name]
+    if {![string is double -strict $value]} {
+        error "config: $where: \[vars\] $name is not a number: $value"
+    }
+    return $value
 }
 
 # SPECIFICATION ROWS

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one review before any design work, working only from the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells. T1 to T3 came from runs on the extracted shifter and from reading the kit's LVS deck, after the five central cells were drawn and routed. U1 to U5 came from a third review of the brief, the plan and its changes for the cold sizing, the redraw, x2, the row LVS and the antenna check, which worked the cases through without simulating.
+The plan went through one review before any design work, working only from the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells. T1 to T3 came from runs on the extracted shifter and from reading the kit's LVS deck, after the five central cells were drawn and routed. U1 to U5 came from a third review of the brief, the plan and its changes for the cold sizing, the redraw, x2, the row LVS and the antenna check, which worked the cases through without simulating. V1 and V2 came from runs on the extracted shifter after its redraw, and W1 to W3 from a fourth review of the change that followed (held starts in every conversion bench, a third sizing, x2 with an output buffer, a routed block for the low-VDDL configuration and the Liberty power template), with short ngspice runs of its own.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan went through one review before any design work, working only from the b
    * - R5
      - ls_dcvs_x1 sits in the low-VDDL Liberty sets. A minimum-size DCVS shifter stops switching near 0.3 V, so logic and arcs fail at two corners.
      - high
-     - Two signoff configurations. peerrail.toml holds every cell at the two 1.2 V corners, and peerrail_vmin.toml holds only the MDCVS shifters at the two low-VDDL corners.
-     - both configurations run whole in CI. peerrail_vmin.toml judges ls_mdcvs_en_x1 at VDDL = 0.19 V, and its routed check stays on the pending list, since the bank holds cells that it does not list
+     - Two signoff configurations. peerrail.toml holds every cell at the two 1.2 V corners and judges the shifter bank. peerrail_vmin.toml holds the MDCVS shifters and the physical cells at the two low-VDDL corners and judges a bank of its own (``make block-vmin``), which has the MDCVS channels and no ls_dcvs_x1.
+     - both configurations run whole in CI. peerrail_vmin.toml judges ls_mdcvs_en_x1 at the recorded lowest VDDL of 0.22 V and the low-VDDL bank in its routed check, ``make check-route-violations`` runs on both banks, and tests/flow.test (bank-2.1) stops the flow on a low-VDDL cell list that still holds ls_dcvs_x1
      - yes
    * - R6
      - A rails check worded as "VDDL never on Metal1" and "VSS only on the outer rails" rejects every correct cell, since contacts land on Metal1 and kit-style cells carry VSS Metal1 off the rail.
@@ -89,7 +89,7 @@ The plan went through one review before any design work, working only from the b
      - make test runs only peerrail.toml, so the low-VDDL Liberty sets and the rows that convert at the recorded lowest VDDL are never judged, and the shorted-diode fault sits in a configuration without that row.
      - high
      - make test runs both configurations and fails when either fails. The shorted-diode fault is a fault of peerrail_vmin.toml, beside the row that converts at the recorded lowest VDDL, and doc/ci.rst times both runs.
-     - CI running signoff run on both configurations. Until the redraw at the second sizing's point the shorted-diode fault was not caught, since the cell with shorted diodes still converted at 0.21 V. The redrawn cell with shorted diodes fails to convert at 0.19 V at tt 25 C, so the fault is caught
+     - CI running signoff run on both configurations. The shorted-diode fault is run there, and W1 says why it is not caught at the recorded lowest VDDL from held starts
      - yes
    * - T1
      - ls_mdcvs_en_x1 was sized at tt 25 C and ss 125 C only. On the extracted cell, with the vmin deck, the lowest converting VDDL is 0.29 V at tt -40 C and 0.42 V at ss 1.08 V -40 C, where the convert deck fails at 0.30 V and 0.40 V and converts at 0.45 V with an 840 ns fall.
@@ -139,3 +139,33 @@ The plan went through one review before any design work, working only from the b
      - The row carries the Metal3 VDDL strap with Via2 over the tap and a shifter, and its netlist joins their VDDL. A tap shorted to VSS must fail. The lost tie contact is written as a case and listed as a miss if nothing catches it.
      - the row's planted cases in tests
      - no
+   * - V1
+     - The conversion bench started from the operating point with A low, so only its first rise followed a long hold. After A is held high for 100 us or more, nC has drained through Mp5 to about 0.37 V, and the first fall takes 2.61 us at tt 25 C and 0.19 V, the lowest VDDL recorded then, and 1.36 us at ss 1.08 V -40 C even with VDDL at 1.2 V. At that corner Mn3 of the second sizing never pulls A_N down, which the toggling bench could not see.
+     - critical
+     - Every conversion deck runs its transient from A held low and from A held high, each from its own operating point after a reset, and a point converts only when both do (benches/shifter.inc). The recorded lowest VDDL moved to 0.22 V, and the low-VDDL Liberty corners with it. A third sizing is scored on the held starts.
+     - vmin_mdcvs_x1 and convert_mdcvs_x1 in both configurations, ``make study-cold`` at five corners (doc/cold_extracted.rst), and tests/held_starts.test with a stand-in that misses from either start and the second sizing's point, which must not convert at 0.21 V. The third sizing is not run yet
+     - partly
+   * - V2
+     - The convert deck ran operating points and two EN sweeps before its transient. At ss 1.08 V -40 C the sweeps cannot converge at their first point and ngspice ends them with its transient op, whose end state it keeps for the next analysis until a reset. The transient then started elsewhere (first rise 888 ns against 678 ns, I(VDD) at rest 32.9 pA against 5.6 pA), which was the unexplained first-edge miss at 0.30 V.
+     - high
+     - A reset comes before every analysis that follows another, in every deck. Each EN sweep must start at the operating point with EN high (I(VDD) and I(VDDL) within 0.1%, Y within 1 mV), and each operating point must equal the t = 0 point of its run, or the deck withholds sleep_pw or static_pw with a message. The characteriser fails a job whose log shows the transient op.
+     - tests/held_starts.test (a deck with failing sweeps gives the same runs as one without them, a planted patch without the reset withholds static_pw, the limits of both witnesses on a stand-in), and tests/char.test on the characteriser's rule
+     - yes
+   * - W1
+     - With held starts the lowest VDDL is 0.22 V at tt 25 C, and a copy with Mp5 and Mp6 shorted converts there from both starts (and from 0.19 to 0.25 V at ss 125 C), so short_diode is no longer caught by the row that it names.
+     - critical
+     - The fault is run at the new lowest VDDL and listed as a miss with its figures while it still converts. The third sizing gives the shorted copy's lowest VDDL beside the cell's, as a figure and never as a constraint.
+     - short_diode in peerrail_vmin.toml, which converts at 0.22 V at both CI corners and stands in signoff/pending as a listed miss. The front with the shorted copies is not run yet
+     - partly
+   * - W2
+     - In ngspice 45 an alter of A's dc value does not reach the transient, which starts from the pulse's first level, and a reset undoes an alter of the pulse, so a held-high start made that way starts from A low and the 0.21 V point passes again.
+     - high
+     - A's held level is the parameter held, set with alterparam before the reset. Each run prints A, Y and I(VDD) at t = 0, and a run whose A is more than 1% of VDDL off its held level voids the deck.
+     - tests/held_starts.test (held-second-sizing-0p21 on the second sizing's point at 0.21 V at tt 25 C, and held-start-void on a planted patch that drops the resets)
+     - yes
+   * - W3
+     - Two full transients a trial would double the spec group, to about 93 CPU-minutes once x2 is built, and take CI past 60 minutes on 2 cores.
+     - high
+     - The run from A held high lasts its first fall and the rise after it (3 us), runs first, and in the bisection the long run is left out where the short one fails.
+     - tests/held_starts.test (held-search-short-first), and the CI time of both configurations in doc/ci.rst
+     - yes

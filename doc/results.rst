@@ -3,16 +3,21 @@ Results
 
 This note collects the measured figures of the shifters, with ls_mdcvs_en_x1 beside the conventional ls_dcvs_x1 at both CI corners. The sweep tables come from the xschem netlists in ``build/netlist`` with no layout parasitics. The specification's rows are also run by signoff on the netlists that it extracts from the layouts, and those figures are given in their own section below.
 
-The benches follow the paper's conditions: A is driven from 0 to VDDL at 500 kHz with 10 ns edges for 20 periods into 10 fF on Y, with EN at VDD. The figures are defined in ``benches/shifter.inc``, which every shifter deck includes:
+The benches follow the paper's conditions: A is driven from 0 to VDDL at 500 kHz with 10 ns edges for 20 periods into 10 fF on Y, with EN at VDD. Each conversion runs from two held starts. A start is the DC operating point with A held at one level, which equals the state after a hold of 1 ms or more, so its first edge is the slowest that the input can meet. The run from A held low lasts all 20 periods. The run from A held high lasts its first fall and the rise after it (3 us), since its later edges repeat those of the other run. Each run follows a reset and prints A, Y and I(VDD) at t = 0. The figures are defined in ``benches/shifter.inc``, which every shifter deck includes:
 
 ================  ===============================================================================
 figure            definition
 ================  ===============================================================================
-converts          every one of the 40 output edges crosses 10% and 90% of VDD within half a period
-                  of its input edge, and Y never settles at a wrong level
+converts          Y is on the right side of 10% and 90% of VDD at t = 0, before the first edge and
+                  at the end of every half period, in both runs
 vddl_min_v        lowest VDDL on a 10 mV grid from 0.10 to 1.20 V at which the cell converts, found
-                  by bisection within one ngspice run
-delay             50% of VDDL on A to 50% of VDD on Y, mean over the last 10 periods
+                  by bisection within one ngspice run. Each trial runs the short start first and
+                  leaves out the long one where the short one fails
+first rise        the first edge of the run from A held low, 50% of VDDL on A to 50% of VDD on Y,
+                  given where it comes within its half period
+first fall        the same for the first edge of the run from A held high
+delay             50% of VDDL on A to 50% of VDD on Y, mean over the last 10 periods of the run
+                  from A held low
 energy            energy from VDD and VDDL over the last 10 periods, less static power times time,
                   divided by 20 transitions, with the 10 fF load included
 static power      VDD and VDDL together at a DC operating point with EN high, mean of A low and high
@@ -20,6 +25,8 @@ sleep power       the same with EN low, where EN is swept down from VDD with A h
                   latch keeps the state that it had when EN fell
 EN power          power into EN from its driver with EN high, mean of A low and A high
 ================  ===============================================================================
+
+Every analysis in the deck follows a reset, because ngspice ends a DC analysis that cannot converge with its transient op and keeps that op's end state for the next analysis (design review V2). Each EN sweep must start at the operating point with EN high, within 0.1% in I(VDD) and I(VDDL) and 1 mV on Y, and each operating point of the static power must equal the t = 0 point of its run to the same bounds. Otherwise the deck withholds sleep power or static power and says why. At ss 1.08 V -40 C and 0.30 V the sweep with A held high of the extracted ls_mdcvs_en_x1 needs the transient op, whose end lands on the operating point within those bounds (``make study-cold``), so the deck keeps its figure.
 
 The power of the sources that drive A and EN is not counted in static and sleep power, since the driving gates draw it. The EN driver carries the gate leakage of the footers Mn5 to Mn8 and of Mp9, so it is given as a figure of its own.
 
@@ -60,18 +67,20 @@ static power            1903 pW         2307 pW         21293 pW        25778 pW
 sleep power             81.1 pW         94.1 pW         563 pW          653 pW
 ======================  ==============  ==============  ==============  ==============
 
-The redrawn cell converts 20 mV lower at tt 25 C, 0.19 V, which meets the specification's 0.30 V and misses the 0.15 V stretch target by 40 mV. The second sizing bought the cold corners with energy and fall at 0.30 V, and the longer pull-downs and wider trims leak 20% more. ls_dcvs_x1 converts down to 0.66 V at tt and 0.59 V at ss after extraction.
+Both columns were measured with the toggling bench, in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C (``signoff run signoff/peerrail.toml``, spec check, on the tree of this change), 30 and 40 mV above the toggling figures. At 0.19 V and at 0.21 V its first fall after A was held high misses the half period. 0.22 V meets the specification's 0.30 V and misses the 0.15 V stretch target by 70 mV. The figures at 0.30 V do not move with the held starts, since the delays and energy come from the last periods of the run from A held low and the powers from operating points. The second sizing bought the cold corners with energy and fall at 0.30 V, and the longer pull-downs and wider trims leak 20% more. ls_dcvs_x1 converts down to 0.66 V at tt and 0.59 V at ss after extraction, from both held starts as before.
 
 The earlier cell's extracted static power was less than half of the schematic figure. The schematic gives Mn1 and Mn2 as one finger of 8 um each, for which the kit's model estimates the drain and source junctions itself, while the extracted netlist carries the drawn junctions of ten 0.80 um fingers. We checked this with a second run of the static bench on the schematic netlist with ng = 10 on Mn1 and Mn2 (``tclsh benches/run.tcl benches/convert_mdcvs_x1.sp CORNER NETLIST FOLDER vddl=0.3``): it gives 1884 pW at tt and 21310 pW at ss, within 1% of the extracted figures. We have not repeated that check on the redrawn cell's nine fingers.
 
 Cold corners
 ------------
 
-The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run on the cell as redrawn at the second sizing's point (``doc/shifter.rst``), on the layout of 579811c:
+The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run with both held starts, on the cell as redrawn at the second sizing's point (``doc/shifter.rst``). The first rise is that of the run from A held low and the first fall that of the run from A held high, and "missed" means that the edge did not come within its half period:
 
 .. include:: cold_extracted.rst
 
-Three runs side by side. The earlier cell is the one drawn at the first sizing's point (``make study-cold`` at 75cffbf). The chosen point is the second sizing's on the schematic, with the earlier cell's layout capacitance (``make study-cold-chosen`` at 393fdd6). The redrawn cell is the table above (``make study-cold`` on the layout of 579811c).
+With held starts the redrawn cell meets 0.30 V at four study corners, 0.30 V at tt -40 C and 0.29 V at sf -40 C among them. At ss 1.08 V -40 C no VDDL up to 1.2 V converts, because the first fall after A was held high misses its half period at 1.2 V and at 0.30 V, while the first rise after A was held low takes 155 ns and 678 ns. That corner has its row in ``signoff/pending``. At tt -40 C the first fall at 0.30 V takes 933 ns of the 1 us half period, so that corner has almost no room either.
+
+The earlier runs, with the toggling bench of that time, side by side. The earlier cell is the one drawn at the first sizing's point (``make study-cold`` at 75cffbf). The chosen point is the second sizing's on the schematic, with the earlier cell's layout capacitance (``make study-cold-chosen`` at 393fdd6). The redrawn cell is the same layout as the table above (``make study-cold`` on the layout of 579811c). Only their first rise followed a long hold, so none of these figures holds for a held-high start.
 
 ===============  ===========  ===========  ===========  ===========  ===========  ===========
 corner           lowest VDDL (V)                         fall at 1.2 V (ns)
@@ -85,11 +94,9 @@ sf_1p20V_n40C    0.31         0.29         0.29         79.7         82.9       
 slow_1p08V_n40C  0.42         0.30         0.30         744          754          766
 ===============  ===========  ===========  ===========  ===========  ===========  ===========
 
-At tt 25 C and ss 125 C the study repeats signoff's own spec run on the redrawn layout to every digit that signoff prints (0.19 and 0.10 V, 110.75 fJ at tt, 2307.1 and 25777.53 pW, 273.8633 ns for the fall at 0.30 V at ss), which checks the study's decks and options against signoff's.
+At tt 25 C and ss 125 C the study repeats signoff's own spec run on the redrawn layout to every digit that signoff prints (0.22 and 0.14 V, 110.752 fJ at tt, 2307.1 and 25777.53 pW, 273.8633 ns for the fall at 0.30 V at ss), which checks the study's decks and options against signoff's.
 
-The redrawn cell lands on the estimate of the chosen point. Its lowest converting VDDL is the same at every study corner, and its fall at 1.2 V is within 2% of the estimate's. The estimate carried the earlier cell's layout capacitance unscaled, so this agreement also says that the redraw did not add wiring on nA to nD where it counts.
-
-Every study corner now converts at the specification's 0.30 V or below in the vmin deck, and ``signoff/pending`` holds no row for a study corner above it. At ss 1.08 V -40 C there is no room left. The vmin deck finds 0.30 V there, while the convert deck at 0.30 V fails its first edge and converts every later one, as the chosen point did on the schematic. That stands as a finding in ``signoff/pending``, and the table gives no energy there. The fall with VDDL at 1.2 V takes 766 ns at that corner, where the weak Mp1 and Mp2 run from 1.08 V in the cold.
+At ss 1.08 V -40 C the toggling bench found 0.30 V with the vmin deck, while the convert deck failed its first edge at 0.30 V. That deck ran its EN sweeps before the transient without a reset, and the transient then started from the end of ngspice's transient op instead of an operating point (design review V2, ``doc/shifter.rst``). Every deck now resets before each analysis.
 
 Area
 ----

@@ -191,7 +191,7 @@ Every other device keeps the first sizing's size, Mp1 and Mp2 at 0.15/6 um among
 
 The full benches agree with the screen to 10 mV, 0.19 V against 0.20 V at tt 25 C and the same figure at the other four corners, and every study corner converts at 0.30 V or below in the vmin deck. The price is energy. At 0.30 V and tt 25 C a transition takes 111 fJ against the earlier cell's 65 fJ. In the search log the energy rose with the shorter Mn3 of round 1 and fell back part of the way with its wider W in round 5. Static power at ss 125 C rises from 21.3 to 25.2 nW.
 
-At ss 1.08 V -40 C the chosen point sits on the edge. The vmin deck finds 0.30 V and fails 0.29 V, while the convert deck at 0.30 V fails its first edge there. Starting from the settled state, Y reaches only 0.62 V by the end of the first high half period, and every later edge converts. The vmin deck runs the same check at 0.30 V after a reset from its earlier trials and passes it. We have not traced why the two first edges differ. There is no room left at that corner, and the fall at 1.2 V there is 754 ns of a 1 us half period.
+At ss 1.08 V -40 C the chosen point sat on the edge with the toggling bench of that time. The vmin deck found 0.30 V, while the convert deck at 0.30 V failed its first edge there. That deck ran its operating points and two EN sweeps before its transient without a reset. At this corner the sweeps cannot converge at their first point and ngspice ends them with its transient op, whose end state it keeps as the start of the next analysis, so the transient began from a state that was no operating point. On the redrawn cell at 0.30 V its first rise took 888 ns against 678 ns from a fresh run (design review V2). The vmin deck resets before each trial and so did not see it. Every deck now resets before each analysis. Both decks were also blind to held states, since only their first rise followed a long hold. From A held high the first fall of the chosen point misses its half period at 0.30 V at this corner, and on the redrawn cell no VDDL up to 1.2 V converts from both held starts there (design review V1, ``make study-cold`` in ``doc/results.rst``).
 
 Drawn sizes
 ~~~~~~~~~~~
@@ -287,7 +287,7 @@ Known weaknesses
 ----------------
 
 - The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell it takes 105 ns at tt 25 C, 244 ns at ss 125 C and 766 ns at ss 1.08 V -40 C even at VDDL = 1.2 V (``make study-cold``), against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL. The second sizing's front shows the trade, and no visited point at or below 0.30 V falls faster than 105 ns at tt 25 C.
-- At ss 1.08 V -40 C the cell has no room. The vmin deck finds 0.30 V there, and the convert deck at 0.30 V fails its first edge (``signoff/pending``).
+- The second sizing was scored with a bench in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C, but at ss 1.08 V -40 C no VDDL converts, because the first fall after A was held high misses its half period even at 1.2 V (``make study-cold``, ``signoff/pending``). A third sizing is scored from held starts.
 - The second sizing paid for the cold corners in energy. At 0.30 V and tt 25 C a transition takes 111 fJ on the redrawn cell against 64.9 fJ on the earlier one (``doc/results.rst``).
 - Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound.
 - The cell is 119.75 um2, three times the paper's 65 nm cell. The rules that set its width are listed under Layout, and a narrower cell needs a PMOS with a gate contact above the long gates, which the kit's rules do not leave room for.

@@ -35,7 +35,7 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
   }
   power_lut_template (energy_template) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 6, 20");
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
@@ -108,7 +108,7 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.19, 1.2);
+    input_voltage_range (0.22, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
       value : 25497.6;
@@ -272,7 +272,7 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0327125, 0.0327974, 0.0328699, 0.0329042, 0.0328671, 0.0327966", \
+          values ("0.0327125, 0.0327973, 0.03287, 0.0329042, 0.0328672, 0.0327966", \
     "0.0326172, 0.0326555, 0.0326879, 0.0327171, 0.0327249, 0.0327119", \
     "0.0325808, 0.0326077, 0.0326312, 0.0326541, 0.0326687, 0.0326814", \
     "0.0327591, 0.0327878, 0.0328029, 0.0328188, 0.0328343, 0.032848");
@@ -280,10 +280,10 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.040969, 0.0407129, 0.0404328, 0.0400639, 0.0396259, 0.0391565", \
+          values ("0.040969, 0.0407129, 0.0404328, 0.0400639, 0.039626, 0.0391565", \
     "0.0378553, 0.0375925, 0.0372985, 0.0369213, 0.0364754, 0.0359992", \
-    "0.0378091, 0.0375473, 0.0372555, 0.0368772, 0.0364334, 0.0359568", \
-    "0.0378735, 0.0376121, 0.0373185, 0.0369397, 0.0364935, 0.0360183");
+    "0.0378091, 0.0375474, 0.0372555, 0.0368772, 0.0364334, 0.0359568", \
+    "0.0378735, 0.0376121, 0.0373184, 0.0369397, 0.0364935, 0.0360183");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0133711, 0.0134194, 0.0134609, 0.0134929, 0.0135023, 0.0134734", \
+          values ("0.0133711, 0.0134193, 0.0134609, 0.0134929, 0.0135023, 0.0134734", \
     "0.0130187, 0.013007, 0.0130021, 0.0130099, 0.0130268, 0.0130279", \
     "0.0147379, 0.0145887, 0.0144079, 0.014163, 0.0138598, 0.0135387", \
-    "0.0207912, 0.0204865, 0.0200926, 0.0195068, 0.018692, 0.0176349");
+    "0.0207912, 0.0204865, 0.0200926, 0.0195069, 0.018692, 0.0176349");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00247451, 0.00251889, 0.00254571, 0.00256427, 0.00257588, 0.00258257", \
-    "0.00230244, 0.00235203, 0.00240821, 0.00246831, 0.00251458, 0.00254308", \
-    "0.00389341, 0.00373672, 0.00356727, 0.00337287, 0.00318379, 0.00301484", \
-    "0.0101941, 0.00980009, 0.00928171, 0.00853598, 0.00759188, 0.00654796");
+          values ("0.00247453, 0.00251885, 0.00254569, 0.00256423, 0.00257587, 0.00258257", \
+    "0.00230245, 0.00235204, 0.0024082, 0.00246828, 0.00251459, 0.00254309", \
+    "0.00389337, 0.00373673, 0.00356725, 0.00337286, 0.00318379, 0.00301486", \
+    "0.0101941, 0.00980009, 0.00928172, 0.00853599, 0.00759187, 0.00654795");
         }
       }
       internal_power () {
@@ -332,8 +332,8 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00162489, 0.0016248, 0.00162493, 0.00162526, 0.00162517, 0.001625", \
-    "0.00127836, 0.0012784, 0.00127822, 0.00127822, 0.00127832, 0.00127822", \
+          values ("0.00162489, 0.0016248, 0.00162493, 0.00162525, 0.00162517, 0.001625", \
+    "0.00127836, 0.0012784, 0.00127822, 0.00127823, 0.00127833, 0.00127822", \
     "0.00110049, 0.00110068, 0.00110061, 0.00110059, 0.00110079, 0.00110021", \
     "0.00104958, 0.00104929, 0.00104896, 0.00104871, 0.00104821, 0.00104788");
         }

@@ -35,7 +35,7 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
   }
   power_lut_template (energy_template) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1, 6, 20");
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
@@ -108,7 +108,7 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.19, 1.2);
+    input_voltage_range (0.22, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
       value : 2303.11;
@@ -272,9 +272,9 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0563195, 0.0564449, 0.0565748, 0.0566789, 0.0566919, 0.05663", \
+          values ("0.0563195, 0.0564448, 0.0565748, 0.0566789, 0.0566919, 0.05663", \
     "0.0563078, 0.0563623, 0.0564198, 0.0564873, 0.0565477, 0.0565809", \
-    "0.0564635, 0.0564954, 0.0565288, 0.0565692, 0.056605, 0.0566461", \
+    "0.0564635, 0.0564954, 0.0565287, 0.0565693, 0.056605, 0.0566461", \
     "0.0571838, 0.057213, 0.0572446, 0.0572645, 0.0572853, 0.0573079");
         }
         fall_power (energy_template) {
@@ -282,8 +282,8 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ("0.0642691, 0.0640657, 0.0638576, 0.0636133, 0.0633561, 0.0631271", \
     "0.0623246, 0.0621195, 0.0619092, 0.0616625, 0.0613928, 0.0611621", \
-    "0.0621612, 0.0619581, 0.0617412, 0.06149, 0.0612294, 0.0609976", \
-    "0.0620185, 0.0618144, 0.061598, 0.0613472, 0.0610855, 0.0608572");
+    "0.0621612, 0.0619581, 0.0617413, 0.06149, 0.0612294, 0.0609976", \
+    "0.0620185, 0.0618144, 0.0615981, 0.0613472, 0.0610855, 0.0608572");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0126961, 0.0127651, 0.0128466, 0.012935, 0.0130044, 0.013018", \
+          values ("0.0126961, 0.0127651, 0.0128465, 0.012935, 0.0130044, 0.013018", \
     "0.0127101, 0.0126559, 0.0126001, 0.012545, 0.0125046, 0.0124757", \
-    "0.0169695, 0.0166891, 0.0163477, 0.0158766, 0.0152681, 0.0145258", \
+    "0.0169695, 0.0166892, 0.0163477, 0.0158766, 0.0152681, 0.0145259", \
     "0.03052, 0.0299787, 0.0292645, 0.0281854, 0.0266838, 0.0247449");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00620426, 0.00628344, 0.00633579, 0.00637241, 0.00639529, 0.00640792", \
-    "0.00626558, 0.00627895, 0.00631052, 0.00635768, 0.00640031, 0.00642447", \
-    "0.0107626, 0.0104224, 0.0100218, 0.00950997, 0.00893934, 0.00837627", \
-    "0.0256134, 0.0249839, 0.0241146, 0.0227719, 0.0209069, 0.0186246");
+          values ("0.00620425, 0.00628345, 0.00633577, 0.0063724, 0.00639528, 0.00640792", \
+    "0.00626559, 0.00627897, 0.00631048, 0.00635768, 0.0064003, 0.00642448", \
+    "0.0107626, 0.0104224, 0.0100218, 0.00950995, 0.00893936, 0.00837627", \
+    "0.0256134, 0.0249839, 0.0241146, 0.0227718, 0.0209069, 0.0186246");
         }
       }
       internal_power () {
@@ -333,8 +333,8 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ("0.00318329, 0.0031833, 0.00318323, 0.00318311, 0.00318326, 0.00318314", \
-    "0.00275309, 0.00275354, 0.00275363, 0.00275355, 0.00275344, 0.00275344", \
-    "0.00257077, 0.00257069, 0.00257053, 0.0025706, 0.0025705, 0.00257005", \
+    "0.00275309, 0.00275354, 0.00275363, 0.00275355, 0.00275344, 0.00275343", \
+    "0.00257077, 0.00257069, 0.00257053, 0.0025706, 0.00257049, 0.00257005", \
     "0.00254279, 0.00254229, 0.0025419, 0.00254125, 0.00254038, 0.00253975");
         }
         fall_power (energy_template) {
@@ -342,7 +342,7 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ("0.0757844, 0.0757847, 0.0757905, 0.0758033, 0.075801, 0.0757903", \
     "0.0758013, 0.0757963, 0.0757941, 0.0758112, 0.0758119, 0.0758067", \
-    "0.0757844, 0.075784, 0.0757787, 0.0757904, 0.0757911, 0.0757885", \
+    "0.0757844, 0.075784, 0.0757787, 0.0757904, 0.0757912, 0.0757885", \
     "0.0757457, 0.0757423, 0.0757388, 0.0757509, 0.0757496, 0.0757493");
         }
       }

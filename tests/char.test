@@ -107,6 +107,31 @@ test char-corners-8 {a quoted vdd fails} -body {
     config::corners [file join $cases char_corners_quoted.toml]
 } -returnCodes error -result {config: corner typ: vdd is not a number}
 
+test char-corners-vars-1 {a parameter taken from [vars] is its number} -body {
+    dict get [config::corner [file join $cases char_corners_vars.toml] typ $root] params
+} -result {vddl 0.22}
+
+test char-corners-vars-2 {a parameter that names no [vars] entry fails} -body {
+    config::corners [file join $cases char_corners_vars_missing.toml] $root
+} -returnCodes error -result {config: corner typ: param vddl: no [vars] entry vddl_lowest}
+
+test char-corners-vars-3 {a [vars] entry that is no number fails} -body {
+    config::corners [file join $cases char_corners_vars_garbled.toml] $root
+} -returnCodes error -result {config: corner typ: param vddl: [vars] vddl_min is not a number: 0.2x}
+
+test char-corners-vars-4 {a quoted number that names no entry fails} -body {
+    config::corners [file join $cases char_corners_vars_string.toml] $root
+} -returnCodes error -result {config: corner typ: param vddl is not a number}
+
+test char-corners-vars-5 {the low-VDDL corners and the input range of ls_mdcvs_en_x1 read one entry} -setup {
+    source [file join $root char cells.tcl]
+} -body {
+    set vddl [dict get [config::table [file join $root signoff peerrail_vmin.toml] vars $root] vddl_min]
+    set corners [config::corners [file join $root signoff peerrail_vmin.toml] $root]
+    list [lsort -unique [lmap corner $corners {expr {[dict get $corner params vddl] == $vddl}}]] \
+        [expr {[lindex [cells::input_range ls_mdcvs_en_x1] 0] == $vddl}] [cells::input_range ls_dcvs_x1]
+} -result {1 1 {0.66 1.2}}
+
 test char-corners-9 {an unknown corner name fails} -body {
     config::corner [file join $cases char_corners_base.toml] fast
 } -returnCodes error -match glob -result {config: *char_corners_base.toml has no corner fast}
@@ -426,37 +451,41 @@ test char-shifter-5 {[spice] init lines are refused, not passed over} -body {
         [config::table [file join $cases char_spice_init.toml] spice $root]
 } -returnCodes error -result {measure: the characteriser cannot take [spice] init}
 
-# A stand-in netlist for ls_dcvs_x1 in a folder of its own
-proc stub_folder {name} {
+# A stand-in netlist for a cell, ls_dcvs_x1 unless named, in a folder of its own
+proc stub_folder {name {cell ls_dcvs_x1}} {
     set folder [file join $::scratch stubs $name]
     file mkdir $folder
-    file copy -force [file join $::cases $name.spice] [file join $folder ls_dcvs_x1.spice]
+    file copy -force [file join $::cases $name.spice] [file join $folder $cell.spice]
     return $folder
 }
 
-proc measure_stub {name} {
+proc measure_stub {name {cell ls_dcvs_x1} {job A}} {
     set output [file join $::scratch stubs $name.txt]
-    run_char measure -netlists [stub_folder $name] -work [file join $::scratch stubs runs $name] \
-        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 A $output
+    run_char measure -netlists [stub_folder $name $cell] -work [file join $::scratch stubs runs $name] \
+        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 $cell $job $output
     read_text $output
 }
 
-# The stand-in switches at the middle of the input edge into R C, so every
-# delay is R C ln 2 and every slew R C ln 4.
-test char-shifter-6 {delays and slews of an RC stand-in against R C ln 2 and R C ln 4} -body {
-    set result [measure_stub char_stub_rc]
+# The largest error of an arc's delays and slews against R C ln 2 and R C ln 4
+proc rc_worst {result resistance} {
     set worst 0
     foreach edge {rise fall} {
         foreach kind {delay transition} factor [list [expr {log(2)}] [expr {log(4)}]] {
             foreach row [dict get $result $edge $kind] {
                 foreach value $row load [dict get $result loads] {
-                    set expected [expr {50e3 * $load * $factor}]
+                    set expected [expr {$resistance * $load * $factor}]
                     set worst [expr {max($worst, abs($value / $expected - 1))}]
                 }
             }
         }
     }
-    expr {$worst < 0.03}
+    return $worst
+}
+
+# The stand-in switches at the middle of the input edge into R C, so every
+# delay is R C ln 2 and every slew R C ln 4.
+test char-shifter-6 {delays and slews of an RC stand-in against R C ln 2 and R C ln 4} -body {
+    expr {[rc_worst [measure_stub char_stub_rc] 50e3] < 0.03}
 } -result 1
 
 test char-shifter-7 {at 60 kohm Y is still 1.5% short of VDD when the 20 ns window ends} -body {
@@ -519,6 +548,189 @@ test char-shifter-16 {a library whose shifter result is missing fails} -body {
     run_char library -work [file join $scratch noresult] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 \
         [file join $scratch noresult.lib] ls_dcvs_x1
 } -returnCodes error -match glob -result {measure: no result *noresult/typ_1p20V_25C_vddl1p20/ls_dcvs_x1/states.txt}
+
+# RESET RULE
+source [file join $root tests reset_rule.tcl]
+
+test char-reset-1 {an analysis after another with no reset between them breaks the rule} -body {
+    reset_faults {.control op {dc vEN 1.2 0 -0.05} .endc}
+} -result {{dc vEN 1.2 0 -0.05}}
+
+test char-reset-2 {an alter, which the next reset would undo, breaks the rule} -body {
+    reset_faults {.control {alter cload = 5e-15} reset {tran 1n 10n} .endc}
+} -result {{alter cload = 5e-15}}
+
+test char-reset-3 {every arc and states deck of the shifters keeps the rule} -body {
+    set config [file join $root signoff peerrail.toml]
+    set corner [config::corner $config typ_1p20V_25C_vddl1p20 $root]
+    set spice [config::table $config spice $root]
+    set faults {}
+    foreach {cell case} {ls_mdcvs_en_x1 char_stub_enable ls_dcvs_x1 char_stub_rc} {
+        set netlist [file join $cases $case.spice]
+        foreach pin [dict keys [dict get [cells::shifter $cell] arcs]] {
+            lappend faults {*}[reset_faults [shifter::arc_deck $corner $netlist $cell $pin $spice]]
+        }
+        lappend faults {*}[reset_faults [shifter::states_deck $corner $netlist $cell $spice]]
+    }
+    set faults
+} -result {}
+
+# FALLBACK TO THE TRANSIENT OP
+# These lines are those of ngspice-45 on the extracted ls_mdcvs_en_x1 at ss
+# 1.08 V -40 C and VDDL = 0.30 V, where every DC method failed on an EN sweep.
+set fallback_log " Reference value :  1.08000e+00\rNote: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"
+
+proc fallback_in {name text} {
+    set path [file join $::scratch logs $name.log]
+    file mkdir [file dirname $path]
+    write_text $path $text
+    measure::fallback $path
+}
+
+test char-fallback-1 {a log whose DC methods all failed shows both notes} -body {
+    fallback_in every $fallback_log
+} -result {{source stepping failed} {Transient op started}}
+
+test char-fallback-2 {gmin stepping that completes is a DC solution} -body {
+    fallback_in gmin "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+} -result {}
+
+test char-fallback-3 {source stepping that completes after gmin stepping failed is a DC solution} -body {
+    fallback_in source [join {
+        "Warning: Dynamic gmin stepping failed" "Note: Starting true gmin stepping"
+        "Warning: True gmin stepping failed" "Note: Starting source stepping"
+        "Note: Source stepping completed"} \n]
+} -result {}
+
+test char-fallback-4 {failed source stepping alone is found} -body {
+    fallback_in stepping "Note: Starting source stepping\nWarning: source stepping failed\n"
+} -result {{source stepping failed}}
+
+test char-fallback-5 {the transient op alone, after a carriage return, is found} -body {
+    fallback_in transient " Reference value :  0.00000e+00\rNote: Transient op started\n"
+} -result {{Transient op started}}
+
+test char-fallback-6 {a missing log fails} -body {
+    measure::fallback [file join $scratch logs absent.log]
+} -returnCodes error -match glob -result {measure: no log *absent.log}
+
+# The stand-in's floating node has no DC solution, and the committed
+# characteriser recorded its states and arcs without a word.
+test char-fallback-7 {DC states that fell back fail the job and write no result} -body {
+    set output [file join $scratch stubs floating_states.txt]
+    set failed [catch {
+        run_char measure -netlists [stub_folder char_stub_floating] -work [file join $scratch stubs runs floating] \
+            signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_dcvs_x1 states $output
+    } message]
+    list $failed $message [file exists $output]
+} -match glob -result {1 {measure: ls_dcvs_x1 states at typ_1p20V_25C_vddl1p20: an operating point or DC sweep did not converge and ngspice fell back to its transient op (source stepping failed, Transient op started) in *floating/typ_1p20V_25C_vddl1p20/ls_dcvs_x1/states/run.log} 0}
+
+test char-fallback-8 {an arc whose trials start from the transient op fails the job} -body {
+    measure_stub char_stub_floating
+} -returnCodes error -match glob -result {measure: ls_dcvs_x1 A at typ_1p20V_25C_vddl1p20: an operating point or DC sweep did not converge and ngspice fell back to its transient op (*) in *ls_dcvs_x1/A/run.log}
+
+test char-fallback-9 {a physical cell's leakage that fell back fails the library and writes no Liberty} -body {
+    set output [file join $scratch floating_decap.lib]
+    set failed [catch {
+        run_char library -netlists [stub_folder char_stub_decap_floating decap2h_8] \
+            -work [file join $scratch stubs runs floating_decap] \
+            signoff/peerrail.toml typ_1p20V_25C_vddl1p20 $output decap2h_8
+    } message]
+    list $failed [string match {measure: decap2h_8 leakage at typ_1p20V_25C_vddl1p20: * fell back to its transient op *} $message] \
+        [file exists $output]
+} -result {1 1 0}
+
+test char-fallback-10 {the extracted ls_mdcvs_en_x1 at ss 1.08 V -40 C and VDDL = 0.30 V fails its states job} -body {
+    run_char measure -work [file join $scratch cold] tests/cases/char_corners_cold.toml cold \
+        ls_mdcvs_en_x1 states [file join $scratch cold.txt]
+} -returnCodes error -match glob -result {measure: ls_mdcvs_en_x1 states at cold: * fell back to its transient op *}
+
+# VALUES AFTER A RESET
+# Arc tables of an ls_dcvs_x1 stand-in at a 1 ns slew and the given loads,
+# from the characteriser in tree. It runs in an interpreter of its own, so
+# that the grid of this one stays as it is.
+proc stub_tables {tree name loads} {
+    set config [file join $::root signoff peerrail.toml]
+    set corner [config::corner $config typ_1p20V_25C_vddl1p20 $::root]
+    set spice [config::table $config spice $::root]
+    set child [interp create]
+    try {
+        foreach file {config measure liberty cells shifter} {
+            $child eval [list source [file join $tree char $file.tcl]]
+        }
+        $child eval [list set cells::slews {1e-9}]
+        $child eval [list set cells::loads $loads]
+        return [$child eval [list shifter::arc [file join $::scratch tables $name] $corner \
+            [file join $::cases char_stub_rc.spice] ls_dcvs_x1 A $spice]]
+    } finally {
+        interp delete $child
+    }
+}
+
+# The tables whose entries for two loads in one deck are not those of two
+# decks of one load each, within 1e-9
+proc joined_apart {tree name} {
+    set joined [stub_tables $tree ${name}_joined {5e-15 40e-15}]
+    set light [stub_tables $tree ${name}_light {5e-15}]
+    set heavy [stub_tables $tree ${name}_heavy {40e-15}]
+    set differ {}
+    foreach edge {rise fall} {
+        foreach kind {delay transition} {
+            set both [lindex [dict get $joined $edge $kind] 0]
+            set apart [list [lindex [dict get $light $edge $kind] 0 0] [lindex [dict get $heavy $edge $kind] 0 0]]
+            foreach value $both alone $apart {
+                if {abs($value / $alone - 1) > 1e-9} {
+                    lappend differ "$edge $kind"
+                    break
+                }
+            }
+        }
+    }
+    return $differ
+}
+
+# A copy of the characteriser with a planted bug
+proc patched_char {patch} {
+    set tree [file join $::scratch [file rootname [file tail $patch]]]
+    file delete -force $tree
+    file mkdir [file join $tree char]
+    foreach path [glob [file join $::root char *.tcl]] {
+        file copy $path [file join $tree char]
+    }
+    exec patch -s -p1 -d $tree -i $patch
+    return $tree
+}
+
+test char-values-1 {two loads in one deck give the entries of two decks of one load each} -body {
+    joined_apart $root product
+} -result {}
+
+test char-values-2 {a load set by alter before the reset is lost in every table} -body {
+    joined_apart [patched_char [file join $cases char_alter_load.patch]] alter_load
+} -result {{rise delay} {rise transition} {fall delay} {fall transition}}
+
+# EN is set once before the first trial and must stay high through every reset.
+test char-values-3 {the A arc of an ls_mdcvs_en_x1 stand-in against R C ln 2 and R C ln 4} -body {
+    expr {[rc_worst [measure_stub char_stub_enable ls_mdcvs_en_x1] 50e3] < 0.03}
+} -result 1
+
+test char-values-4 {a side input set by alter before the resets leaves Y high and fails the job} -body {
+    set tree [patched_char [file join $cases char_alter_side.patch]]
+    in_root {
+        catch {exec tclsh [file join $tree char char.tcl] measure -netlists [stub_folder char_stub_enable ls_mdcvs_en_x1] \
+            -work [file join $scratch alter_side runs] signoff/peerrail.toml typ_1p20V_25C_vddl1p20 \
+            ls_mdcvs_en_x1 A [file join $scratch alter_side A.txt] 2>@1} message
+    }
+    regsub {\nchild process exited abnormally$} $message ""
+} -match glob -result {measure: ngspice failed in *alter_side/runs/*/A: Error: measure  trial_0_cross  when(WHEN) : out of interval}
 
 # LIBERTY OF THE SHIFTERS
 proc liberty_cell {path cell} {

@@ -1,4 +1,4 @@
-// Written by char/verilog.tcl from lib/peerrail_typ_1p20V_25C_vddl0p19.lib
+// Written by char/verilog.tcl from lib/peerrail_typ_1p20V_25C_vddlmin.lib
 `timescale 1ns/10ps
 `celldefine
 module ls_mdcvs_en_x1 (
@@ -14,7 +14,7 @@ module ls_mdcvs_en_x1 (
 );
     assign Y = A | ~EN;
     specify
-        (A => Y) = (782.003, 2593.450);
+        (A => Y) = (33.465, 764.389);
         (EN => Y) = (2.377, 0.017);
     endspecify
 endmodule

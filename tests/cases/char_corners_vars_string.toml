@@ -1,0 +1,13 @@
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[vars]
+vddl_min = "0.22"
+unused = "low"
+
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {vddl = "0.22"}

@@ -10,11 +10,11 @@ The template, the pin grid and the VDDL track are fixed in `doc/template.rst`. W
 |---|---|---|---|
 | fill2h_1 | double-height filler | 1 | drawn, characterised |
 | decap2h_8 | double-height decoupling capacitor | 8 | drawn, characterised |
-| ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | 33 | drawn, characterised at 1.2 V and at VDDL = 0.19 V |
+| ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | 33 | drawn, characterised at 1.2 V and at VDDL = 0.22 V |
 | ls_dcvs_x1 | conventional DCVS level shifter, Y = A | 15 | drawn, characterised at 1.2 V |
 | vddl_tap2h | VDDL strap landing and VDDL NWell tie | 12 | drawn, characterised |
 
-Liberty comes in four sets, the two locked 1.2 V corners for every cell and two corners at the lowest VDDL that converts (0.19 V) for ls_mdcvs_en_x1, as `doc/characterisation.rst` describes. The Verilog models take their function and specify delays from the typical Liberty of each set. The other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
+Liberty comes in four sets, the two locked 1.2 V corners for every cell and two corners at the lowest VDDL that converts from both held starts (0.22 V, set once as `vddl_min` in `signoff/peerrail_vmin.toml`) for every cell but ls_dcvs_x1, as `doc/characterisation.rst` describes. The Verilog models take their function and specify delays from the typical Liberty of each set. The other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -22,7 +22,7 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, and Magic, xschem, n
 
 Two commands do the rest:
 
-    make          # every view (netlists, layouts, LEF, extraction, Liberty, Verilog) and the routed shifter bank
+    make          # every view (netlists, layouts, LEF, extraction, Liberty, Verilog) and both routed shifter banks
     make test     # builds, runs the own checks and tcltest, prints the pending list, then runs signoff
 
 The shifter studies are run on their own, since they are reports rather than checks:
@@ -36,9 +36,9 @@ The shifter studies are run on their own, since they are reports rather than che
     make sizing-front         # its front, calibration and chosen point, after make study-cold (doc/shifter.rst)
     make study-cold-chosen    # the chosen point through the same benches as make study-cold
 
-`make block` builds the shifter bank alone (`doc/block.rst`), placed and routed by OpenROAD beside kit flip-flops, into `build/block/`.
+`make block` builds the shifter bank alone (`doc/block.rst`), placed and routed by OpenROAD beside kit flip-flops, into `build/block/`. `make block-vmin` builds the second bank, without ls_dcvs_x1, that the low-VDDL configuration judges, into `build/block_vmin/`.
 
-`make test` ends with the verdicts of `signoff run` on the two configurations, `signoff/peerrail_vmin.toml` (the MDCVS shifters at the lowest converting VDDL) and `signoff/peerrail.toml` (every cell at 1.2 V).
+`make test` ends with the verdicts of `signoff run` on the two configurations, `signoff/peerrail_vmin.toml` (the MDCVS shifters and the physical cells at the lowest converting VDDL, with the second bank) and `signoff/peerrail.toml` (every cell at 1.2 V).
 
 ## Sign-off
 
@@ -52,11 +52,11 @@ The shifter studies are run on their own, since they are reports rather than che
 | layout/ | Magic Tcl layout scripts and the template procedures |
 | lef/ | LEF written by Magic, and the site |
 | char/ | the Tcl characteriser and the Liberty and Verilog writers |
-| lib/, verilog/ | generated Liberty and Verilog views, with the low-VDDL models in `verilog/vddl0p19/` |
+| lib/, verilog/ | generated Liberty and Verilog views, with the low-VDDL model of ls_mdcvs_en_x1 in `verilog/vddlmin/` |
 | benches/ | ngspice decks run by signoff and by our own scripts |
 | study/ | the device-role sweep, the sizing search, the cold-corner study and their corners |
 | flow/ | the shifter bank and its OpenROAD flow, with the VDDL pass and the double-row fill |
-| checks/ | the project's own checks (template, rails, KLayout LVS with the kit's deck, pin access and route violations in OpenROAD) |
+| checks/ | the project's own checks (template, rails, KLayout LVS with the kit's deck, pin access and route violations in OpenROAD, and OpenSTA's power report on every Liberty set) |
 | tests/ | tcltest suites, with our own inputs in `tests/cases/` |
 | doc/ | engineering notes |
 | reports/ | short reports of the own checks, such as `reports/pin_access.rpt` |
