@@ -110,7 +110,7 @@ The GDS is written by the flow's ``def2stream.py`` (under ``$FLOW_HOME/util``), 
 Results
 -------
 
-These figures come from one run on commit 04bbb9f with the low-VDDL bank added, which is the change that brought this section. ``make block block-vmin`` built both banks and ``make check-route-violations`` read their reports. The instances and wire length were read from each DEF and flow log, and the area from ``report_design_area`` in OpenROAD on each ODB. ``signoff run signoff/peerrail.toml --only routed`` and ``signoff run signoff/peerrail_vmin.toml --only routed`` gave the routed rows. Before ``flow/block.tcl`` took its netlist from ``BLOCK_DESIGN``, the same commit gave the shifter bank a byte-identical DEF.
+These figures come from one run of the flow as committed at 06a6f6b, which added the low-VDDL bank. ``make block block-vmin`` built both banks and ``make check-route-violations`` read their reports. The instances and wire length were read from each DEF and flow log, and the area from ``report_design_area`` in OpenROAD on each ODB. ``signoff run signoff/peerrail.toml --only routed`` and ``signoff run signoff/peerrail_vmin.toml --only routed`` gave the routed rows. The flow of 04bbb9f, before ``flow/block.tcl`` took its netlist from ``BLOCK_DESIGN``, gave the shifter bank a byte-identical DEF.
 
 .. list-table::
    :header-rows: 1

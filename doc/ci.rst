@@ -8,6 +8,8 @@ Measured run time
 
 We measured ``.ci/run`` on a fresh clone of commit 428585a with a copy of the shared folder beside it, pinned to two cores of this 8-core machine with ``taskset -c 0,1``. It took 27 min 49 s (1669 s), and the tcltest suites gave 313 passed, 0 failed. The other six cores were busy at the same time with the stage timing below and the characterisation study, so the figure is an upper bound for an idle 2-core machine. The run before characterisation, at commit fdce723, took 12 min 17 s when it was measured in the same way. At commit d5fb271, which redrew ls_mdcvs_en_x1 and lengthened its characterisation window from 4 us to 12 us, the same measurement took 22 min 59 s with the other cores idle, and tcltest gave 383 passed, 0 failed.
 
+Both shifter configurations now run every conversion from two held starts, which adds a 3 us run to every convert deck and to every converting trial of the bisection (design review W3). The physical cells, their DC benches and the second routed bank joined peerrail_vmin.toml, and ``make test`` gained the OpenSTA power check. Measured in the same way at commit 4aba788, ``.ci/run`` took 27 min 12 s (1632 s), tcltest gave 457 passed, 0 failed, and the verdicts were SIGNOFF OPEN for both configurations, each open item on ``signoff/pending``. The cold study ran on the other six cores during part of that run. Of signoff's checks, the spec check of peerrail.toml ended after 638 s and that of peerrail_vmin.toml after 159 s, each counted from the start of its own run with the other checks beside it.
+
 The stages below were timed in a second fresh clone of 428585a with ``make STAGE`` in order, from an empty ``build/``, pinned to two other cores while the first run went on.
 
 .. list-table::

@@ -33,7 +33,7 @@ The power of the sources that drive A and EN is not counted in static and sleep 
 Lowest converting VDDL
 ----------------------
 
-On the schematic (``make -j8 sweep`` at commit 8655f0f, tables below), ls_mdcvs_en_x1 converts down to 0.18 V at tt 25 C and down to 0.10 V at ss 125 C. The ss figure is the lower end of the search grid, so the cell may convert lower still there. The worse corner is tt, as design review R7 expected. It meets the specification's binding limit of 0.30 V with 120 mV to spare and misses the 0.15 V stretch target by 30 mV. ls_dcvs_x1 converts down to 0.65 V at tt and 0.59 V at ss.
+On the schematic, with the toggling bench of that time (``make -j8 sweep`` at commit 8655f0f, tables below), ls_mdcvs_en_x1 converts down to 0.18 V at tt 25 C and down to 0.10 V at ss 125 C. The ss figure is the lower end of the search grid, so the cell may convert lower still there. The worse corner is tt, as design review R7 expected. It meets the specification's binding limit of 0.30 V with 120 mV to spare and misses the 0.15 V stretch target by 30 mV. ls_dcvs_x1 converts down to 0.65 V at tt and 0.59 V at ss.
 
 The figures at VDDL = 0.30 V from the same run, against the specification's rows for ls_mdcvs_en_x1:
 
@@ -67,14 +67,14 @@ static power            1903 pW         2307 pW         21293 pW        25778 pW
 sleep power             81.1 pW         94.1 pW         563 pW          653 pW
 ======================  ==============  ==============  ==============  ==============
 
-Both columns were measured with the toggling bench, in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C (``signoff run signoff/peerrail.toml``, spec check, on the tree of this change), 30 and 40 mV above the toggling figures. At 0.19 V and at 0.21 V its first fall after A was held high misses the half period. 0.22 V meets the specification's 0.30 V and misses the 0.15 V stretch target by 70 mV. The figures at 0.30 V do not move with the held starts, since the delays and energy come from the last periods of the run from A held low and the powers from operating points. The second sizing bought the cold corners with energy and fall at 0.30 V, and the longer pull-downs and wider trims leak 20% more. ls_dcvs_x1 converts down to 0.66 V at tt and 0.59 V at ss after extraction, from both held starts as before.
+Both columns were measured with the toggling bench, in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C (``signoff run signoff/peerrail.toml``, spec check, in the clean-clone CI run of 4aba788), 30 and 40 mV above the toggling figures. At 0.19 V and at 0.21 V its first fall after A was held high misses the half period. 0.22 V meets the specification's 0.30 V and misses the 0.15 V stretch target by 70 mV. The figures at 0.30 V do not move with the held starts, since the delays and energy come from the last periods of the run from A held low and the powers from operating points. The second sizing bought the cold corners with energy and fall at 0.30 V, and the longer pull-downs and wider trims leak 20% more. ls_dcvs_x1 converts down to 0.66 V at tt and 0.59 V at ss after extraction, from both held starts as before.
 
 The earlier cell's extracted static power was less than half of the schematic figure. The schematic gives Mn1 and Mn2 as one finger of 8 um each, for which the kit's model estimates the drain and source junctions itself, while the extracted netlist carries the drawn junctions of ten 0.80 um fingers. We checked this with a second run of the static bench on the schematic netlist with ng = 10 on Mn1 and Mn2 (``tclsh benches/run.tcl benches/convert_mdcvs_x1.sp CORNER NETLIST FOLDER vddl=0.3``): it gives 1884 pW at tt and 21310 pW at ss, within 1% of the extracted figures. We have not repeated that check on the redrawn cell's nine fingers.
 
 Cold corners
 ------------
 
-The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run with both held starts, on the cell as redrawn at the second sizing's point (``doc/shifter.rst``). The first rise is that of the run from A held low and the first fall that of the run from A held high, and "missed" means that the edge did not come within its half period:
+The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run with both held starts at 4aba788, on the cell as redrawn at the second sizing's point (``doc/shifter.rst``). The first rise is that of the run from A held low and the first fall that of the run from A held high, and "missed" means that the edge did not come within its half period:
 
 .. include:: cold_extracted.rst
 
@@ -110,6 +110,6 @@ ls_mdcvs_en_x1 is three times the paper's 65 nm cell and 16 times sg13g2_buf_1. 
 Sweep
 -----
 
-The tables below are generated by ``make -j8 sweep`` (``benches/sweep.tcl``), which names the commit it ran at. The specification's binding limit is a lowest converting VDDL of at most 0.30 V for ls_mdcvs_en_x1 at both corners, with 0.15 V as a stretch target. ls_dcvs_x1 has no binding limit of its own and is reported as the reference.
+The tables below are generated by ``make -j8 sweep`` (``benches/sweep.tcl``), which names the commit it ran at. They are of the first sizing's point on the schematic and predate the held starts, so their conversion entries hold for a toggling input only. The specification's binding limit is a lowest converting VDDL of at most 0.30 V for ls_mdcvs_en_x1 at both corners, with 0.15 V as a stretch target. ls_dcvs_x1 has no binding limit of its own and is reported as the reference.
 
 .. include:: results_sweep.rst

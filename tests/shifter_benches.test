@@ -104,7 +104,8 @@ proc dc_powers {vddl} {
         "vvdd vdd 0 1.2" \
         "vvddl vddl 0 $vddl" \
         "ven en 0 1.2" \
-        "va a 0 0" \
+        ".param a_level = 0" \
+        "va a 0 {a_level}" \
         .control \
         "set num_threads=1" \
         "dc va 0 $vddl $vddl" \
@@ -116,11 +117,13 @@ proc dc_powers {vddl} {
         "let enable_low = enable\[0\]" \
         "let enable_high = enable\[1\]" \
         "print enable_low enable_high" \
+        reset \
         "dc ven 1.2 0 -0.01" \
         "let power = -(v(vdd) * i(vvdd) + v(vddl) * i(vvddl)) * 1e12" \
         "let off_low = power\[length(power) - 1\]" \
         "print off_low" \
-        "alter va dc = $vddl" \
+        "alterparam a_level = $vddl" \
+        reset \
         "dc ven 1.2 0 -0.01" \
         "let power = -(v(vdd) * i(vvdd) + v(vddl) * i(vvddl)) * 1e12" \
         "let off_high = power\[length(power) - 1\]" \
