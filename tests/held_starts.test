@@ -74,12 +74,15 @@ proc start_current {log level} {
 }
 
 # Supply current from VDD at a fresh operating point, in a deck written apart
+# from benches/shifter.inc, at a corner of the study corners
 proc fresh_current {name netlist corner vddl a} {
     set folder [file join $::scratch fresh $name]
     file mkdir $folder
     file copy -force [file join $::kit libs.tech ngspice .spiceinit] $folder
-    set process [dict get {slow_1p08V_n40C {mos_ss 1.08 -40}} $corner]
-    lassign $process section vdd temp
+    set values [config::corner $::study_corners $corner $::root]
+    set section mos_[dict get $values process]
+    set vdd [dict get $values vdd]
+    set temp [dict get $values temp]
     write_text [file join $folder deck.sp] [join [list "* $name" \
         ".lib [file join $::kit libs.tech ngspice models cornerMOSlv.lib] $section" \
         ".include $netlist" \

@@ -354,6 +354,15 @@ test shifter-driver-garbled-log "a garbled number in the log fails" -setup {
     set env(PATH) $saved
 } -match glob -result {1 {*delay_rise_ns is not a number*}}
 
+test shifter-driver-checkvalid "a log that names a vector missing from its plot fails, though every figure is there" -setup {
+    set saved $env(PATH)
+    set env(PATH) [fake_ngspice [file join $cases shifter_checkvalid_run.txt]]:$env(PATH)
+} -body {
+    driver [deck convert] $typical [file join $cases shifter_stub.spice] [file join $scratch driver_checkvalid]
+} -cleanup {
+    set env(PATH) $saved
+} -match glob -result {1 {*vector samples is not available*}}
+
 test shifter-driver-twice "a figure printed twice fails" -setup {
     set saved $env(PATH)
     set env(PATH) [fake_ngspice [file join $cases shifter_twice_run.txt]]:$env(PATH)
