@@ -225,6 +225,63 @@ Mn4, Mn8   output pull-down and footer  high Vt    0.96      0.13      the searc
 Mp9        output pull-up in sleep      high Vt    0.3       0.5       holds Y at VDD in sleep only, so neither search moved it.
 =========  ===========================  =========  ========  ========  ===============================================================
 
+Third sizing from held starts
+-----------------------------
+
+The second sizing was scored on benches in which only the first rise follows a long hold. From A held high its point misses the first fall at ss 1.08 V -40 C even with VDDL at 1.2 V (design review V1), so its worst corner from held states is no VDDL at all. The third search sizes the cell again with both held starts in every score. Its chosen point is the one that the redraw takes.
+
+Score
+~~~~~
+
+Each candidate runs ``benches/vmin_mdcvs_x1.sp`` twice at each of the five study corners, once from each held start alone. The deck's ``only_start`` parameter leaves the other start out, and only the deck's search mode accepts it. A corner's lowest converting VDDL is the higher of the two starts' figures, and a corner where either start never converts on the grid has none. ``benches/convert_mdcvs_x1.sp`` runs at 1.2 V at tt 25 C and at 0.30 V at both hot corners, as in the second search, with both starts. The screen takes 4 periods and a 2 ns step.
+
+- A candidate is feasible when it converts from both starts with VDDL at 1.2 V at tt 25 C and keeps its static power at 0.30 V within 50 nW at tt 25 C and ss 125 C, half of the specification's row.
+- Fewer corners without a lowest VDDL rank first. This lets the descent leave the second sizing's point, and only points that convert at every corner go on the front or can be chosen.
+- Next comes the worst corner's lowest converting VDDL. Two values on the same 10 mV step are equal.
+- Next comes the first fall after A held high, with VDDL at 1.2 V at tt 25 C. Two falls within 1% count as equal.
+- Last comes the energy per transition at 0.30 V at tt 25 C.
+
+Rule
+~~~~
+
+The rule was committed with the search, before it ran.
+
+- Take the least first fall at 1.2 V among the points whose worst-corner lowest VDDL is at most 0.30 V less the margin.
+- If there is none, take the least worst-corner lowest VDDL, and among the points within 10 mV of it the least first fall.
+- Falls within 1% count as equal, and the energy at 0.30 V decides between them.
+
+The margin is the largest gap over the corners between the screen on the second sizing's point and the extracted cell in ``make study-cold``, which both run from held starts. A corner where neither gives a figure adds no gap.
+
+Search space and starts
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The space is the second search's with Mn3 at L = 0.8 um as well, so that the input inverter can switch in the cold. Mp1 and Mp2 keep their widths of 0.15, 0.3 and 0.5 um. All devices stay sg13_lv_nmos and sg13_lv_pmos, in the paper's modified DCVS with enable.
+
+There are four starts, each of at most four rounds. The three named ones come first and are evaluated together:
+
+==============  ==================================================================================================
+start           point
+==============  ==================================================================================================
+second          the second sizing's point, drawn today with Mn4 and Mn8 at 0.96 um instead of 1 um
+first           the first sizing's point (Mn1, Mn2 8/0.5, Mp7, Mp8 2/0.13, Mp3 6/0.13, Mn3 0.5/0.25, Mn4, Mn8 0.5)
+strong_pull_up  start 2 of the second search, with Mp1 and Mp2 at 0.5/3 um
+seeded_1        every variable of the second sizing's point moved by -2 to +2 steps, drawn with seed 2
+==============  ==================================================================================================
+
+One candidate took 83 s to 99 s on one core for the three named starts, run at the same time with the rest of the machine idle (``tclsh study/sizing/search.tcl evaluate`` on the netlists that ``tclsh study/sizing/search.tcl candidate`` writes). A round of up to 25 one-step neighbours on 7 jobs should then take about 8 minutes with the slow end of each round. Four starts of four rounds bound the search at 16 rounds, about 130 minutes, within the 150 minutes that we allow. The screen figures of that timing run:
+
+==============  ===============================================  ======================  =======================  ==========================
+start           lowest VDDL from A held low / high (V)           worst corner            first fall at 1.2 V      energy at 0.30 V
+                tt 25 C, ss 125 C, tt -40 C, sf -40 C, ss -40 C                          tt 25 C (ns)             tt 25 C (fJ)
+==============  ===============================================  ======================  =======================  ==========================
+second          0.20/0.22, 0.10/0.14, 0.27/0.30, 0.29/0.30,      none at ss -40 C        114                      111
+                0.30/none
+first           0.21/0.21, 0.11/0.14, 0.29/0.30, 0.31/0.31,      none at ss -40 C        113                      65.0
+                0.42/none
+strong_pull_up  0.28/0.28, 0.21/0.21, 0.34/0.34, 0.37/0.37,      0.61 V at ss -40 C      48.5                     172
+                0.48/0.61
+==============  ===============================================  ======================  =======================  ==========================
+
 The reference ls_dcvs_x1
 ------------------------
 

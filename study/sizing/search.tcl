@@ -27,11 +27,32 @@ namespace eval sizing {
         input_pmos_width   {Mp3} w {0.5 1 2 4 6 8}
         input_pmos_length  {Mp3} l {0.13 0.18 0.25 0.35}
         input_nmos_width   {Mn3} w {0.3 0.5 1}
-        input_nmos_length  {Mn3} l {0.13 0.25 0.35 0.5}
+        input_nmos_length  {Mn3} l {0.13 0.25 0.35 0.5 0.8}
         footer_width       {Mn5 Mn6} w {0.5 1 2}
         output_pmos_width  {Mp4} w {0.3 0.5 1}
         output_nmos_width  {Mn4 Mn8} w {0.3 0.5 1}
     }
+
+    # NAMED STARTS
+    # The second sizing's point, drawn today with Mn4 and Mn8 at 0.96 um, the
+    # first sizing's point, and the strong pull-up point that began start 2 of
+    # the second search.
+    variable second {
+        pull_down_width 8 pull_down_length 0.8 cross_width 0.15 cross_length 6
+        diode_width 0.15 diode_length 0.13 trim_width 4 trim_length 0.13
+        input_pmos_width 4 input_pmos_length 0.13 input_nmos_width 1 input_nmos_length 0.13
+        footer_width 2 output_pmos_width 0.3 output_nmos_width 1
+    }
+    variable named [list second $second first [dict replace $second \
+            pull_down_length 0.5 trim_width 2 input_pmos_width 6 input_nmos_width 0.5 \
+            input_nmos_length 0.25 output_nmos_width 0.5] \
+        strong_pull_up [dict replace $second \
+            pull_down_width 6 pull_down_length 0.5 cross_width 0.5 cross_length 3 trim_width 1 \
+            input_pmos_width 8 input_pmos_length 0.18 input_nmos_width 0.3 input_nmos_length 0.35 \
+            footer_width 0.5 output_nmos_width 0.3]]
+
+    # The two held starts, by the level of A times VDDL
+    variable held {low 0 high 1}
 
     variable jobs 7
 
@@ -226,12 +247,15 @@ proc sizing::read_capacitance {path} {
 }
 
 # CANDIDATE
-# The screen runs the specification's decks with fewer periods.
+# The screen runs the specification's decks with fewer periods. The vmin
+# deck bisects each held start on its own, so that a start that never
+# converts shows in the result.
 proc sizing::evaluate {folder netlist periods} {
     variable root
     variable corners
     variable typical
     variable hot
+    variable held
     variable bound_v
     variable screen
     set config [sizing::check_corners]
@@ -241,13 +265,18 @@ proc sizing::evaluate {folder netlist periods} {
 
     set result [dict create]
     foreach corner $corners {
-        set values [bench::run $vmin $corner $netlist [file join $folder vmin_$corner] \
-            [list periods=$periods {*}$screen] vddl_min_v $config]
-        dict set result vddl_min_v $corner [bench::figure $values vddl_min_v]
+        dict for {start level} $held {
+            set values [bench::run $vmin $corner $netlist [file join $folder vmin_${corner}_$start] \
+                [list periods=$periods only_start=$level {*}$screen] vddl_min_v $config]
+            dict set result vddl_min_v $corner $start [bench::figure $values vddl_min_v]
+        }
     }
 
+    # A fall is only given where the cell converts from both starts.
     set values [bench::run $convert $typical $netlist [file join $folder fall] \
         [list vddl=1.20 periods=$periods {*}$screen] $optional $config]
+    set converts [dict get $values converts]
+    dict set result first_fall_ns [expr {$converts ? [bench::figure $values first_fall_ns] : "none"}]
     dict set result fall_ns [bench::figure $values delay_fall_ns]
 
     foreach corner $hot {
@@ -262,32 +291,52 @@ proc sizing::evaluate {folder netlist periods} {
 }
 
 # SCORE
-# A candidate is feasible when it converts somewhere on the grid at every
-# corner, converts at 1.2 V at the typical corner, and meets the static power
-# limit at 0.30 V at both hot corners. Its score is the worst corner's lowest
-# VDDL, then the fall at 1.2 V, then the energy at 0.30 V, which is none where
-# the typical corner does not convert at 0.30 V.
+# A corner's lowest VDDL is the higher of its two starts', and a corner where
+# either start never converts has none. A candidate is feasible when it
+# converts at 1.2 V at the typical corner and meets the static power limit at
+# 0.30 V at both hot corners. Its score counts the corners that never convert,
+# then takes the worst lowest VDDL of the others, the first fall at 1.2 V, and
+# the energy at 0.30 V, which is none where the typical corner does not
+# convert at 0.30 V. Only a score without such corners goes on the front.
+proc sizing::corner_vmin {result corner} {
+    variable held
+    if {![dict exists $result vddl_min_v $corner]} {
+        error "sizing: the result has no vddl_min_v at $corner"
+    }
+    set worst ""
+    foreach start [dict keys $held] {
+        if {![dict exists $result vddl_min_v $corner $start]} {
+            error "sizing: the result has no vddl_min_v at $corner from A held $start"
+        }
+        set value [dict get $result vddl_min_v $corner $start]
+        if {$value eq "none"} {
+            set worst none
+        } elseif {![measure::finite $value]} {
+            error "sizing: vddl_min_v at $corner from A held $start is not a number: $value"
+        } elseif {$worst ne "none" && ($worst eq "" || $value > $worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 proc sizing::score {result} {
     variable corners
     variable hot
     variable static_limit_pw
-    foreach key {vddl_min_v fall_ns energy_fj static_pw} {
+    foreach key {vddl_min_v first_fall_ns energy_fj static_pw} {
         if {![dict exists $result $key]} {
             error "sizing: the result has no $key"
         }
     }
 
     set feasible 1
+    set missing 0
     set worst 0
     foreach corner $corners {
-        if {![dict exists $result vddl_min_v $corner]} {
-            error "sizing: the result has no vddl_min_v at $corner"
-        }
-        set value [dict get $result vddl_min_v $corner]
+        set value [sizing::corner_vmin $result $corner]
         if {$value eq "none"} {
-            set feasible 0
-        } elseif {![measure::finite $value]} {
-            error "sizing: vddl_min_v at $corner is not a number: $value"
+            incr missing
         } else {
             set worst [expr {max($worst, $value)}]
         }
@@ -304,16 +353,16 @@ proc sizing::score {result} {
             set feasible 0
         }
     }
-    foreach key {fall_ns energy_fj} {
+    foreach key {first_fall_ns energy_fj} {
         set value [dict get $result $key]
         if {$value ne "none" && ![measure::finite $value]} {
             error "sizing: $key is not a number: $value"
         }
     }
-    if {!$feasible || [dict get $result fall_ns] eq "none"} {
+    if {!$feasible || [dict get $result first_fall_ns] eq "none" || $missing == [llength $corners]} {
         return {}
     }
-    return [list $worst [dict get $result fall_ns] [dict get $result energy_fj]]
+    return [list $missing $worst [dict get $result first_fall_ns] [dict get $result energy_fj]]
 }
 
 # An empty score is infeasible and loses to every feasible one.
@@ -325,8 +374,11 @@ proc sizing::better {score other} {
     if {![llength $other]} {
         return 1
     }
-    lassign $score vmin fall energy
-    lassign $other other_vmin other_fall other_energy
+    lassign $score missing vmin fall energy
+    lassign $other other_missing other_vmin other_fall other_energy
+    if {$missing != $other_missing} {
+        return [expr {$missing < $other_missing}]
+    }
     if {abs($vmin - $other_vmin) > 0.005} {
         return [expr {$vmin < $other_vmin}]
     }
@@ -346,10 +398,17 @@ proc sizing::less_energy {energy other} {
     return [expr {$energy < $other}]
 }
 
+# A score that converts at every corner
+proc sizing::complete {score} {
+    expr {[llength $score] && [lindex $score 0] == 0}
+}
+
 # CHOICE
-# The rule of the study: the least fall among points whose worst corner
-# converts at the bound less the margin, or else the least worst-corner VDDL,
-# with ties going to the energy at 0.30 V. points is a dict of key and score.
+# The rule of the study, over points that convert at every corner: the least
+# first fall among points whose worst corner converts at the bound less the
+# margin. Without one, the least worst-corner VDDL, and the least first fall
+# among points within 10 mV of it. Falls within 1% and VDDLs on the same step
+# go to the energy at 0.30 V. points is a dict of key and score.
 proc sizing::choose {points margin} {
     variable bound_v
     variable fall_tie
@@ -357,15 +416,16 @@ proc sizing::choose {points margin} {
         error "sizing: the margin is not a number: $margin"
     }
     set limit [expr {$bound_v - $margin + 1e-9}]
-    set feasible [dict filter $points script {key score} {llength $score}]
-    if {![dict size $feasible]} {
-        error "sizing: no feasible point to choose from"
+    set complete [dict filter $points script {key score} {sizing::complete $score}]
+    if {![dict size $complete]} {
+        error "sizing: no point converts at every corner, so there is none to choose"
     }
-    set within [dict filter $feasible script {key score} {expr {[lindex $score 0] <= $limit}}]
-    if {[dict size $within]} {
-        return [sizing::least $within 1 $fall_tie 0]
+    set within [dict filter $complete script {key score} {expr {[lindex $score 1] <= $limit}}]
+    if {![dict size $within]} {
+        set least [lindex [dict get $complete [sizing::least $complete 1 0 0.005]] 1]
+        set within [dict filter $complete script {key score} {expr {[lindex $score 1] <= $least + 0.01 + 1e-9}}]
     }
-    return [sizing::least $feasible 0 0 0.005]
+    return [sizing::least $within 2 $fall_tie 0]
 }
 
 # The key of the least score element at index. Values closer than the
@@ -383,7 +443,7 @@ proc sizing::least {points index relative absolute} {
         if {abs($value - $best_value) > max($absolute, $relative * min($value, $best_value))} {
             set take [expr {$value < $best_value}]
         } else {
-            set take [sizing::less_energy [lindex $score 2] [lindex $best 2]]
+            set take [sizing::less_energy [lindex $score 3] [lindex $best 3]]
         }
         if {$take} {
             set chosen $key
@@ -392,16 +452,16 @@ proc sizing::least {points index relative absolute} {
     return $chosen
 }
 
-# The feasible points that no other point beats in both the worst-corner
-# VDDL and the fall, in order of VDDL
+# The points that convert at every corner and that no other such point beats
+# in both the worst-corner VDDL and the first fall, in order of VDDL
 proc sizing::front {points} {
-    set feasible [dict filter $points script {key score} {llength $score}]
+    set complete [dict filter $points script {key score} {sizing::complete $score}]
     set front {}
-    dict for {key score} $feasible {
-        lassign $score vmin fall
+    dict for {key score} $complete {
+        lassign $score missing vmin fall
         set beaten 0
-        dict for {other other_score} $feasible {
-            lassign $other_score other_vmin other_fall
+        dict for {other other_score} $complete {
+            lassign $other_score other_missing other_vmin other_fall
             if {$other_vmin <= $vmin && $other_fall <= $fall && ($other_vmin < $vmin || $other_fall < $fall)} {
                 set beaten 1
                 break
@@ -430,25 +490,49 @@ proc sizing::neighbours {point} {
     return $found
 }
 
-# The first start is the given point. Start k moves every variable of it by
-# -2 to +2 steps, drawn with seed k, and stops at the ends of the lists.
-proc sizing::starts {point count} {
+# The named starts come first, each checked against the search space. Seeded
+# start k moves every variable of the second sizing's point by -2 to +2
+# steps, drawn with seed k + 1, and stops at the ends of the lists.
+proc sizing::starts {seeded} {
     variable space
-    if {![string is integer -strict $count] || $count < 1} {
-        error "sizing: the start list is empty (count '$count')"
+    variable named
+    variable second
+    if {![string is integer -strict $seeded] || $seeded < 0} {
+        error "sizing: the count of seeded starts is not a count: '$seeded'"
     }
-    set starts [list $point]
-    for {set seed 2} {$seed <= $count} {incr seed} {
-        expr {srand($seed)}
-        set moved $point
+    set starts {}
+    dict for {name point} $named {
+        sizing::check_point $point $name
+        lappend starts $name $point
+    }
+    for {set number 1} {$number <= $seeded} {incr number} {
+        expr {srand($number + 1)}
+        set moved $second
         foreach {variable devices attribute values} $space {
-            set index [lsearch -real $values [dict get $point $variable]]
+            set index [lsearch -real $values [dict get $second $variable]]
             set index [expr {min([llength $values] - 1, max(0, $index + int(rand() * 5) - 2))}]
             dict set moved $variable [lindex $values $index]
         }
-        lappend starts $moved
+        lappend starts seeded_$number $moved
     }
     return $starts
+}
+
+proc sizing::check_point {point name} {
+    variable space
+    set variables {}
+    foreach {variable devices attribute values} $space {
+        lappend variables $variable
+        if {![dict exists $point $variable]} {
+            error "sizing: start $name has no $variable"
+        }
+        if {[lsearch -real $values [dict get $point $variable]] < 0} {
+            error "sizing: start $name has $variable = [dict get $point $variable], which is not among $values"
+        }
+    }
+    if {[dict keys $point] ne $variables} {
+        error "sizing: start $name does not list the variables of the search space in its order"
+    }
 }
 
 proc sizing::spaces {} {
@@ -516,30 +600,43 @@ proc sizing::collect {channel key periods} {
 # Coordinate descent from each start in turn: each round evaluates every
 # one-step neighbour of the best point and moves to the best of them if it
 # beats the current one. A point met before is not simulated again.
-proc sizing::search {template folder periods rounds count} {
-    variable corners
+proc sizing::search {template folder periods rounds seeded} {
     sizing::check_corners
     set capacitors [sizing::read_capacitance $sizing::capacitance_file]
-    set starts [sizing::starts [sizing::point [sizing::read_sizes $template]] $count]
+    set starts [sizing::starts $seeded]
     file delete -force $folder
     file mkdir $folder
     set log [open [file join $folder search.csv] w]
-    puts $log [join [list start round candidate variable {*}[lmap corner $corners {string cat vddl_min_v_ $corner}] \
-        worst_vddl_min_v fall_ns energy_fj {*}[lmap corner $sizing::hot {string cat static_pw_ $corner}] \
-        {*}[dict keys [lindex $starts 0]]] ,]
+    puts $log [join [sizing::columns] ,]
 
+    # The start points run together, keyed s<number>r0c1.
     set seen [dict create]
+    set tasks {}
+    set number 0
+    foreach {name start} $starts {
+        incr number
+        if {![dict exists $seen $start]} {
+            dict set seen $start {}
+            lappend tasks {*}[sizing::tasks $template $folder s${number}r0 [list - $start] $capacitors {}]
+        }
+    }
+    set results [sizing::evaluate_all $tasks $periods]
+    set number 0
+    foreach {name start} $starts {
+        incr number
+        if {[dict exists $results s${number}r0c1]} {
+            dict set seen $start [dict get $results s${number}r0c1]
+        }
+    }
+
     set found {}
     set number 0
-    foreach start $starts {
+    foreach {name start} $starts {
         incr number
-        set tasks [sizing::tasks $template $folder s${number}r0 [list - $start] $capacitors $seen]
-        dict for {key result} [sizing::evaluate_all $tasks $periods] {
-            dict set seen $start $result
-        }
         set best $start
         set best_score [sizing::score [dict get $seen $best]]
-        sizing::log $log $number 0 s${number}r0c1 - [dict get $seen $best] $best
+        sizing::log $log $number 0 s${number}r0c1 $name [dict get $seen $best] $best
+        flush $log
 
         for {set round 1} {$round <= $rounds} {incr round} {
             set candidates [sizing::neighbours $best]
@@ -563,12 +660,12 @@ proc sizing::search {template folder periods rounds count} {
                 }
             }
             flush $log
-            puts "start $number round $round: best $best_score"
+            puts "start $number ($name) round $round: best $best_score"
             if {!$moved} {
                 break
             }
         }
-        lappend found [list $number $best $best_score]
+        lappend found [list $number $name $best $best_score]
     }
     close $log
     return $found
@@ -590,16 +687,42 @@ proc sizing::tasks {template folder prefix candidates capacitors seen} {
     return $tasks
 }
 
+# LOG
+# The variable column names the start in each start's first row.
+proc sizing::columns {} {
+    variable corners
+    variable hot
+    variable held
+    set columns [list start round candidate variable]
+    foreach corner $corners {
+        foreach start [dict keys $held] {
+            lappend columns vddl_min_v_${corner}_$start
+        }
+    }
+    lappend columns missing_corners worst_vddl_min_v first_fall_ns fall_ns energy_fj
+    foreach corner $hot {
+        lappend columns static_pw_$corner
+    }
+    return [concat $columns [dict keys [sizing::spaces]]]
+}
+
 proc sizing::log {log start round key variable result point} {
     variable corners
     variable hot
+    variable held
     set score [sizing::score $result]
-    set worst [expr {[llength $score] ? [lindex $score 0] : "infeasible"}]
     set row [list $start $round $key $variable]
     foreach corner $corners {
-        lappend row [dict get $result vddl_min_v $corner]
+        foreach held_start [dict keys $held] {
+            lappend row [dict get $result vddl_min_v $corner $held_start]
+        }
     }
-    lappend row $worst [dict get $result fall_ns] [dict get $result energy_fj]
+    if {[llength $score]} {
+        lappend row {*}[lrange $score 0 1]
+    } else {
+        lappend row infeasible infeasible
+    }
+    lappend row [dict get $result first_fall_ns] [dict get $result fall_ns] [dict get $result energy_fj]
     foreach corner $hot {
         lappend row [dict get $result static_pw $corner]
     }
@@ -608,27 +731,27 @@ proc sizing::log {log start round key variable result point} {
 
 # COMMAND LINE
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
-    set usage "usage: tclsh study/sizing/search.tcl search TEMPLATE FOLDER PERIODS ROUNDS STARTS | evaluate FOLDER NETLIST PERIODS | candidate TEMPLATE NETLIST | capacitance EXTRACTED OUTPUT"
+    set usage "usage: tclsh study/sizing/search.tcl search TEMPLATE FOLDER PERIODS ROUNDS SEEDED | evaluate FOLDER NETLIST PERIODS | candidate TEMPLATE START NETLIST | capacitance EXTRACTED OUTPUT"
     set arguments [lassign $argv command]
-    set counts [dict create search 5 evaluate 3 candidate 2 capacitance 2]
+    set counts [dict create search 5 evaluate 3 candidate 3 capacitance 2]
     if {![dict exists $counts $command] || [llength $arguments] != [dict get $counts $command]} {
         puts stderr $usage
         exit 2
     }
     switch -- $command {
         search {
-            lassign $arguments template folder periods rounds count
+            lassign $arguments template folder periods rounds seeded
             if {![string is integer -strict $periods] || ![string is integer -strict $rounds]} {
                 puts stderr $usage
                 exit 2
             }
-            if {[catch {sizing::search $template $folder $periods $rounds $count} found]} {
+            if {[catch {sizing::search $template $folder $periods $rounds $seeded} found]} {
                 puts stderr $found
                 exit 1
             }
             foreach entry $found {
-                lassign $entry number best score
-                puts "start $number: best score $score"
+                lassign $entry number name best score
+                puts "start $number ($name): best score $score"
                 foreach {variable value} $best {
                     puts [format "    %-20s %s" $variable $value]
                 }
@@ -643,10 +766,14 @@ if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
             puts $result
         }
         candidate {
-            lassign $arguments template netlist
+            lassign $arguments template name netlist
             if {[catch {
                 set capacitors [sizing::read_capacitance $sizing::capacitance_file]
-                sizing::write_netlist $template [sizing::point [sizing::read_sizes $template]] $netlist $capacitors
+                set starts [sizing::starts 0]
+                if {![dict exists $starts $name]} {
+                    error "sizing: no named start $name among [dict keys $starts]"
+                }
+                sizing::write_netlist $template [dict get $starts $name] $netlist $capacitors
             } message]} {
                 puts stderr $message
                 exit 1

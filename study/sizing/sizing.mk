@@ -1,14 +1,14 @@
 SIZING_TEMPLATE := build/netlist/ls_mdcvs_en_x1.spice
-SIZING_DIR := build/study/sizing/cold
+SIZING_DIR := build/study/sizing/held
 SIZING_PERIODS := 4
-SIZING_ROUNDS := 6
-SIZING_STARTS := 3
+SIZING_ROUNDS := 4
+SIZING_SEEDED := 1
 
 .PHONY: study-sizing sizing-front
 
 # The search took 101 minutes on seven ngspice jobs at 906589d, and its log stays in SIZING_DIR.
 study-sizing: $(SIZING_TEMPLATE)
-	tclsh study/sizing/search.tcl search $< $(SIZING_DIR) $(SIZING_PERIODS) $(SIZING_ROUNDS) $(SIZING_STARTS)
+	tclsh study/sizing/search.tcl search $< $(SIZING_DIR) $(SIZING_PERIODS) $(SIZING_ROUNDS) $(SIZING_SEEDED)
 
 # The front calibrates on make study-cold, so that runs first.
 sizing-front: $(SIZING_DIR)/search.csv $(call cold_results,extracted) study/sizing/front.tcl study/sizing/search.tcl
