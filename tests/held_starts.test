@@ -154,6 +154,26 @@ test held-search-low-misses "the search also refuses a VDDL where only the long 
     dict exists $values vddl_min_v
 } -result 0
 
+# ONE START
+# The sizing search bisects each held start alone with only_start.
+test held-only-high "a search from A held high alone finds no VDDL where that start misses, and runs no other start" -body {
+    set values [stub only_high vmin {stub_memory=1 only_start=1} "" vddl_min_v]
+    set log [run_log only_high]
+    list [dict exists $values vddl_min_v] [regexp -all -line {^A held at 1 times VDDL} $log] \
+        [regexp -all -line {^A held at 0 times VDDL} $log]
+} -result {0 1 0}
+
+test held-only-low "a search from A held low alone converts where only the other start misses" -body {
+    set values [stub only_low vmin {stub_memory=1 only_start=0} "" vddl_min_v]
+    set log [run_log only_low]
+    list [format %.2f [dict get $values vddl_min_v]] [regexp -all -line {^A held at 1 times VDDL} $log] \
+        [expr {[regexp -all -line {^A held at 0 times VDDL} $log] > 0}]
+} -result {0.10 0 1}
+
+test held-only-outside-search "only_start in a deck that is no search fails" -body {
+    stub only_convert convert {stub_memory=0 only_start=1}
+} -returnCodes error -match glob -result {*error: only_start is set in a deck that is no search*}
+
 # START LEVELS
 test held-start-void "runs without a reset start A at the wrong level, which voids the run" -body {
     stub runs_no_reset convert {stub_memory=0} shifter_runs_no_reset

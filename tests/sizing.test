@@ -9,10 +9,15 @@ file mkdir $scratch
 
 source [file join $root study sizing search.tcl]
 
+# A result whose corners take the given lowest VDDLs. A corner given as one
+# value has it from both held starts, and a pair gives low, then high.
 proc result {vmins {static 1000} {fall 50} {energy 40}} {
-    set result [dict create fall_ns $fall energy_fj $energy]
+    set result [dict create first_fall_ns $fall fall_ns 45 energy_fj $energy]
     foreach corner $sizing::corners vmin $vmins {
-        dict set result vddl_min_v $corner $vmin
+        if {[llength $vmin] == 1} {
+            lappend vmin $vmin
+        }
+        dict set result vddl_min_v $corner [dict create low [lindex $vmin 0] high [lindex $vmin 1]]
     }
     foreach corner $sizing::hot {
         dict set result static_pw $corner $static
@@ -22,35 +27,50 @@ proc result {vmins {static 1000} {fall 50} {energy 40}} {
 
 # SCORE
 test sizing-score-worst-cold {the worst corner's VDDL is the score} -body {
-    lindex [sizing::score [result {0.21 0.11 0.29 0.31 0.42}]] 0
-} -result 0.42
+    lrange [sizing::score [result {0.21 0.11 0.29 0.31 0.42}]] 0 1
+} -result {0 0.42}
 
 test sizing-score-worst-typical {the worst corner's VDDL is the score, other order} -body {
-    lindex [sizing::score [result {0.42 0.11 0.29 0.31 0.21}]] 0
-} -result 0.42
+    lrange [sizing::score [result {0.42 0.11 0.29 0.31 0.21}]] 0 1
+} -result {0 0.42}
 
-test sizing-score-tie-breaks {the fall at 1.2 V and the energy at 0.30 V follow} -body {
-    lrange [sizing::score [result {0.2 0.2 0.2 0.2 0.2} 1000 25 30]] 1 2
+test sizing-score-higher-start {a corner takes the higher of its two starts, in both orders} -body {
+    list [lindex [sizing::score [result {0.2 0.2 0.2 0.2 {0.25 0.31}}]] 1] \
+        [lindex [sizing::score [result {0.2 0.2 0.2 0.2 {0.31 0.25}}]] 1]
+} -result {0.31 0.31}
+
+test sizing-score-starts-disagree {a corner where one start converts and the other never does has none} -body {
+    list [sizing::corner_vmin [result {0.2 0.2 0.2 0.2 {0.30 none}}] slow_1p08V_n40C] \
+        [sizing::corner_vmin [result {0.2 0.2 0.2 0.2 {none 0.30}}] slow_1p08V_n40C] \
+        [sizing::score [result {0.2 0.2 0.2 0.2 {0.30 none}}]]
+} -result {none none {1 0.2 50 40}}
+
+test sizing-score-tie-breaks {the first fall at 1.2 V and the energy at 0.30 V follow} -body {
+    lrange [sizing::score [result {0.2 0.2 0.2 0.2 0.2} 1000 25 30]] 2 3
 } -result {25 30}
 
 test sizing-score-static-at-limit {static power at the limit is feasible} -body {
     llength [sizing::score [result {0.2 0.2 0.2 0.2 0.2} 50000]]
-} -result 3
+} -result 4
 
 test sizing-score-static-past-limit {static power just past the limit is infeasible} -body {
     sizing::score [result {0.2 0.2 0.2 0.2 0.2} 50001]
 } -result {}
 
-test sizing-score-never-converts {a corner without a lowest VDDL is infeasible} -body {
-    sizing::score [result {0.2 0.2 0.2 none 0.2}]
+test sizing-score-never-converts {a corner without a lowest VDDL is counted} -body {
+    sizing::score [result {0.2 0.2 0.2 none 0.3}]
+} -result {1 0.3 50 40}
+
+test sizing-score-no-corner-converts {a candidate that converts at no corner is infeasible} -body {
+    sizing::score [result {none none none none none}]
 } -result {}
 
-test sizing-score-no-fall {a candidate without a fall at 1.2 V is infeasible} -body {
+test sizing-score-no-fall {a candidate without a first fall at 1.2 V is infeasible} -body {
     sizing::score [result {0.2 0.2 0.2 0.2 0.2} 1000 none]
 } -result {}
 
 test sizing-score-no-energy {without a conversion at 0.30 V the energy is none} -body {
-    lindex [sizing::score [result {0.2 0.2 0.2 0.2 0.2} 1000 50 none]] 2
+    lindex [sizing::score [result {0.2 0.2 0.2 0.2 0.2} 1000 50 none]] 3
 } -result none
 
 test sizing-score-missing-corner {a result without a study corner fails} -body {
@@ -59,17 +79,23 @@ test sizing-score-missing-corner {a result without a study corner fails} -body {
     sizing::score $result
 } -returnCodes error -match glob -result {*no vddl_min_v at sf_1p20V_n40C}
 
+test sizing-score-missing-start {a result without one held start fails} -body {
+    set result [result {0.2 0.2 0.2 0.2 0.2}]
+    dict unset result vddl_min_v typ_1p20V_n40C high
+    sizing::score $result
+} -returnCodes error -match glob -result {*no vddl_min_v at typ_1p20V_n40C from A held high}
+
 test sizing-score-missing-static {a result without static power at a hot corner fails} -body {
     set result [result {0.2 0.2 0.2 0.2 0.2}]
     dict unset result static_pw slow_1p08V_125C
     sizing::score $result
 } -returnCodes error -match glob -result {*no static_pw at slow_1p08V_125C}
 
-test sizing-score-missing-fall {a result without a fall fails} -body {
+test sizing-score-missing-fall {a result without a first fall fails} -body {
     set result [result {0.2 0.2 0.2 0.2 0.2}]
-    dict unset result fall_ns
+    dict unset result first_fall_ns
     sizing::score $result
-} -returnCodes error -match glob -result {*has no fall_ns}
+} -returnCodes error -match glob -result {*has no first_fall_ns}
 
 test sizing-score-garbled {a lowest VDDL that is not a number fails} -body {
     sizing::score [result {0.2 0.2 0.2x 0.2 0.2}]
@@ -79,69 +105,82 @@ test sizing-score-nan {a lowest VDDL of nan fails} -body {
     sizing::score [result {0.2 nan 0.2 0.2 0.2}]
 } -returnCodes error -match glob -result {*not a number: nan}
 
+test sizing-score-garbled-start {a garbled start beside one that never converts still fails} -body {
+    sizing::score [result {0.2 0.2 0.2 0.2 {none 0.3O}}]
+} -returnCodes error -match glob -result {*from A held high is not a number: 0.3O}
+
 test sizing-score-garbled-energy {an energy that is not a number fails} -body {
     sizing::score [result {0.2 0.2 0.2 0.2 0.2} 1000 50 4O]
 } -returnCodes error -match glob -result {*energy_fj is not a number*}
 
+test sizing-better-missing {fewer corners without conversion win over a lower VDDL} -body {
+    list [sizing::better {0 0.45 90 10} {1 0.25 20 10}] [sizing::better {1 0.25 20 10} {0 0.45 90 10}]
+} -result {1 0}
+
 test sizing-better-vmin {a lower VDDL wins} -body {
-    list [sizing::better {0.28 90 10} {0.29 20 10}] [sizing::better {0.29 20 10} {0.28 90 10}]
+    list [sizing::better {0 0.28 90 10} {0 0.29 20 10}] [sizing::better {0 0.29 20 10} {0 0.28 90 10}]
 } -result {1 0}
 
 test sizing-better-fall {at equal VDDL the faster fall wins} -body {
-    list [sizing::better {0.28 20 90} {0.28 30 10}] [sizing::better {0.28 30 10} {0.28 20 90}]
+    list [sizing::better {0 0.28 20 90} {0 0.28 30 10}] [sizing::better {0 0.28 30 10} {0 0.28 20 90}]
 } -result {1 0}
 
 test sizing-better-fall-tie {falls within 1% go to the energy} -body {
-    list [sizing::better {0.28 20.1 9} {0.28 20 10}] [sizing::better {0.28 20 10} {0.28 20.1 9}]
+    list [sizing::better {0 0.28 20.1 9} {0 0.28 20 10}] [sizing::better {0 0.28 20 10} {0 0.28 20.1 9}]
 } -result {1 0}
 
 test sizing-better-fall-past-tie {falls just past 1% apart are not a tie} -body {
-    list [sizing::better {0.28 20.3 9} {0.28 20 10}] [sizing::better {0.28 20 10} {0.28 20.3 9}]
+    list [sizing::better {0 0.28 20.3 9} {0 0.28 20 10}] [sizing::better {0 0.28 20 10} {0 0.28 20.3 9}]
 } -result {0 1}
 
 test sizing-better-energy-none {an energy of none loses the tie} -body {
-    list [sizing::better {0.28 20 none} {0.28 20 90}] [sizing::better {0.28 20 90} {0.28 20 none}]
+    list [sizing::better {0 0.28 20 none} {0 0.28 20 90}] [sizing::better {0 0.28 20 90} {0 0.28 20 none}]
 } -result {0 1}
 
 test sizing-better-infeasible {an infeasible candidate always loses} -body {
-    list [sizing::better {} {0.5 1e9 1}] [sizing::better {0.5 1e9 1} {}] [sizing::better {} {}]
+    list [sizing::better {} {4 0.5 1e9 1}] [sizing::better {4 0.5 1e9 1} {}] [sizing::better {} {}]
 } -result {0 1 0}
 
 # CHOICE AND FRONT
 test sizing-choose-fastest-within {the fastest fall within the bound less the margin is chosen} -body {
-    sizing::choose {a {0.27 30 10} b {0.25 50 10} c {0.28 10 10}} 0.03
+    sizing::choose {a {0 0.27 30 10} b {0 0.25 50 10} c {0 0.28 10 10}} 0.03
 } -result a
 
 test sizing-choose-order {the choice does not depend on the order} -body {
-    sizing::choose {c {0.28 10 10} b {0.25 50 10} a {0.27 30 10}} 0.03
+    sizing::choose {c {0 0.28 10 10} b {0 0.25 50 10} a {0 0.27 30 10}} 0.03
 } -result a
 
 test sizing-choose-just-past {a point 10 mV past the bound less the margin is left out} -body {
-    sizing::choose {a {0.28 10 10} b {0.27 30 10}} 0.03
+    sizing::choose {a {0 0.28 10 10} b {0 0.27 30 10}} 0.03
 } -result b
 
-test sizing-choose-none-within {with no point within, the least VDDL is chosen} -body {
-    list [sizing::choose {a {0.33 10 10} b {0.31 50 10}} 0.03] [sizing::choose {b {0.31 50 10} a {0.33 10 10}} 0.03]
+test sizing-choose-none-within {with no point within, the fastest fall within 10 mV of the least VDDL is chosen} -body {
+    list [sizing::choose {a {0 0.33 10 10} b {0 0.31 50 10} c {0 0.32 40 10}} 0.03] \
+        [sizing::choose {c {0 0.32 40 10} b {0 0.31 50 10} a {0 0.33 10 10}} 0.03]
+} -result {c c}
+
+test sizing-choose-none-within-past {a point 20 mV above the least VDDL is left out however fast} -body {
+    list [sizing::choose {a {0 0.33 10 10} b {0 0.31 50 10}} 0.03] [sizing::choose {b {0 0.31 50 10} a {0 0.33 10 10}} 0.03]
 } -result {b b}
 
 test sizing-choose-energy-tie {ties go to the energy at 0.30 V} -body {
-    list [sizing::choose {a {0.26 30 12} b {0.25 30.1 10}} 0.03] [sizing::choose {b {0.25 30.1 10} a {0.26 30 12}} 0.03]
+    list [sizing::choose {a {0 0.26 30 12} b {0 0.25 30.1 10}} 0.03] [sizing::choose {b {0 0.25 30.1 10} a {0 0.26 30 12}} 0.03]
 } -result {b b}
 
-test sizing-choose-infeasible {infeasible points are never chosen} -body {
-    sizing::choose {a {} b {0.29 50 10}} 0.03
+test sizing-choose-infeasible {infeasible points and points with a corner that never converts are never chosen} -body {
+    sizing::choose {a {} b {0 0.29 50 10} c {1 0.2 10 10}} 0.03
 } -result b
 
-test sizing-choose-empty {no feasible point fails} -body {
-    sizing::choose {a {}} 0.03
-} -returnCodes error -match glob -result {*no feasible point*}
+test sizing-choose-empty {no point that converts at every corner fails} -body {
+    sizing::choose {a {} b {1 0.2 10 10}} 0.03
+} -returnCodes error -match glob -result {*no point converts at every corner*}
 
 test sizing-choose-garbled-margin {a margin that is not a number fails} -body {
-    sizing::choose {a {0.29 50 10}} 0.O3
+    sizing::choose {a {0 0.29 50 10}} 0.O3
 } -returnCodes error -match glob -result {*margin is not a number*}
 
 test sizing-front {points beaten in both VDDL and fall leave the front} -body {
-    sizing::front {a {0.27 30 10} b {0.25 50 10} c {0.28 40 10} d {} e {0.25 60 1}}
+    sizing::front {a {0 0.27 30 10} b {0 0.25 50 10} c {0 0.28 40 10} d {} e {0 0.25 60 1} f {1 0.2 10 1}}
 } -result {b a}
 
 # CORNERS AND STARTS
@@ -223,24 +262,26 @@ test sizing-missing-netlist {a missing netlist fails} -body {
     sizing::read_sizes [file join $scratch absent.spice]
 } -returnCodes error -match glob -result {*no netlist*}
 
-test sizing-starts-first {the first start is the given point} -body {
-    set point [sizing::point [sizing::read_sizes $template]]
-    expr {[lindex [sizing::starts $point 3] 0] eq $point}
+test sizing-starts-named {the named starts come first, the second sizing's point ahead} -body {
+    set starts [sizing::starts 2]
+    list [dict keys $starts] [expr {[dict get $starts second] eq $sizing::second}]
+} -result {{second first strong_pull_up seeded_1 seeded_2} 1}
+
+test sizing-starts-second-drawn {the second start is the point of the study's copy of the second sizing} -body {
+    expr {[sizing::point [sizing::read_sizes [file join $cases ls_mdcvs_en_x1_second_sizing.spice]]] eq $sizing::second}
 } -result 1
 
 test sizing-starts-seeded {the starts are the same on every call} -body {
-    set point [sizing::point [sizing::read_sizes $template]]
-    list [llength [sizing::starts $point 4]] [expr {[sizing::starts $point 4] eq [sizing::starts $point 4]}]
-} -result {4 1}
+    expr {[sizing::starts 3] eq [sizing::starts 3]}
+} -result 1
 
-test sizing-starts-on-lists {every start lies on the search lists, within two steps} -body {
-    set point [sizing::point [sizing::read_sizes $template]]
+test sizing-starts-on-lists {every seeded start lies on the search lists, within two steps} -body {
     set spaces [sizing::spaces]
     set bad {}
-    foreach start [lrange [sizing::starts $point 6] 1 end] {
+    dict for {name start} [lrange [sizing::starts 6] 6 end] {
         dict for {variable value} $start {
             set values [lindex [dict get $spaces $variable] 2]
-            set steps [expr {abs([lsearch -real $values $value] - [lsearch -real $values [dict get $point $variable]])}]
+            set steps [expr {abs([lsearch -real $values $value] - [lsearch -real $values [dict get $sizing::second $variable]])}]
             if {[lsearch -real $values $value] < 0 || $steps > 2} {
                 lappend bad $variable
             }
@@ -249,13 +290,21 @@ test sizing-starts-on-lists {every start lies on the search lists, within two st
     set bad
 } -result {}
 
-test sizing-starts-empty {an empty start list fails} -body {
-    sizing::starts [sizing::point [sizing::read_sizes $template]] 0
-} -returnCodes error -match glob -result {*start list is empty*}
+test sizing-starts-none-seeded {without seeded starts only the named ones run} -body {
+    dict size [sizing::starts 0]
+} -result 3
 
-test sizing-starts-garbled {a start count that is not a number fails} -body {
-    sizing::starts [sizing::point [sizing::read_sizes $template]] two
-} -returnCodes error -match glob -result {*start list is empty*}
+test sizing-starts-garbled {a count of seeded starts that is not a count fails} -body {
+    list [catch {sizing::starts two} one] [catch {sizing::starts -1} other] $one
+} -result {1 1 {sizing: the count of seeded starts is not a count: 'two'}}
+
+test sizing-start-off-list {a named start with a size off the search lists fails} -body {
+    sizing::check_point [dict replace $sizing::second cross_width 0.4] probe
+} -returnCodes error -match glob -result {*start probe has cross_width = 0.4, which is not among*}
+
+test sizing-start-missing-variable {a named start without a variable fails} -body {
+    sizing::check_point [dict remove $sizing::second trim_length] probe
+} -returnCodes error -match glob -result {*start probe has no trim_length}
 
 # LAYOUT CAPACITANCE
 test sizing-capacitors {the extracted capacitors on the five nodes are kept} -body {

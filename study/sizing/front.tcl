@@ -1,6 +1,7 @@
 namespace eval front {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable script [file normalize [info script]]
+    variable ci_corners {typ_1p20V_25C slow_1p08V_125C}
 }
 
 source [file join $front::root study sizing search.tcl]
@@ -8,22 +9,14 @@ source [file join $front::root study cold cold.tcl]
 
 # SEARCH LOG
 # Each visited point once, under the key of its first row, with its result
-# rebuilt from the row so that sizing::score judges it again.
+# rebuilt from the row so that sizing::score judges it again. A start's first
+# row names the start in its variable column.
 proc front::read_log {path} {
     set text [measure::text $path "front: no search log $path"]
     set lines [split [string trim $text] \n]
     set header [split [lindex $lines 0] ,]
     set variables [dict keys [sizing::spaces]]
-    set wanted [list start round candidate variable]
-    foreach corner $sizing::corners {
-        lappend wanted vddl_min_v_$corner
-    }
-    lappend wanted worst_vddl_min_v fall_ns energy_fj
-    foreach corner $sizing::hot {
-        lappend wanted static_pw_$corner
-    }
-    lappend wanted {*}$variables
-    if {$header ne $wanted} {
+    if {$header ne [sizing::columns]} {
         error "front: $path does not have the columns of this search"
     }
     if {[llength $lines] < 2} {
@@ -46,9 +39,14 @@ proc front::read_log {path} {
         foreach variable $variables {
             dict set point $variable [dict get $row $variable]
         }
-        set result [dict create fall_ns [dict get $row fall_ns] energy_fj [dict get $row energy_fj]]
+        set result [dict create]
+        foreach key {first_fall_ns fall_ns energy_fj} {
+            dict set result $key [dict get $row $key]
+        }
         foreach corner $sizing::corners {
-            dict set result vddl_min_v $corner [dict get $row vddl_min_v_$corner]
+            foreach start [dict keys $sizing::held] {
+                dict set result vddl_min_v $corner $start [dict get $row vddl_min_v_${corner}_$start]
+            }
         }
         foreach corner $sizing::hot {
             dict set result static_pw $corner [dict get $row static_pw_$corner]
@@ -56,32 +54,49 @@ proc front::read_log {path} {
         if {[catch {sizing::score $result} score]} {
             error "front: $path:$number: $score"
         }
+        set key [dict get $row candidate]
         if {[dict exists $visited points $point]} {
-            continue
+            set key [dict get $visited points $point]
+        } else {
+            dict set visited points $point $key
+            dict set visited rows $key [dict create point $point result $result score $score]
         }
-        dict set visited points $point [dict get $row candidate]
-        dict set visited rows [dict get $row candidate] [dict create point $point result $result score $score]
+        if {[dict get $row round] == 0} {
+            dict set visited rows $key start [dict get $row variable]
+        }
     }
     return [dict get $visited rows]
 }
 
+# The key of the named start's point
+proc front::start_key {visited name} {
+    dict for {key entry} $visited {
+        if {[dict exists $entry start] && [dict get $entry start] eq $name} {
+            return $key
+        }
+    }
+    error "front: the search log has no start $name"
+}
+
 # CALIBRATION
 # The gap at each corner is the extracted cell's lowest VDDL from the
-# benches less the screen's on the candidate netlist at today's sizes. A
-# negative gap gives no room, so the margin is never below zero.
-proc front::calibration {today cold_rows} {
+# benches less the screen's on the candidate netlist of the second sizing's
+# point. A corner where neither converts adds no gap, and one where only one
+# of them converts cannot be calibrated. A negative gap gives no room, so the
+# margin is never below zero.
+proc front::calibration {second cold_rows} {
     set gaps [dict create]
     foreach row $cold_rows {
         set corner [dict get $row corner]
         set extracted [dict get $row vddl_min_v]
-        if {![dict exists $today vddl_min_v $corner]} {
-            error "front: the screen of today's sizes has no lowest VDDL at $corner"
+        set screened [sizing::corner_vmin $second $corner]
+        if {$extracted eq "none" && $screened eq "none"} {
+            dict set gaps $corner [list none none none]
+        } elseif {$extracted eq "none" || $screened eq "none"} {
+            error "front: at $corner only one of the screen and the extracted cell converts, so no gap can be taken"
+        } else {
+            dict set gaps $corner [list $screened $extracted [expr {$extracted - $screened}]]
         }
-        set screened [dict get $today vddl_min_v $corner]
-        if {$extracted eq "none" || $screened eq "none"} {
-            error "front: no lowest VDDL at $corner to calibrate on"
-        }
-        dict set gaps $corner [list $screened $extracted [expr {$extracted - $screened}]]
     }
     foreach corner $sizing::corners {
         if {![dict exists $gaps $corner]} {
@@ -89,32 +104,121 @@ proc front::calibration {today cold_rows} {
         }
     }
     set margin 0
+    set counted 0
     dict for {corner entry} $gaps {
-        set margin [expr {max($margin, [lindex $entry 2])}]
+        if {[lindex $entry 2] ne "none"} {
+            set margin [expr {max($margin, [lindex $entry 2])}]
+            incr counted
+        }
+    }
+    if {!$counted} {
+        error "front: no corner converts on both the screen and the extracted cell, so there is no margin"
     }
     return [list [format %.2f $margin] $gaps]
 }
 
+# TRANSITION OF Y
+# The 20% to 80% times of the second rise and fall of Y at 10 fF, with A
+# toggling at 500 kHz from VSS to VDDL in 10 ns edges.
+proc front::transition {netlist corner_name vddl folder} {
+    set corner [config::corner $sizing::corners_file $corner_name $front::root]
+    set vdd [dict get $corner vdd]
+    set deck [measure::header "transition of Y at $corner_name, VDDL = $vddl V" $corner $netlist]
+    lappend deck ".param vddl=$vddl" \
+        "xdut a en y vdd vddl 0 ls_mdcvs_en_x1" \
+        "cload y 0 10f" \
+        "vvdd vdd 0 $vdd" \
+        "vvddl vddl 0 {vddl}" \
+        "ven en 0 $vdd" \
+        "va a 0 pulse(0 {vddl} 1u 10n 10n 990n 2u)" \
+        ".option reltol=1e-5" \
+        .control \
+        "set num_threads=1" \
+        "tran 0.05n 5u" \
+        "let low = 0.2 * v(vdd)\[0\]" \
+        "let high = 0.8 * v(vdd)\[0\]" \
+        "meas tran rise_low when v(y)=\$&low rise=2" \
+        "meas tran rise_high when v(y)=\$&high rise=2" \
+        "meas tran fall_high when v(y)=\$&high fall=2" \
+        "meas tran fall_low when v(y)=\$&low fall=2" \
+        "let transition_rise_ns = (rise_high - rise_low) * 1e9" \
+        "let transition_fall_ns = (fall_low - fall_high) * 1e9" \
+        "print transition_rise_ns transition_fall_ns" \
+        .endc \
+        .end
+    set values [measure::run $folder $deck {transition_rise_ns transition_fall_ns}]
+    foreach name {transition_rise_ns transition_fall_ns} {
+        if {[dict get $values $name] <= 0} {
+            error "front: $name in $folder is not positive: [dict get $values $name]"
+        }
+    }
+    return $values
+}
+
+# SHORTED DIODES
+# A copy of a candidate netlist with Mp5 and Mp6 shorted source to drain by
+# zero-volt sources, which keeps all 17 devices, as the fault short_diode does
+# in the layout.
+proc front::short_diodes {netlist path} {
+    set text [measure::text $netlist "front: no netlist $netlist"]
+    foreach {device drain source} {Mp5 nA nC Mp6 nB nD} {
+        if {![regexp -line "^X$device $drain $drain $source VDD " $text]} {
+            error "front: $netlist has no diode X$device from $source to $drain"
+        }
+    }
+    if {[regexp -all -nocase -line {^\.ends\M} $text] != 1} {
+        error "front: $netlist does not hold exactly one subcircuit"
+    }
+    regsub -nocase -line {^\.ends\M} $text "Vshort5 nA nC 0\nVshort6 nB nD 0\n.ends" text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The lowest VDDL of the shorted copy from each held start alone at each CI
+# corner, with the screen of the search
+proc front::diodes {netlist folder periods} {
+    set vmin [file join $front::root benches vmin_mdcvs_x1.sp]
+    set shorted [file join $folder shorted.spice]
+    file mkdir $folder
+    front::short_diodes $netlist $shorted
+    set found [dict create]
+    foreach corner $sizing::hot {
+        dict for {start level} $sizing::held {
+            set values [bench::run $vmin $corner $shorted [file join $folder ${corner}_$start] \
+                [list periods=$periods only_start=$level {*}$sizing::screen] vddl_min_v [sizing::check_corners]]
+            dict set found $corner $start [bench::figure $values vddl_min_v]
+        }
+    }
+    return $found
+}
+
 # WRITING
-proc front::write_calibration {path margin gaps} {
+proc front::write_calibration {path margin gaps run} {
     set lines [list ".. Generated by study/sizing/front.tcl from the search log and make study-cold" ""]
     set body {}
     dict for {corner entry} $gaps {
         lassign $entry screened extracted gap
-        lappend body [list $corner [format %.2f $screened] [format %.2f $extracted] [format %+.2f $gap]]
+        if {$gap eq "none"} {
+            lappend body [list $corner none none "no gap"]
+        } else {
+            lappend body [list $corner [format %.2f $screened] [format %.2f $extracted] [format %+.2f $gap]]
+        }
     }
-    lappend lines {*}[cold::table {corner "screen, candidate netlist (V)" "benches, extracted cell (V)" "gap (V)"} $body] ""
-    lappend lines "The margin is $margin V, so the rule looks for a worst corner at or below [format %.2f [expr {$sizing::bound_v - $margin}]] V."
+    lappend lines {*}[cold::table {corner "screen, second sizing's point (V)" "benches, extracted cell (V)" "gap (V)"} $body] ""
+    lappend lines "The screen is the search at $run, and the benches are make study-cold. The margin is $margin V, so the rule looks for a worst corner at or below [format %.2f [expr {$sizing::bound_v - $margin}]] V."
     front::write_lines $path $lines
 }
 
-proc front::write_front {path visited front chosen today} {
-    set lines [list ".. Generated by study/sizing/front.tcl from the search log" ""]
+proc front::write_front {path visited front chosen second transitions run} {
+    set lines [list ".. Generated by study/sizing/front.tcl from the search log and its own transition runs" ""]
     set body {}
     foreach key $front {
-        lappend body [front::row $key [dict get $visited $key] $today $chosen]
+        lappend body [front::row $key [dict get $visited $key] $second $chosen [dict get $transitions $key]]
     }
-    lappend lines {*}[cold::table {point "worst VDDL (V)" "worst at" "fall at 1.2 V (ns)" "energy at 0.30 V (fJ)" "static at 0.30 V (pW)" "sizes moved from today's"} $body]
+    lappend lines {*}[cold::table {point "worst VDDL (V)" "worst at" "first fall at 1.2 V (ns)" "energy at 0.30 V (fJ)" \
+        "static at 0.30 V (pW)" "Y rise, fall at 1.2 V (ns)" "Y rise, fall at 0.30 V (ns)" "sizes moved from the second sizing's"} $body] ""
+    lappend lines "The search ran at $run. VDDL, the first fall, the energy and static power come from its screen, the transitions of Y from make sizing-front."
     front::write_lines $path $lines
 }
 
@@ -124,12 +228,12 @@ proc front::write_lines {path lines} {
     close $channel
 }
 
-proc front::row {key entry today chosen} {
+proc front::row {key entry second chosen transitions} {
     set result [dict get $entry result]
-    lassign [dict get $entry score] worst fall energy
+    lassign [dict get $entry score] missing worst fall energy
     set at {}
-    dict for {corner value} [dict get $result vddl_min_v] {
-        if {abs($value - $worst) < 0.005} {
+    foreach corner $sizing::corners {
+        if {abs([sizing::corner_vmin $result $corner] - $worst) < 0.005} {
             lappend at [front::short $corner]
         }
     }
@@ -139,14 +243,53 @@ proc front::row {key entry today chosen} {
     }
     set moved {}
     dict for {variable value} [dict get $entry point] {
-        if {$value != [dict get $today $variable]} {
+        if {$value != [dict get $second $variable]} {
             lappend moved "$variable $value"
+        }
+    }
+    set edges {}
+    foreach vddl {1.20 0.30} {
+        if {[dict exists $transitions $vddl]} {
+            set values [dict get $transitions $vddl]
+            lappend edges "[bench::digits [dict get $values transition_rise_ns]], [bench::digits [dict get $values transition_fall_ns]]"
+        } else {
+            lappend edges none
         }
     }
     set name [expr {$key eq $chosen ? "$key (chosen)" : $key}]
     list $name [format %.2f $worst] [join $at ", "] [bench::digits $fall] \
-        [expr {$energy eq "none" ? "none" : [bench::digits $energy]}] [bench::digits $static] \
+        [expr {$energy eq "none" ? "none" : [bench::digits $energy]}] [bench::digits $static] {*}$edges \
         [expr {[llength $moved] ? [join $moved ", "] : "none"}]
+}
+
+proc front::write_diodes {path visited diodes chosen run} {
+    set lines [list ".. Generated by study/sizing/front.tcl from the search log and its own runs of the shorted copies" ""]
+    set body {}
+    dict for {key found} $diodes {
+        set result [dict get $visited $key result]
+        set row [list [expr {$key eq $chosen ? "$key (chosen)" : $key}]]
+        foreach corner $front::ci_corners {
+            set cell {}
+            set copy {}
+            foreach start [dict keys $sizing::held] {
+                lappend cell [front::volts [dict get $result vddl_min_v $corner $start]]
+                lappend copy [front::volts [dict get $found $corner $start]]
+            }
+            lappend row [join $cell " / "] [join $copy " / "]
+        }
+        lappend body $row
+    }
+    set header [list point]
+    foreach corner $front::ci_corners {
+        lappend header "cell at [front::short $corner] (V)" "Mp5, Mp6 shorted at [front::short $corner] (V)"
+    }
+    lappend lines {*}[cold::table $header $body] ""
+    lappend lines "Each figure is the lowest converting VDDL from A held low / from A held high, each start alone, with the screen of the search at $run."
+    front::write_lines $path $lines
+}
+
+proc front::volts {value} {
+    expr {$value eq "none" ? "none" : [format %.2f $value]}
 }
 
 proc front::short {corner} {
@@ -156,20 +299,21 @@ proc front::short {corner} {
 }
 
 # PLOT
-# Two panels against the worst-corner VDDL: the fall at 1.2 V on a log scale,
-# and the energy at 0.30 V. Grey dots are visited points, black the front.
-proc front::write_svg {path visited front chosen today_key margin} {
+# Two panels against the worst-corner VDDL: the first fall at 1.2 V on a log
+# scale, and the energy at 0.30 V. Grey dots are visited points that convert
+# at every corner, black the front.
+proc front::write_svg {path visited front chosen margin run} {
     set width 940
     set height 390
     set panel 380
     set top 30
     set plot_height 270
-    set feasible [dict filter $visited script {key entry} {llength [dict get $entry score]}]
+    set feasible [dict filter $visited script {key entry} {sizing::complete [dict get $entry score]}]
     set vmins {}
     set falls {}
     set energies {}
     dict for {key entry} $feasible {
-        lassign [dict get $entry score] vmin fall energy
+        lassign [dict get $entry score] missing vmin fall energy
         lappend vmins $vmin
         lappend falls $fall
         if {$energy ne "none"} {
@@ -190,7 +334,7 @@ proc front::write_svg {path visited front chosen today_key margin} {
         set x_map [list $left $panel $x_low $x_high]
         if {$index == 0} {
             set y_map [list $top $plot_height $fall_low $fall_high 1]
-            set label "fall at 1.2 V, tt 25 C (ns)"
+            set label "first fall after A held high at 1.2 V, tt 25 C (ns)"
         } else {
             set y_map [list $top $plot_height 0 $energy_high 0]
             set label "energy at 0.30 V, tt 25 C (fJ)"
@@ -214,7 +358,7 @@ proc front::write_svg {path visited front chosen today_key margin} {
         lappend svg "<text x=\"[expr {$left + 4}]\" y=\"[expr {$top - 10}]\">$label</text>"
 
         dict for {key entry} $feasible {
-            lassign [dict get $entry score] vmin fall energy
+            lassign [dict get $entry score] missing vmin fall energy
             set value [expr {$index == 0 ? $fall : $energy}]
             if {$value eq "none"} {
                 continue
@@ -223,8 +367,6 @@ proc front::write_svg {path visited front chosen today_key margin} {
             set py [front::y $y_map $value]
             if {$key eq $chosen} {
                 set style "r=\"6\" fill=\"red\""
-            } elseif {$key eq $today_key} {
-                set style "r=\"6\" fill=\"blue\""
             } elseif {$key in $front} {
                 set style "r=\"3.5\" fill=\"black\""
             } else {
@@ -233,7 +375,7 @@ proc front::write_svg {path visited front chosen today_key margin} {
             lappend svg "<circle cx=\"$px\" cy=\"$py\" $style/>"
         }
     }
-    lappend svg "<text x=\"70\" y=\"[expr {$height - 12}]\" font-size=\"11\">grey: visited, black: front, blue: today's sizes, red: chosen, dashed: 0.30 V and 0.30 V less the margin</text>" "</svg>"
+    lappend svg "<text x=\"70\" y=\"[expr {$height - 12}]\" font-size=\"11\">search at $run. grey: visited, black: front, red: chosen, dashed: 0.30 V and 0.30 V less the margin</text>" "</svg>"
     set channel [open $path w]
     puts $channel [join $svg \n]
     close $channel
@@ -275,22 +417,17 @@ proc front::tick {value} {
 }
 
 # REPORT
-proc front::report {log cold_results template calibration_rst front_rst svg chosen_netlist} {
+# The transitions of Y run for every point on the front, at 0.30 V only where
+# the screen converted there. The shorted copies run for the chosen point and
+# its neighbours on the front.
+proc front::report {log cold_results template periods calibration_rst front_rst diodes_rst svg chosen_netlist} {
     set visited [front::read_log $log]
-    set today [sizing::point [sizing::read_sizes $template]]
-    set today_key ""
-    dict for {key entry} $visited {
-        if {[dict get $entry point] eq $today} {
-            set today_key $key
-            break
-        }
-    }
-    if {$today_key eq ""} {
-        error "front: $log never visited today's sizes, so nothing calibrates it"
-    }
-    set corners $sizing::corners
-    set cold_rows [cold::rows [cold::gather $cold_results] $corners]
-    lassign [front::calibration [dict get $visited $today_key result] $cold_rows] margin gaps
+    set folder [file dirname $log]
+    set run "[string trim [measure::text [file join $folder commit.txt] "front: no commit.txt beside $log"]] (make study-sizing)"
+    set second_key [front::start_key $visited second]
+    set second [dict get $visited $second_key point]
+    set cold_rows [cold::rows [cold::gather $cold_results] $sizing::corners]
+    lassign [front::calibration [dict get $visited $second_key result] $cold_rows] margin gaps
 
     set scores [dict create]
     dict for {key entry} $visited {
@@ -299,17 +436,34 @@ proc front::report {log cold_results template calibration_rst front_rst svg chos
     set chosen [sizing::choose $scores $margin]
     set front [sizing::front $scores]
     if {$chosen ni $front} {
-        set entries [lmap key [concat $front [list $chosen]] {list $key {*}[lrange [dict get $scores $key] 0 1]}]
+        set entries [lmap key [concat $front [list $chosen]] {list $key {*}[lrange [dict get $scores $key] 1 2]}]
         set front [lmap entry [lsort -real -index 1 [lsort -real -index 2 $entries]] {lindex $entry 0}]
     }
-    front::write_calibration $calibration_rst $margin $gaps
-    front::write_front $front_rst $visited $front $chosen $today
-    front::write_svg $svg $visited $front $chosen $today_key $margin
 
     set capacitors [sizing::read_capacitance $sizing::capacitance_file]
-    sizing::write_netlist $template [dict get $visited $chosen point] $chosen_netlist.part $capacitors
-    set text [measure::text $chosen_netlist.part ""]
-    file delete $chosen_netlist.part
+    set work [file join $folder front]
+    file delete -force $work
+    set transitions [dict create]
+    foreach key $front {
+        set netlist [file join $work $key cell.spice]
+        sizing::write_netlist $template [dict get $visited $key point] $netlist $capacitors
+        dict set transitions $key 1.20 [front::transition $netlist $sizing::typical 1.20 [file join $work $key y_1p20]]
+        if {[dict get $visited $key result energy_fj] ne "none"} {
+            dict set transitions $key 0.30 [front::transition $netlist $sizing::typical 0.30 [file join $work $key y_0p30]]
+        }
+    }
+    set index [lsearch -exact $front $chosen]
+    set diodes [dict create]
+    foreach key [lrange $front [expr {max(0, $index - 1)}] [expr {$index + 1}]] {
+        dict set diodes $key [front::diodes [file join $work $key cell.spice] [file join $work $key shorted] $periods]
+    }
+
+    front::write_calibration $calibration_rst $margin $gaps $run
+    front::write_front $front_rst $visited $front $chosen $second $transitions $run
+    front::write_diodes $diodes_rst $visited $diodes $chosen $run
+    front::write_svg $svg $visited $front $chosen $margin $run
+
+    set text [measure::text [file join $work $chosen cell.spice] ""]
     set channel [open $chosen_netlist w]
     puts $channel "* Generated by study/sizing/front.tcl: point $chosen of the sizing search, with the layout capacitance"
     puts -nonewline $channel [regsub {^\*\*[^\n]*\n} $text ""]
@@ -319,13 +473,13 @@ proc front::report {log cold_results template calibration_rst front_rst svg chos
 
 # COMMAND LINE
 if {[info exists argv0] && [file normalize $argv0] eq $front::script} {
-    set usage "usage: tclsh study/sizing/front.tcl LOG TEMPLATE CALIBRATION_RST FRONT_RST SVG CHOSEN COLD_RESULT..."
-    set cold_results [lassign $argv log template calibration_rst front_rst svg chosen]
+    set usage "usage: tclsh study/sizing/front.tcl LOG TEMPLATE PERIODS CALIBRATION_RST FRONT_RST DIODES_RST SVG CHOSEN COLD_RESULT..."
+    set cold_results [lassign $argv log template periods calibration_rst front_rst diodes_rst svg chosen]
     if {![llength $cold_results]} {
         puts stderr $usage
         exit 2
     }
-    if {[catch {front::report $log $cold_results $template $calibration_rst $front_rst $svg $chosen} found]} {
+    if {[catch {front::report $log $cold_results $template $periods $calibration_rst $front_rst $diodes_rst $svg $chosen} found]} {
         puts stderr $found
         exit 1
     }

@@ -37,12 +37,11 @@ namespace eval sizing {
     # The second sizing's point, drawn today with Mn4 and Mn8 at 0.96 um, the
     # first sizing's point, and the strong pull-up point that began start 2 of
     # the second search.
-    variable second {
-        pull_down_width 8 pull_down_length 0.8 cross_width 0.15 cross_length 6
-        diode_width 0.15 diode_length 0.13 trim_width 4 trim_length 0.13
-        input_pmos_width 4 input_pmos_length 0.13 input_nmos_width 1 input_nmos_length 0.13
-        footer_width 2 output_pmos_width 0.3 output_nmos_width 1
-    }
+    variable second [dict create \
+        pull_down_width 8 pull_down_length 0.8 cross_width 0.15 cross_length 6 \
+        diode_width 0.15 diode_length 0.13 trim_width 4 trim_length 0.13 \
+        input_pmos_width 4 input_pmos_length 0.13 input_nmos_width 1 input_nmos_length 0.13 \
+        footer_width 2 output_pmos_width 0.3 output_nmos_width 1]
     variable named [list second $second first [dict replace $second \
             pull_down_length 0.5 trim_width 2 input_pmos_width 6 input_nmos_width 0.5 \
             input_nmos_length 0.25 output_nmos_width 0.5] \
@@ -606,6 +605,7 @@ proc sizing::search {template folder periods rounds seeded} {
     set starts [sizing::starts $seeded]
     file delete -force $folder
     file mkdir $folder
+    sizing::write_commit [file join $folder commit.txt]
     set log [open [file join $folder search.csv] w]
     puts $log [join [sizing::columns] ,]
 
@@ -669,6 +669,18 @@ proc sizing::search {template folder periods rounds seeded} {
     }
     close $log
     return $found
+}
+
+# The commit that the search ran at, so that the front can name its run
+proc sizing::write_commit {path} {
+    variable root
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with local changes"
+    }
+    set channel [open $path w]
+    puts $channel $commit
+    close $channel
 }
 
 # One task a point not met before, keyed as PREFIXcINDEX

@@ -12,5 +12,5 @@ study-sizing: $(SIZING_TEMPLATE)
 
 # The front calibrates on make study-cold, so that runs first.
 sizing-front: $(SIZING_DIR)/search.csv $(call cold_results,extracted) study/sizing/front.tcl study/sizing/search.tcl
-	tclsh study/sizing/front.tcl $(SIZING_DIR)/search.csv $(SIZING_TEMPLATE) doc/sizing_front_calibration.rst \
-		doc/sizing_front.rst doc/sizing_front.svg study/sizing/chosen.spice $(call cold_results,extracted)
+	tclsh study/sizing/front.tcl $(SIZING_DIR)/search.csv $(SIZING_TEMPLATE) $(SIZING_PERIODS) doc/sizing_front_calibration.rst \
+		doc/sizing_front.rst doc/sizing_diodes.rst doc/sizing_front.svg study/sizing/chosen.spice $(call cold_results,extracted)
