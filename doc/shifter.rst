@@ -268,7 +268,7 @@ strong_pull_up  start 2 of the second search, with Mp1 and Mp2 at 0.5/3 um
 seeded_1        every variable of the second sizing's point moved by -2 to +2 steps, drawn with seed 2
 ==============  ==================================================================================================
 
-One candidate took 83 s to 99 s on one core for the three named starts, run at the same time with the rest of the machine idle (``tclsh study/sizing/search.tcl evaluate`` on the netlists that ``tclsh study/sizing/search.tcl candidate`` writes). A round of up to 25 one-step neighbours on 7 jobs should then take about 8 minutes with the slow end of each round. Four starts of four rounds bound the search at 16 rounds, about 130 minutes, within the 150 minutes that we allow. The screen figures of that timing run:
+One candidate took 83 s to 99 s on one core for the three named starts, run at the same time with the rest of the machine idle (``tclsh study/sizing/search.tcl evaluate`` on the netlists that ``tclsh study/sizing/search.tcl candidate`` writes). A round of up to 25 one-step neighbours on 7 jobs should then take about 8 minutes with the slow end of each round. Four starts of four rounds bound the search at 16 rounds, about 130 minutes, within the 150 minutes that we allow, and the resumed start below may use the rest. The screen figures of that timing run:
 
 ==============  ===============================================  ======================  =======================  ==========================
 start           lowest VDDL from A held low / high (V)           worst corner            first fall at 1.2 V      energy at 0.30 V
@@ -281,6 +281,8 @@ first           0.21/0.21, 0.11/0.14, 0.29/0.30, 0.31/0.31,      none at ss -40 
 strong_pull_up  0.28/0.28, 0.21/0.21, 0.34/0.34, 0.37/0.37,      0.61 V at ss -40 C      48.5                     172
                 0.48/0.61
 ==============  ===============================================  ======================  =======================  ==========================
+
+After the four starts, ``make study-sizing-resume`` adds a fifth. It descends from the best point of the log for at most 10 rounds, counts every logged point as met and writes its rows to the same log. We added it while the search ran, after starts 1 and 2 had spent their four rounds at points that never convert at ss 1.08 V -40 C from A held high, and while start 3 was still lowering its worst corner by 10 mV a round. It was committed before it ran, and the rule above takes its points like any other.
 
 The reference ls_dcvs_x1
 ------------------------

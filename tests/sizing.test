@@ -9,6 +9,13 @@ file mkdir $scratch
 
 source [file join $root study sizing search.tcl]
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # A result whose corners take the given lowest VDDLs. A corner given as one
 # value has it from both held starts, and a pair gives low, then high.
 proc result {vmins {static 1000} {fall 50} {energy 40}} {
@@ -305,6 +312,72 @@ test sizing-start-off-list {a named start with a size off the search lists fails
 test sizing-start-missing-variable {a named start without a variable fails} -body {
     sizing::check_point [dict remove $sizing::second trim_length] probe
 } -returnCodes error -match glob -result {*start probe has no trim_length}
+
+# RESUME
+# A stand-in for the job pool. Mp1 narrower than 0.3 um never converts at
+# ss -40 C from A held high, and a shorter Mp1 lowers that corner's VDDL, so
+# the descent has a way to go. It counts the points that it simulates.
+proc fake_pool {tasks periods} {
+    set results {}
+    foreach {key folder netlist} $tasks {
+        incr ::simulated
+        set sizes [sizing::read_sizes $netlist]
+        set high [expr {[dict get $sizes Mp1 w] < 0.3 ? "none" : 0.2 + 0.02 * [dict get $sizes Mp1 l]}]
+        dict set results $key [result [list 0.2 0.2 0.2 0.2 [list 0.2 $high]]]
+    }
+    return $results
+}
+
+proc with_fake_pool {script} {
+    rename sizing::evaluate_all real_pool
+    rename fake_pool sizing::evaluate_all
+    try {
+        uplevel 1 $script
+    } finally {
+        rename sizing::evaluate_all fake_pool
+        rename real_pool sizing::evaluate_all
+    }
+}
+
+test sizing-resume {a resumed descent starts at the best point of the log and simulates no point twice} -body {
+    set folder [file join $scratch resume]
+    with_fake_pool {
+        sizing::search $template $folder 4 1 0
+        set before [sizing::read_log [file join $folder search.csv]]
+        set ::simulated 0
+        set found [lindex [sizing::resume $template $folder 4 2] 0]
+    }
+    set after [sizing::read_log [file join $folder search.csv]]
+    set complete [lmap row $before {
+        if {[dict get $row point cross_width] < 0.3} continue
+        list [dict get $row candidate] [dict get $row point cross_length]
+    }]
+    set best [lindex [lsort -real -index 1 $complete] 0]
+    set known [lmap row $before {dict get $row point}]
+    set added [lrange $after [llength $before] end]
+    set new [lsort -unique [lmap row $added {
+        if {[dict get $row point] in $known} continue
+        dict get $row point
+    }]]
+    list [expr {[lindex $found 1] eq "resumed_[lindex $best 0]"}] [lindex $best 1] [dict get [lindex $found 2] cross_length] \
+        [expr {[dict get [lindex $added 0] variable] eq [lindex $found 1]}] [expr {$::simulated == [llength $new]}] \
+        [llength [split [string trim [read_text [file join $folder commit.txt]]] \n]]
+} -result {1 2 1 1 1 2}
+
+test sizing-resume-nothing {a log without a point that converts everywhere cannot be resumed} -body {
+    set folder [file join $scratch resume_nothing]
+    file mkdir $folder
+    set channel [open [file join $folder search.csv] w]
+    puts $channel [join [sizing::columns] ,]
+    puts $channel [join [concat {1 0 s1r0c1 second} 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.3 none 1 0.2 50 45 40 1000 1000 \
+        [dict values $sizing::second]] ,]
+    close $channel
+    sizing::resume $template $folder 4 2
+} -returnCodes error -match glob -result {*no point of * converts at every corner*}
+
+test sizing-resume-no-log {resuming without a log fails} -body {
+    sizing::resume $template [file join $scratch resume_absent] 4 2
+} -returnCodes error -match glob -result {*no search log*}
 
 # LAYOUT CAPACITANCE
 test sizing-capacitors {the extracted capacitors on the five nodes are kept} -body {

@@ -8,70 +8,33 @@ source [file join $front::root study sizing search.tcl]
 source [file join $front::root study cold cold.tcl]
 
 # SEARCH LOG
-# Each visited point once, under the key of its first row, with its result
-# rebuilt from the row so that sizing::score judges it again. A start's first
-# row names the start in its variable column.
+# Each visited point once, under the key of its first row. The round-0 row of
+# a start names the start in its variable column, and a point may begin more
+# than one start.
 proc front::read_log {path} {
-    set text [measure::text $path "front: no search log $path"]
-    set lines [split [string trim $text] \n]
-    set header [split [lindex $lines 0] ,]
-    set variables [dict keys [sizing::spaces]]
-    if {$header ne [sizing::columns]} {
-        error "front: $path does not have the columns of this search"
-    }
-    if {[llength $lines] < 2} {
-        error "front: $path holds no point"
-    }
-
     set visited [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set cells [split $line ,]
-        if {[llength $cells] != [llength $header]} {
-            error "front: $path:$number: [llength $cells] fields, not [llength $header]"
-        }
-        set row [dict create]
-        foreach name $header cell $cells {
-            dict set row $name $cell
-        }
-        set point [dict create]
-        foreach variable $variables {
-            dict set point $variable [dict get $row $variable]
-        }
-        set result [dict create]
-        foreach key {first_fall_ns fall_ns energy_fj} {
-            dict set result $key [dict get $row $key]
-        }
-        foreach corner $sizing::corners {
-            foreach start [dict keys $sizing::held] {
-                dict set result vddl_min_v $corner $start [dict get $row vddl_min_v_${corner}_$start]
-            }
-        }
-        foreach corner $sizing::hot {
-            dict set result static_pw $corner [dict get $row static_pw_$corner]
-        }
-        if {[catch {sizing::score $result} score]} {
-            error "front: $path:$number: $score"
-        }
-        set key [dict get $row candidate]
-        if {[dict exists $visited points $point]} {
-            set key [dict get $visited points $point]
+    set keys [dict create]
+    foreach row [sizing::read_log $path] {
+        set point [dict get $row point]
+        if {[dict exists $keys $point]} {
+            set key [dict get $keys $point]
         } else {
-            dict set visited points $point $key
-            dict set visited rows $key [dict create point $point result $result score $score]
+            set key [dict get $row candidate]
+            dict set keys $point $key
+            dict set visited $key [dict create point $point result [dict get $row result] \
+                score [sizing::score [dict get $row result]] starts {}]
         }
         if {[dict get $row round] == 0} {
-            dict set visited rows $key start [dict get $row variable]
+            dict set visited $key starts [concat [dict get $visited $key starts] [list [dict get $row variable]]]
         }
     }
-    return [dict get $visited rows]
+    return $visited
 }
 
 # The key of the named start's point
 proc front::start_key {visited name} {
     dict for {key entry} $visited {
-        if {[dict exists $entry start] && [dict get $entry start] eq $name} {
+        if {$name in [dict get $entry starts]} {
             return $key
         }
     }
@@ -206,7 +169,7 @@ proc front::write_calibration {path margin gaps run} {
         }
     }
     lappend lines {*}[cold::table {corner "screen, second sizing's point (V)" "benches, extracted cell (V)" "gap (V)"} $body] ""
-    lappend lines "The screen is the search at $run, and the benches are make study-cold. The margin is $margin V, so the rule looks for a worst corner at or below [format %.2f [expr {$sizing::bound_v - $margin}]] V."
+    lappend lines "The screen is the search of make study-sizing ($run), and the benches are make study-cold. The margin is $margin V, so the rule looks for a worst corner at or below [format %.2f [expr {$sizing::bound_v - $margin}]] V."
     front::write_lines $path $lines
 }
 
@@ -218,7 +181,7 @@ proc front::write_front {path visited front chosen second transitions run} {
     }
     lappend lines {*}[cold::table {point "worst VDDL (V)" "worst at" "first fall at 1.2 V (ns)" "energy at 0.30 V (fJ)" \
         "static at 0.30 V (pW)" "Y rise, fall at 1.2 V (ns)" "Y rise, fall at 0.30 V (ns)" "sizes moved from the second sizing's"} $body] ""
-    lappend lines "The search ran at $run. VDDL, the first fall, the energy and static power come from its screen, the transitions of Y from make sizing-front."
+    lappend lines "VDDL, the first fall, the energy and static power come from the screen of make study-sizing ($run), and the transitions of Y from make sizing-front."
     front::write_lines $path $lines
 }
 
@@ -284,7 +247,7 @@ proc front::write_diodes {path visited diodes chosen run} {
         lappend header "cell at [front::short $corner] (V)" "Mp5, Mp6 shorted at [front::short $corner] (V)"
     }
     lappend lines {*}[cold::table $header $body] ""
-    lappend lines "Each figure is the lowest converting VDDL from A held low / from A held high, each start alone, with the screen of the search at $run."
+    lappend lines "Each figure is the lowest converting VDDL from A held low / from A held high, each start alone, with the screen of make study-sizing ($run). The cell's figures come from its search log, the shorted copies' from make sizing-front."
     front::write_lines $path $lines
 }
 
@@ -375,7 +338,7 @@ proc front::write_svg {path visited front chosen margin run} {
             lappend svg "<circle cx=\"$px\" cy=\"$py\" $style/>"
         }
     }
-    lappend svg "<text x=\"70\" y=\"[expr {$height - 12}]\" font-size=\"11\">search at $run. grey: visited, black: front, red: chosen, dashed: 0.30 V and 0.30 V less the margin</text>" "</svg>"
+    lappend svg "<text x=\"70\" y=\"[expr {$height - 12}]\" font-size=\"11\">make study-sizing, $run. grey: visited, black: front, red: chosen, dashed: 0.30 V and 0.30 V less the margin</text>" "</svg>"
     set channel [open $path w]
     puts $channel [join $svg \n]
     close $channel
@@ -423,7 +386,7 @@ proc front::tick {value} {
 proc front::report {log cold_results template periods calibration_rst front_rst diodes_rst svg chosen_netlist} {
     set visited [front::read_log $log]
     set folder [file dirname $log]
-    set run "[string trim [measure::text [file join $folder commit.txt] "front: no commit.txt beside $log"]] (make study-sizing)"
+    set run [join [split [string trim [measure::text [file join $folder commit.txt] "front: no commit.txt beside $log"]] \n] " and "]
     set second_key [front::start_key $visited second]
     set second [dict get $visited $second_key point]
     set cold_rows [cold::rows [cold::gather $cold_results] $sizing::corners]

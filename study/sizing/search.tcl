@@ -633,53 +633,148 @@ proc sizing::search {template folder periods rounds seeded} {
     set number 0
     foreach {name start} $starts {
         incr number
-        set best $start
-        set best_score [sizing::score [dict get $seen $best]]
-        sizing::log $log $number 0 s${number}r0c1 $name [dict get $seen $best] $best
-        flush $log
-
-        for {set round 1} {$round <= $rounds} {incr round} {
-            set candidates [sizing::neighbours $best]
-            set tasks [sizing::tasks $template $folder s${number}r$round $candidates $capacitors $seen]
-            set results [sizing::evaluate_all $tasks $periods]
-
-            set moved 0
-            set index 0
-            foreach {variable point} $candidates {
-                set key s${number}r${round}c[incr index]
-                if {[dict exists $results $key]} {
-                    dict set seen $point [dict get $results $key]
-                }
-                set result [dict get $seen $point]
-                sizing::log $log $number $round $key $variable $result $point
-                set score [sizing::score $result]
-                if {[sizing::better $score $best_score]} {
-                    set best $point
-                    set best_score $score
-                    set moved 1
-                }
-            }
-            flush $log
-            puts "start $number ($name) round $round: best $best_score"
-            if {!$moved} {
-                break
-            }
-        }
-        lappend found [list $number $name $best $best_score]
+        lassign [sizing::descend $template $folder $periods $rounds $number $name $start $seen $log] entry seen
+        lappend found $entry
     }
     close $log
     return $found
 }
 
+# Rounds of one start, logged under its number. The start point must be in
+# seen, and seen comes back with the points met on the way.
+proc sizing::descend {template folder periods rounds number name start seen log} {
+    set capacitors [sizing::read_capacitance $sizing::capacitance_file]
+    set best $start
+    set best_score [sizing::score [dict get $seen $best]]
+    sizing::log $log $number 0 s${number}r0c1 $name [dict get $seen $best] $best
+    flush $log
+
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set candidates [sizing::neighbours $best]
+        set tasks [sizing::tasks $template $folder s${number}r$round $candidates $capacitors $seen]
+        set results [sizing::evaluate_all $tasks $periods]
+
+        set moved 0
+        set index 0
+        foreach {variable point} $candidates {
+            set key s${number}r${round}c[incr index]
+            if {[dict exists $results $key]} {
+                dict set seen $point [dict get $results $key]
+            }
+            set result [dict get $seen $point]
+            sizing::log $log $number $round $key $variable $result $point
+            set score [sizing::score $result]
+            if {[sizing::better $score $best_score]} {
+                set best $point
+                set best_score $score
+                set moved 1
+            }
+        }
+        flush $log
+        puts "start $number ($name) round $round: best $best_score"
+        if {!$moved} {
+            break
+        }
+    }
+    return [list [list $number $name $best $best_score] $seen]
+}
+
+# LOG READER
+# The rows of a search log in order, each with its point and its result
+# rebuilt so that sizing::score can judge it again.
+proc sizing::read_log {path} {
+    variable corners
+    variable hot
+    variable held
+    set text [measure::text $path "sizing: no search log $path"]
+    set lines [split [string trim $text] \n]
+    set header [split [lindex $lines 0] ,]
+    if {$header ne [sizing::columns]} {
+        error "sizing: $path does not have the columns of this search"
+    }
+    if {[llength $lines] < 2} {
+        error "sizing: $path holds no point"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $header]} {
+            error "sizing: $path:$number: [llength $cells] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach name $header cell $cells {
+            dict set row $name $cell
+        }
+        set point [dict create]
+        foreach variable [dict keys [sizing::spaces]] {
+            dict set point $variable [dict get $row $variable]
+        }
+        set result [dict create]
+        foreach key {first_fall_ns fall_ns energy_fj} {
+            dict set result $key [dict get $row $key]
+        }
+        foreach corner $corners {
+            foreach start [dict keys $held] {
+                dict set result vddl_min_v $corner $start [dict get $row vddl_min_v_${corner}_$start]
+            }
+        }
+        foreach corner $hot {
+            dict set result static_pw $corner [dict get $row static_pw_$corner]
+        }
+        if {[catch {sizing::score $result} score]} {
+            error "sizing: $path:$number: $score"
+        }
+        lappend rows [dict create start [dict get $row start] round [dict get $row round] \
+            candidate [dict get $row candidate] variable [dict get $row variable] point $point result $result]
+    }
+    return $rows
+}
+
+# RESUME
+# A further descent from the best point of a finished search, as one more
+# start. Every point in the log counts as met, and the rows go on the same log.
+proc sizing::resume {template folder periods rounds} {
+    set path [file join $folder search.csv]
+    set rows [sizing::read_log $path]
+    set seen [dict create]
+    set best ""
+    set best_score {}
+    set number 0
+    foreach row $rows {
+        set point [dict get $row point]
+        set number [expr {max($number, [dict get $row start])}]
+        if {[dict exists $seen $point]} {
+            continue
+        }
+        dict set seen $point [dict get $row result]
+        set score [sizing::score [dict get $row result]]
+        if {$best eq "" || [sizing::better $score $best_score]} {
+            set best $point
+            set best_score $score
+            set best_key [dict get $row candidate]
+        }
+    }
+    if {![sizing::complete $best_score]} {
+        error "sizing: no point of $path converts at every corner, so there is nothing to resume from"
+    }
+    sizing::write_commit [file join $folder commit.txt] resumed
+    set log [open $path a]
+    set entry [lindex [sizing::descend $template $folder $periods $rounds [incr number] resumed_$best_key $best $seen $log] 0]
+    close $log
+    return [list $entry]
+}
+
 # The commit that the search ran at, so that the front can name its run
-proc sizing::write_commit {path} {
+proc sizing::write_commit {path {how ran}} {
     variable root
     set commit [exec git -C $root rev-parse --short HEAD]
     if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
         append commit " with local changes"
     }
-    set channel [open $path w]
-    puts $channel $commit
+    set channel [open $path [expr {$how eq "ran" ? "w" : "a"}]]
+    puts $channel "$how at $commit"
     close $channel
 }
 
@@ -743,9 +838,9 @@ proc sizing::log {log start round key variable result point} {
 
 # COMMAND LINE
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
-    set usage "usage: tclsh study/sizing/search.tcl search TEMPLATE FOLDER PERIODS ROUNDS SEEDED | evaluate FOLDER NETLIST PERIODS | candidate TEMPLATE START NETLIST | capacitance EXTRACTED OUTPUT"
+    set usage "usage: tclsh study/sizing/search.tcl search TEMPLATE FOLDER PERIODS ROUNDS SEEDED | resume TEMPLATE FOLDER PERIODS ROUNDS | evaluate FOLDER NETLIST PERIODS | candidate TEMPLATE START NETLIST | capacitance EXTRACTED OUTPUT"
     set arguments [lassign $argv command]
-    set counts [dict create search 5 evaluate 3 candidate 3 capacitance 2]
+    set counts [dict create search 5 resume 4 evaluate 3 candidate 3 capacitance 2]
     if {![dict exists $counts $command] || [llength $arguments] != [dict get $counts $command]} {
         puts stderr $usage
         exit 2
@@ -758,6 +853,24 @@ if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
                 exit 2
             }
             if {[catch {sizing::search $template $folder $periods $rounds $seeded} found]} {
+                puts stderr $found
+                exit 1
+            }
+            foreach entry $found {
+                lassign $entry number name best score
+                puts "start $number ($name): best score $score"
+                foreach {variable value} $best {
+                    puts [format "    %-20s %s" $variable $value]
+                }
+            }
+        }
+        resume {
+            lassign $arguments template folder periods rounds
+            if {![string is integer -strict $periods] || ![string is integer -strict $rounds]} {
+                puts stderr $usage
+                exit 2
+            }
+            if {[catch {sizing::resume $template $folder $periods $rounds} found]} {
                 puts stderr $found
                 exit 1
             }

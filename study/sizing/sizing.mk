@@ -3,12 +3,17 @@ SIZING_DIR := build/study/sizing/held
 SIZING_PERIODS := 4
 SIZING_ROUNDS := 4
 SIZING_SEEDED := 1
+SIZING_RESUME_ROUNDS := 10
 
-.PHONY: study-sizing sizing-front
+.PHONY: study-sizing study-sizing-resume sizing-front
 
 # The search took 101 minutes on seven ngspice jobs at 906589d, and its log stays in SIZING_DIR.
 study-sizing: $(SIZING_TEMPLATE)
 	tclsh study/sizing/search.tcl search $< $(SIZING_DIR) $(SIZING_PERIODS) $(SIZING_ROUNDS) $(SIZING_SEEDED)
+
+# A further descent from the best point of the log, which it extends.
+study-sizing-resume: $(SIZING_TEMPLATE)
+	tclsh study/sizing/search.tcl resume $< $(SIZING_DIR) $(SIZING_PERIODS) $(SIZING_RESUME_ROUNDS)
 
 # The front calibrates on make study-cold, so that runs first.
 sizing-front: $(SIZING_DIR)/search.csv $(call cold_results,extracted) study/sizing/front.tcl study/sizing/search.tcl
