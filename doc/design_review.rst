@@ -143,7 +143,7 @@ The plan went through one review before any design work, working only from the b
      - The conversion bench started from the operating point with A low, so only its first rise followed a long hold. After A is held high for 100 us or more, nC has drained through Mp5 to about 0.37 V, and the first fall takes 2.61 us at tt 25 C and 0.19 V, the lowest VDDL recorded then, and 1.36 us at ss 1.08 V -40 C even with VDDL at 1.2 V. At that corner Mn3 of the second sizing never pulls A_N down, which the toggling bench could not see.
      - critical
      - Every conversion deck runs its transient from A held low and from A held high, each from its own operating point after a reset, and a point converts only when both do (benches/shifter.inc). The recorded lowest VDDL moved to 0.22 V, and the low-VDDL Liberty corners with it. A third sizing is scored on the held starts.
-     - vmin_mdcvs_x1 and convert_mdcvs_x1 in both configurations, ``make study-cold`` at five corners (doc/cold_extracted.rst), and tests/held_starts.test with a stand-in that misses from either start and the second sizing's point, which must not convert at 0.21 V. The third sizing is not run yet
+     - vmin_mdcvs_x1 and convert_mdcvs_x1 in both configurations, ``make study-cold`` at five corners (doc/cold_extracted.rst), and tests/held_starts.test with a stand-in that misses from either start and the second sizing's point, which must not convert at 0.21 V. The third sizing (doc/shifter.rst) scored each held start alone at the five study corners on the candidate netlist. No point that it visited converts at 0.30 V at ss 1.08 V -40 C, and its chosen point converts from both starts at every study corner, at 0.36 V at the worst, with a first fall of 27 ns at 1.2 V at tt 25 C. The redraw must still show these figures after extraction, from both held starts, and it carries the cold corners above 0.30 V as pending rows
      - partly
    * - V2
      - The convert deck ran operating points and two EN sweeps before its transient. At ss 1.08 V -40 C the sweeps cannot converge at their first point and ngspice ends them with its transient op, whose end state it keeps for the next analysis until a reset. The transient then started elsewhere (first rise 888 ns against 678 ns, I(VDD) at rest 32.9 pA against 5.6 pA), which was the unexplained first-edge miss at 0.30 V.
@@ -155,7 +155,7 @@ The plan went through one review before any design work, working only from the b
      - With held starts the lowest VDDL is 0.22 V at tt 25 C, and a copy with Mp5 and Mp6 shorted converts there from both starts (and from 0.19 to 0.25 V at ss 125 C), so short_diode is no longer caught by the row that it names.
      - critical
      - The fault is run at the new lowest VDDL and listed as a miss with its figures while it still converts. The third sizing gives the shorted copy's lowest VDDL beside the cell's, as a figure and never as a constraint.
-     - short_diode in peerrail_vmin.toml, which converts at 0.22 V at both CI corners and stands in signoff/pending as a listed miss. The front with the shorted copies is not run yet
+     - short_diode in peerrail_vmin.toml, which converts at 0.22 V at both CI corners and stands in signoff/pending as a listed miss. ``make sizing-front`` ran shorted copies of the third sizing's chosen point and its neighbours on the front, which convert within 10 mV of the cells at both CI corners (doc/sizing_diodes.rst), so the redraw is not expected to catch it either
      - partly
    * - W2
      - In ngspice 45 an alter of A's dc value does not reach the transient, which starts from the pulse's first level, and a reset undoes an alter of the pulse, so a held-high start made that way starts from A low and the 0.21 V point passes again.

@@ -141,11 +141,7 @@ Each candidate netlist is the schematic at the candidate's sizes with two additi
 Calibration
 ~~~~~~~~~~~
 
-Before the search chose anything, its own screen ran the first sizing's point through the candidate netlist, as its first point, and ``make study-cold`` ran the earlier extracted cell with the full benches. The largest gap over the corners is the margin that the rule keeps below 0.30 V. ``make sizing-front`` writes the table:
-
-.. include:: sizing_front_calibration.rst
-
-The screen on the candidate netlist gives the extracted cell's lowest VDDL at all five corners, so the margin is 0 V. The static power at 0.30 V agrees as well, 21310 pW on the candidate against 21293 pW extracted at ss 125 C, and the fall at 1.2 V at tt 25 C is 103 ns against 102 ns.
+Before the search chose anything, its own screen ran the first sizing's point through the candidate netlist, as its first point, and ``make study-cold`` ran the earlier extracted cell with the full benches. The largest gap over the corners is the margin that the rule keeps below 0.30 V. The screen on the candidate netlist gave the extracted cell's lowest VDDL at all five corners (0.21, 0.11, 0.29, 0.31 and 0.42 V), so the margin was 0 V. The static power at 0.30 V agrees as well, 21310 pW on the candidate against 21293 pW extracted at ss 125 C, and the fall at 1.2 V at tt 25 C is 103 ns against 102 ns.
 
 Starts
 ~~~~~~
@@ -159,13 +155,7 @@ Front
 
 The search simulated 358 points. 7 of them never converted at ss 1.08 V -40 C, not even with VDDL at 1.2 V, and none failed the static screen. At every one of the other 351 points, ss 1.08 V -40 C was the worst corner. Start 1 walked from the earlier cell's 0.42 V down to 0.30 V in three rounds and then traded energy at 0.30 V for three more, and it stopped at its limit of 6 rounds. Start 2 began with strong pull-ups (Mp1 and Mp2 at 0.5/3 um) and a 41 ns fall at 0.48 V, and it held 0.36 V from its second round on while the fall went down to 39 ns. Start 3 reached 0.30 V in five rounds with a slower fall (135 ns). Rounds of 19 to 23 neighbours took 4 to 7 minutes each, and the whole search 101 minutes.
 
-``make sizing-front`` (``study/sizing/front.tcl``) reads the search log and writes the front, the plot and the netlist of the chosen point. The table holds every visited point that no other point beats in both the worst-corner VDDL and the fall at 1.2 V, and the chosen point. Static power is the larger of the two hot corners.
-
-.. include:: sizing_front.rst
-
-.. image:: sizing_front.svg
-
-Along the front, each 10 mV of worst-corner VDDL buys a faster fall. From 0.30 V to 0.33 V the fall goes from 105 ns to 62 ns, and only at 0.39 V does it reach 27 ns. A fall near 25 ns at 0.30 V or below was not found from any of the three starts.
+``make sizing-front`` read the search log and wrote the front, the plot and the netlist of the chosen point. Their tables now hold the third sizing, and the second sizing's are in git at 393fdd6. Along the front, each 10 mV of worst-corner VDDL buys a faster fall. From 0.30 V to 0.33 V the fall goes from 105 ns to 62 ns, and only at 0.39 V does it reach 27 ns. A fall near 25 ns at 0.30 V or below was not found from any of the three starts.
 
 Chosen point
 ~~~~~~~~~~~~
@@ -185,11 +175,7 @@ Mn4, Mn8   output pull-down and footer  0.5/0.13            1/0.13              
 
 Every other device keeps the first sizing's size, Mp1 and Mp2 at 0.15/6 um among them.
 
-``make study-cold-chosen`` runs the chosen netlist through the full benches at the five study corners, as ``make study-cold`` runs the extracted cell. This is the schematic with the layout capacitance of the earlier cell, before the redraw:
-
-.. include:: cold_chosen.rst
-
-The full benches agree with the screen to 10 mV, 0.19 V against 0.20 V at tt 25 C and the same figure at the other four corners, and every study corner converts at 0.30 V or below in the vmin deck. The price is energy. At 0.30 V and tt 25 C a transition takes 111 fJ against the earlier cell's 65 fJ. In the search log the energy rose with the shorter Mn3 of round 1 and fell back part of the way with its wider W in round 5. Static power at ss 125 C rises from 21.3 to 25.2 nW.
+``make study-cold-chosen`` ran the chosen netlist, the schematic with the layout capacitance of the earlier cell, through the full benches at the five study corners, as ``make study-cold`` runs the extracted cell. The full benches agree with the screen to 10 mV, 0.19 V against 0.20 V at tt 25 C and the same figure at the other four corners, and every study corner converts at 0.30 V or below in the vmin deck. The price is energy. At 0.30 V and tt 25 C a transition takes 111 fJ against the earlier cell's 65 fJ. In the search log the energy rose with the shorter Mn3 of round 1 and fell back part of the way with its wider W in round 5. Static power at ss 125 C rises from 21.3 to 25.2 nW.
 
 At ss 1.08 V -40 C the chosen point sat on the edge with the toggling bench of that time. The vmin deck found 0.30 V, while the convert deck at 0.30 V failed its first edge there. That deck ran its operating points and two EN sweeps before its transient without a reset. At this corner the sweeps cannot converge at their first point and ngspice ends them with its transient op, whose end state it keeps as the start of the next analysis, so the transient began from a state that was no operating point. On the redrawn cell at 0.30 V its first rise took 888 ns against 678 ns from a fresh run (design review V2). The vmin deck resets before each trial and so did not see it. Every deck now resets before each analysis. Both decks were also blind to held states, since only their first rise followed a long hold. From A held high the first fall of the chosen point misses its half period at 0.30 V at this corner, and on the redrawn cell no VDDL up to 1.2 V converts from both held starts there (design review V1, ``make study-cold`` in ``doc/results.rst``).
 
@@ -284,6 +270,74 @@ strong_pull_up  0.28/0.28, 0.21/0.21, 0.34/0.34, 0.37/0.37,      0.61 V at ss -4
 
 After the four starts, ``make study-sizing-resume`` adds a fifth. It descends from the best point of the log for at most 10 rounds, counts every logged point as met and writes its rows to the same log. We added it while the search ran, after starts 1 and 2 had spent their four rounds at points that never convert at ss 1.08 V -40 C from A held high, and while start 3 was still lowering its worst corner by 10 mV a round. It was committed before it ran, and the rule above takes its points like any other.
 
+Calibration
+~~~~~~~~~~~
+
+The search's first start is the second sizing's point through the candidate netlist. ``make study-cold`` ran the cell as drawn at that point, after extraction, with the full benches and both held starts. ``make sizing-front`` writes the comparison:
+
+.. include:: sizing_front_calibration.rst
+
+The screen gives the extracted cell's lowest VDDL within 10 mV at the four corners where both convert, so the margin is 0 V. At ss 1.08 V -40 C neither converts from A held high.
+
+Front
+~~~~~
+
+The four starts took 84 minutes and the resumed start 59 minutes, 143 minutes in all on 7 jobs of one ngspice thread each. They simulated 509 points.
+
+- 158 points never converted at ss 1.08 V -40 C, 151 of them only from A held high. Starts 1 and 2 spent all their rounds among such points. The nearest of them at the other four corners reach 0.29 V, but their first fall after A held high misses the half period at that corner at every VDDL.
+- At each of the other 351 points ss 1.08 V -40 C is the worst corner, and at 226 of them the start from A held high sets its figure.
+- Start 3 (strong_pull_up) went from 0.61 V to 0.36 V in its four rounds, and the seeded start from 0.64 V to 0.36 V. The resumed start began at start 3's best point, reached 0.35 V in its fourth round and then traded the fall and the energy until its limit of 10 rounds. It still found a better neighbour in its last round, so the search ended on its count and not at a local optimum.
+
+``make sizing-front`` (``study/sizing/front.tcl``) reads the log and writes the front, the plot, the shorted copies and the netlist of the chosen point. The table holds every point that converts at every corner and that no other such point beats in both the worst-corner VDDL and the first fall at 1.2 V. Static power is the larger of the two hot corners. The transitions of Y are 20% to 80% of VDD into 10 fF at tt 25 C, measured by the front's own deck and checked in ``tests/front.test`` against R C ln 4 on a stand-in with a resistive output.
+
+.. include:: sizing_front.rst
+
+.. image:: sizing_front.svg
+
+No visited point converts from both held starts at 0.30 V at ss 1.08 V -40 C. The least worst-corner VDDL found is 0.35 V, which misses the specification's 0.30 V by 50 mV at that corner, and that point also sits at 0.32 V at sf 1.2 V -40 C. Along the front, 10 mV of worst-corner VDDL buys a first fall of 27 ns instead of 39 ns, and 20 mV one of 21 ns.
+
+Chosen point
+~~~~~~~~~~~~
+
+No point is at or below 0.30 V less the margin, so the rule's second branch applies. The least worst-corner VDDL is 0.35 V (s5r9c17). Among the points within 10 mV of it, s5r9c5 falls first in 26.8 ns and s5r10c5 in 26.9 ns. These are within 1% of each other, so the energy at 0.30 V decides, 66.8 fJ against 69.8 fJ, and s5r10c5 is the chosen point. ``study/sizing/chosen.spice`` is its candidate netlist.
+
+=========  ===========================  ===================  ===================
+device     function                     second W/L (um)      chosen W/L (um)
+=========  ===========================  ===================  ===================
+Mn1, Mn2   pull-downs                   8/0.8                6/0.8
+Mp1, Mp2   cross-coupled pull-ups       0.15/6               0.15/2
+Mp5, Mp6   diodes                       0.15/0.13            1/0.13
+Mp7, Mp8   off-biased trims             4/0.13               0.5/0.13
+Mp3        input inverter, VDDL side    4/0.13               8/0.18
+Mn3        input inverter, VSS side     1/0.13               0.5/0.8
+Mn5, Mn6   footers under Mn1 and Mn2    2/0.13               1/0.13
+=========  ===========================  ===================  ===================
+
+Mn7, Mn4, Mn8, Mp4 and Mp9 keep the second sizing's sizes, and Mn3 takes the 0.8 um length that this search added. Along the front the length of Mp1 and Mp2 sets the first fall, 39 ns at 3 um and 27 ns at 2 um.
+
+``make study-cold-chosen`` runs the chosen netlist through the full benches (20 periods, 1 ns step, both held starts in every run) at the five study corners:
+
+.. include:: cold_chosen.rst
+
+The full benches give the screen's lowest VDDL at all five corners. At tt 25 C the first fall at 1.2 V is 27.0 ns and the energy at 0.30 V 66.8 fJ, against 111 ns and 111 fJ for the drawn cell after extraction (``doc/cold_extracted.rst``). The price is the lowest VDDL at the CI corners, 0.25 V at tt 25 C and 0.18 V at ss 125 C against 0.22 V and 0.14 V for the drawn cell, and three study corners above 0.30 V instead of one.
+
+Shorted diodes
+~~~~~~~~~~~~~~
+
+For the chosen point and its neighbours on the front, ``make sizing-front`` runs a copy with Mp5 and Mp6 shorted, source to drain by zero-volt sources, from each held start alone at both CI corners (design review W1):
+
+.. include:: sizing_diodes.rst
+
+The shorted copies convert within 10 mV of the cells. The diodes barely set the lowest converting VDDL at this point either, so the fault short_diode will still not be caught by conversion at the recorded lowest VDDL once the cell is redrawn. This is a figure and not a constraint, and the sizing did not change to catch the fault.
+
+Weaknesses of the third sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The worst corner is 0.36 V at ss 1.08 V -40 C, 0.33 V at sf 1.2 V -40 C and 0.31 V at tt 1.2 V -40 C, so at the three cold corners the chosen point misses the specification's 0.30 V from held states. These are study corners and not signoff corners.
+- Where it does not convert at 0.30 V, at ss 1.08 V -40 C, the static power at 0.30 V is 295 nW, fifteen times its 20.0 nW at ss 125 C. The screen reads static power at the hot corners only.
+- The search ended on its round count while the resumed start was still improving, and the ranking gives no credit to a point that moves the held-high start at ss 1.08 V -40 C towards conversion, which is why starts 1 and 2 did not leave the second sizing's region.
+- The candidate carries the layout capacitance of the drawn cell, which has wider Mn1, Mn2, Mp7 and Mp8 than the chosen point. The redraw must confirm the figures after extraction.
+
 The reference ls_dcvs_x1
 ------------------------
 
@@ -345,8 +399,8 @@ ls_dcvs_x1      Y    (6.72, 0.84) to (6.72, 2.94), six points
 Known weaknesses
 ----------------
 
-- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell it takes 105 ns at tt 25 C, 244 ns at ss 125 C and 766 ns at ss 1.08 V -40 C even at VDDL = 1.2 V (``make study-cold``), against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL. The second sizing's front shows the trade, and no visited point at or below 0.30 V falls faster than 105 ns at tt 25 C.
-- The second sizing was scored with a bench in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C, but at ss 1.08 V -40 C no VDDL converts, because the first fall after A was held high misses its half period even at 1.2 V (``make study-cold``, ``signoff/pending``). A third sizing is scored from held starts.
+- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell it takes 105 ns at tt 25 C, 244 ns at ss 125 C and 766 ns at ss 1.08 V -40 C even at VDDL = 1.2 V (``make study-cold``), against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL. On the second sizing's front no point at or below 0.30 V fell faster than 105 ns at tt 25 C. The third sizing's chosen point falls in 27 ns, at a worst corner of 0.36 V.
+- The second sizing was scored with a bench in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C, but at ss 1.08 V -40 C no VDDL converts, because the first fall after A was held high misses its half period even at 1.2 V (``make study-cold``, ``signoff/pending``). The third sizing, scored from held starts, found no point that converts at 0.30 V there, and its chosen point waits for the redraw (see Third sizing from held starts).
 - The second sizing paid for the cold corners in energy. At 0.30 V and tt 25 C a transition takes 111 fJ on the redrawn cell against 64.9 fJ on the earlier one (``doc/results.rst``).
 - Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound.
 - The cell is 119.75 um2, three times the paper's 65 nm cell. The rules that set its width are listed under Layout, and a narrower cell needs a PMOS with a gate contact above the long gates, which the kit's rules do not leave room for.

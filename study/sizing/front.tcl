@@ -252,7 +252,10 @@ proc front::write_diodes {path visited diodes chosen run} {
 }
 
 proc front::volts {value} {
-    expr {$value eq "none" ? "none" : [format %.2f $value]}
+    if {$value eq "none"} {
+        return none
+    }
+    format %.2f $value
 }
 
 proc front::short {corner} {

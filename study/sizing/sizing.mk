@@ -7,11 +7,11 @@ SIZING_RESUME_ROUNDS := 10
 
 .PHONY: study-sizing study-sizing-resume sizing-front
 
-# The search took 101 minutes on seven ngspice jobs at 906589d, and its log stays in SIZING_DIR.
+# The search took 84 minutes on seven ngspice jobs at d706698, and its log stays in SIZING_DIR.
 study-sizing: $(SIZING_TEMPLATE)
 	tclsh study/sizing/search.tcl search $< $(SIZING_DIR) $(SIZING_PERIODS) $(SIZING_ROUNDS) $(SIZING_SEEDED)
 
-# A further descent from the best point of the log, which it extends.
+# A further descent from the best point of the log, which it extends. It took 59 minutes at b33a8f8.
 study-sizing-resume: $(SIZING_TEMPLATE)
 	tclsh study/sizing/search.tcl resume $< $(SIZING_DIR) $(SIZING_PERIODS) $(SIZING_RESUME_ROUNDS)
 

@@ -32,8 +32,9 @@ The shifter studies are run on their own, since they are reports rather than che
     make -j8 sweep            # the VDDL sweep of both shifters, written to doc/results_sweep.rst
     make study-characterisation   # the time-step and hold study of doc/characterisation.rst
     make study-cold           # the vmin deck and both convert decks at the five study corners, on the extracted shifter
-    make study-sizing         # the sizing search over the five study corners, for hours on seven jobs
-    make sizing-front         # its front, calibration and chosen point, after make study-cold (doc/shifter.rst)
+    make study-sizing         # the sizing search from both held starts at the five study corners, on seven jobs
+    make study-sizing-resume  # one more descent from the best point of that search's log
+    make sizing-front         # its front, calibration, shorted-diode copies and chosen point, after make study-cold (doc/shifter.rst)
     make study-cold-chosen    # the chosen point through the same benches as make study-cold
 
 `make block` builds the shifter bank alone (`doc/block.rst`), placed and routed by OpenROAD beside kit flip-flops, into `build/block/`. `make block-vmin` builds the second bank, without ls_dcvs_x1, that the low-VDDL configuration judges, into `build/block_vmin/`.
