@@ -77,10 +77,9 @@ proc specify_lines {cell pin} {
             }
             set value [table_entry [lindex $groups 0] $::specify_slew $::specify_load \
                 "$cell $kind from $related"]
-            if {$value < 0} {
-                error "verilog: $cell $kind from $related is negative at the specify point"
-            }
-            lappend delays [format %.3f $value]
+            # A Verilog path delay cannot be negative, so an entry where Y
+            # switches before the input reaches half its swing is written as 0.
+            lappend delays [format %.3f [expr {max(0.0, $value)}]]
         }
         lappend lines "        ($related => [lindex $pin 2 0]) = ([join $delays {, }]);"
     }

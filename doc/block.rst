@@ -110,7 +110,7 @@ The GDS is written by the flow's ``def2stream.py`` (under ``$FLOW_HOME/util``), 
 Results
 -------
 
-These figures come from one run of the flow as committed at 06a6f6b, which added the low-VDDL bank. ``make block block-vmin`` built both banks and ``make check-route-violations`` read their reports. The instances and wire length were read from each DEF and flow log, and the area from ``report_design_area`` in OpenROAD on each ODB. ``signoff run signoff/peerrail.toml --only routed`` and ``signoff run signoff/peerrail_vmin.toml --only routed`` gave the routed rows. The flow of 04bbb9f, before ``flow/block.tcl`` took its netlist from ``BLOCK_DESIGN``, gave the shifter bank a byte-identical DEF.
+These figures come from one run of the flow on ls_mdcvs_en_x1 as redrawn at the third sizing's point. ``make block block-vmin`` built both banks and ``make check-route-violations`` read their reports. The instances and wire length were read from each DEF and flow log, and the area from ``report_design_area`` in OpenROAD on each ODB. ``signoff run signoff/peerrail.toml --only routed`` and ``signoff run signoff/peerrail_vmin.toml --only routed`` gave the routed rows. The flow of 04bbb9f, before ``flow/block.tcl`` took its netlist from ``BLOCK_DESIGN``, gave the shifter bank a byte-identical DEF.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +128,11 @@ These figures come from one run of the flow as committed at 06a6f6b, which added
      - 8
      - 8
    * - decap2h_8
-     - 63
-     - 75
+     - 65
+     - 76
    * - fill2h_1
-     - 73
-     - 35
+     - 80
+     - 70
    * - sg13g2_dfrbpq_1
      - 6
      - 4
@@ -140,11 +140,11 @@ These figures come from one run of the flow as committed at 06a6f6b, which added
      - 3
      - 3
    * - sg13g2_fill_8, _4, _2, _1
-     - 6, 2, 2, 4
-     - 6, 2, 2, 2
+     - 6, 2, 4, 2
+     - 2, 1, 1, 2
    * - instances
-     - 173
-     - 141
+     - 182
+     - 171
 
 .. list-table::
    :header-rows: 1
@@ -156,17 +156,17 @@ These figures come from one run of the flow as committed at 06a6f6b, which added
      - 0
      - 0
    * - signal wire length
-     - 785 um, 75 vias
-     - 640 um, 61 vias
+     - 762 um, 70 vias
+     - 627 um, 57 vias
    * - cell area without fillers and decaps
-     - 1274 um2, 37% of the core
-     - 1067 um2, 31% of the core
+     - 1187 um2, 34% of the core
+     - 980 um2, 28% of the core
    * - signoff routed, DRC
      - no violation in the kit's KLayout deck
      - no violation in the kit's KLayout deck
    * - signoff routed, LVS
-     - 414 devices match
-     - 358 devices match
+     - 418 devices match
+     - 360 devices match
    * - signoff routed, cells
      - all five row cells used as now drawn
      - all four listed row cells used as now drawn
@@ -174,4 +174,4 @@ These figures come from one run of the flow as committed at 06a6f6b, which added
      - 97.92 um by 105.84 um, 57.60 um by 60.48 um
      - the same
 
-The earlier figures of the shifter bank, from commit 726e12a, predate the redraw of ls_mdcvs_en_x1 in 33 sites. The banks' timing, antennas, density and static drop are not checked. The A inputs have no antenna diode yet.
+The figures of the first run of both banks, at 06a6f6b, were taken with ls_mdcvs_en_x1 drawn in 33 sites, and those of the shifter bank at 726e12a with the cell before that. The banks' timing, antennas, density and static drop are not checked. The A inputs have no antenna diode yet.

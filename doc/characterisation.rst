@@ -11,11 +11,11 @@ file                                        configuration           cells       
 ==========================================  ======================  =========================  =======  ======  ======
 lib/peerrail_typ_1p20V_25C_vddl1p20.lib     peerrail.toml           all five                   1.20     25      1.20
 lib/peerrail_slow_1p08V_125C_vddl1p20.lib   peerrail.toml           all five                   1.08     125     1.20
-lib/peerrail_typ_1p20V_25C_vddlmin.lib      peerrail_vmin.toml      all but ls_dcvs_x1         1.20     25      0.22
-lib/peerrail_slow_1p08V_125C_vddlmin.lib    peerrail_vmin.toml      all but ls_dcvs_x1         1.08     125     0.22
+lib/peerrail_typ_1p20V_25C_vddlmin.lib      peerrail_vmin.toml      all but ls_dcvs_x1         1.20     25      0.24
+lib/peerrail_slow_1p08V_125C_vddlmin.lib    peerrail_vmin.toml      all but ls_dcvs_x1         1.08     125     0.24
 ==========================================  ======================  =========================  =======  ======  ======
 
-The low VDDL is the lowest converting VDDL of ls_mdcvs_en_x1 from both held starts at the worse CI corner. The vmin deck on the extracted cell as redrawn at the second sizing's point gives 0.22 V at tt 25 C and 0.14 V at ss 125 C (``make study-cold``, which runs signoff's deck with signoff's options, see ``doc/results.rst``), so the corners take 0.22 V. Before the held starts they took 0.19 V, where the first fall after A was held high misses its half period (design review V1). The value is written once, as ``vddl_min`` in the ``[vars]`` of ``signoff/peerrail_vmin.toml``. The two corners, the characteriser and the input range in Liberty read it from there, and the corner and file names carry ``vddlmin`` rather than the value, so the next move changes that one line. ls_dcvs_x1 does not convert there and has Liberty at 1.2 V only (design review R5). The physical cells are in the low-VDDL sets as well, because that configuration now judges its own routed bank. The Verilog model of ls_mdcvs_en_x1 for the low-VDDL configuration is ``verilog/vddlmin/ls_mdcvs_en_x1.v``, since its specify delays must come from that configuration's tables, and the physical cells use their 1.2 V models, which hold ports only.
+The low VDDL is the lowest converting VDDL of ls_mdcvs_en_x1 from both held starts at the worse CI corner. The vmin deck on the extracted cell as redrawn at the third sizing's point gives 0.24 V at tt 25 C and 0.17 V at ss 125 C (``make study-cold``, which runs signoff's deck with signoff's options, see ``doc/results.rst``), so the corners take 0.24 V. The cell drawn at the second sizing's point took 0.22 V, and before the held starts the corners took 0.19 V, where the first fall after A was held high misses its half period (design review V1). The value is written once, as ``vddl_min`` in the ``[vars]`` of ``signoff/peerrail_vmin.toml``. The two corners, the characteriser and the input range in Liberty read it from there, and the corner and file names carry ``vddlmin`` rather than the value, so the next move changes that one line. ls_dcvs_x1 does not convert there and has Liberty at 1.2 V only (design review R5). The physical cells are in the low-VDDL sets as well, because that configuration now judges its own routed bank. The Verilog model of ls_mdcvs_en_x1 for the low-VDDL configuration is ``verilog/vddlmin/ls_mdcvs_en_x1.v``, since its specify delays must come from that configuration's tables, and the physical cells use their 1.2 V models, which hold ports only.
 
 Shifter arcs
 ------------
@@ -32,7 +32,7 @@ capacitance            charge from the input's source over its swing, at the fir
 leakage_power          DC power of VDD and of VDDL in each input state
 =====================  =================================================
 
-Each run lasts the ramp and a window of 12 us for ls_mdcvs_en_x1 and 20 ns for ls_dcvs_x1. The window covers the slowest edge and the settling of the latch after it. At 0.22 V the A to Y fall at 6 ns and 10 fF is 764 ns at tt 25 C. The window was set for the 2.6 us fall at 0.19 V, where a 4 us window ended before the latch settled and signoff's arcs check found the A to Y energy at tt 25 C 28% short. A job fails when Y starts or ends more than 1% of VDD away from its rail, crosses 50% of VDD more than once, or never crosses it.
+Each run lasts the ramp and a window of 12 us for ls_mdcvs_en_x1 and 20 ns for ls_dcvs_x1. The window covers the slowest edge and the settling of the latch after it. At 0.24 V the A to Y fall at 6 ns and 10 fF is 868 ns at tt 25 C, and the rise 693 ns. The window was set for the 2.6 us fall at 0.19 V, where a 4 us window ended before the latch settled and signoff's arcs check found the A to Y energy at tt 25 C 28% short. A job fails when Y starts or ends more than 1% of VDD away from its rail, crosses 50% of VDD more than once, or never crosses it.
 
 The index grids are the same for every arc and corner. Delay and slew tables index the input slew as ``input_net_transition`` and power tables as ``input_transition_time``, as the kit's POWER_7x7ds1 does, because OpenSTA's ``report_power`` stops with "unsupported table axes" on a power table of ``input_net_transition``.
 
@@ -45,7 +45,7 @@ total_output_net_capacitance                   0.002, 0.005, 0.01, 0.02, 0.04, 0
 
 ``make check-sta-power`` (``checks/sta_power.tcl``) reads each Liberty set beside the kit's typical Liberty in OpenSTA, links a netlist that holds one of every cell that ``char/char.mk`` characterises for the set, and runs ``report_checks`` and ``report_power``. It fails on a missing set or cell, a template that OpenSTA refuses, a crash, or a report without its slack or Total line, and ``tests/sta_power.test`` holds those cases.
 
-The 6 ns slew is the paper's 10 ns input edge, and the Verilog specify delays are the entries at 6 ns and 10 fF. Loads run to 80 fF for the drive comparison of the x2 cell. At a 20 ns slew the A arcs at VDDL = 1.2 V have negative delays, because Y switches well before A reaches half its swing.
+The 6 ns slew is the paper's 10 ns input edge, and the Verilog specify delays are the entries at 6 ns and 10 fF. A negative entry is written as 0, because a Verilog path delay cannot be negative. On the cell redrawn at the third sizing's point the EN to Y fall at 1.2 V and tt 25 C is -0.025 ns there, since Mn8 turns on and Y starts to fall before EN reaches half its swing. Loads run to 80 fF for the drive comparison of the x2 cell. At a 20 ns slew the A arcs at VDDL = 1.2 V have negative delays, because Y switches well before A reaches half its swing.
 
 With EN low the latch keeps the state that it had when EN fell, and an operating point may settle in either state. The states with EN low are therefore reached by sweeping EN down from VDD with A held, as the shifter benches do, and each state's Y must sit at the level of the function. The leakage figures are the supplies' own. The gate leakage drawn from the EN and A drivers (about 200 pW at tt 25 C) is not in them.
 
@@ -74,7 +74,7 @@ Hold before the edge
 
 The state before an edge matters at the low VDDL. After a hold of 1 us, the latch's inner nodes are still far from their DC levels, and the next rise of Y at tt 25 C and VDDL = 0.21 V comes 55% sooner than from the operating point. signoff's arcs check holds every state for at least the cell's ``step_ns`` before the edge it measures, so both configurations set ``step_ns = 20000`` for ls_mdcvs_en_x1, where the delays are within 0.3% of the settled ones, and every trial of the characteriser starts from the operating point.
 
-The tables below are ``doc/characterisation_study.rst``, written by ``make study-characterisation`` at commit 428585a. The holds were run on the A to Y arc of ls_mdcvs_en_x1 at 6 ns and 10 fF. The study has not been run again on the redrawn cell or at 0.22 V. Its hold job fails at 0.19 V, because the holds of 1 and 2 us are shorter than the 2.6 us fall there.
+The tables below are ``doc/characterisation_study.rst``, written by ``make study-characterisation`` at commit 428585a. The holds were run on the A to Y arc of ls_mdcvs_en_x1 at 6 ns and 10 fF. The study has not been run again on either redrawn cell or at the lowest VDDL of today. Its hold job fails at 0.19 V, because the holds of 1 and 2 us are shorter than the 2.6 us fall there.
 
 .. include:: characterisation_study.rst
 

@@ -41,7 +41,7 @@ The plan went through one review before any design work, working only from the b
      - ls_dcvs_x1 sits in the low-VDDL Liberty sets. A minimum-size DCVS shifter stops switching near 0.3 V, so logic and arcs fail at two corners.
      - high
      - Two signoff configurations. peerrail.toml holds every cell at the two 1.2 V corners and judges the shifter bank. peerrail_vmin.toml holds the MDCVS shifters and the physical cells at the two low-VDDL corners and judges a bank of its own (``make block-vmin``), which has the MDCVS channels and no ls_dcvs_x1.
-     - both configurations run whole in CI. peerrail_vmin.toml judges ls_mdcvs_en_x1 at the recorded lowest VDDL of 0.22 V and the low-VDDL bank in its routed check, ``make check-route-violations`` runs on both banks, and tests/flow.test (bank-2.1) stops the flow on a low-VDDL cell list that still holds ls_dcvs_x1
+     - both configurations run whole in CI. peerrail_vmin.toml judges ls_mdcvs_en_x1 at the recorded lowest VDDL of 0.24 V and the low-VDDL bank in its routed check, ``make check-route-violations`` runs on both banks, and tests/flow.test (bank-2.1) stops the flow on a low-VDDL cell list that still holds ls_dcvs_x1
      - yes
    * - R6
      - A rails check worded as "VDDL never on Metal1" and "VSS only on the outer rails" rejects every correct cell, since contacts land on Metal1 and kit-style cells carry VSS Metal1 off the rail.
@@ -89,7 +89,7 @@ The plan went through one review before any design work, working only from the b
      - make test runs only peerrail.toml, so the low-VDDL Liberty sets and the rows that convert at the recorded lowest VDDL are never judged, and the shorted-diode fault sits in a configuration without that row.
      - high
      - make test runs both configurations and fails when either fails. The shorted-diode fault is a fault of peerrail_vmin.toml, beside the row that converts at the recorded lowest VDDL, and doc/ci.rst times both runs.
-     - CI running signoff run on both configurations. The shorted-diode fault is run there, and W1 says why it is not caught at the recorded lowest VDDL from held starts
+     - CI running signoff run on both configurations. The shorted-diode fault is run there, and W1 says by how little it is caught at the recorded lowest VDDL from held starts
      - yes
    * - T1
      - ls_mdcvs_en_x1 was sized at tt 25 C and ss 125 C only. On the extracted cell, with the vmin deck, the lowest converting VDDL is 0.29 V at tt -40 C and 0.42 V at ss 1.08 V -40 C, where the convert deck fails at 0.30 V and 0.40 V and converts at 0.45 V with an 840 ns fall.
@@ -143,8 +143,8 @@ The plan went through one review before any design work, working only from the b
      - The conversion bench started from the operating point with A low, so only its first rise followed a long hold. After A is held high for 100 us or more, nC has drained through Mp5 to about 0.37 V, and the first fall takes 2.61 us at tt 25 C and 0.19 V, the lowest VDDL recorded then, and 1.36 us at ss 1.08 V -40 C even with VDDL at 1.2 V. At that corner Mn3 of the second sizing never pulls A_N down, which the toggling bench could not see.
      - critical
      - Every conversion deck runs its transient from A held low and from A held high, each from its own operating point after a reset, and a point converts only when both do (benches/shifter.inc). The recorded lowest VDDL moved to 0.22 V, and the low-VDDL Liberty corners with it. A third sizing is scored on the held starts.
-     - vmin_mdcvs_x1 and convert_mdcvs_x1 in both configurations, ``make study-cold`` at five corners (doc/cold_extracted.rst), and tests/held_starts.test with a stand-in that misses from either start and the second sizing's point, which must not convert at 0.21 V. The third sizing (doc/shifter.rst) scored each held start alone at the five study corners on the candidate netlist. No point that it visited converts at 0.30 V at ss 1.08 V -40 C, and its chosen point converts from both starts at every study corner, at 0.36 V at the worst, with a first fall of 27 ns at 1.2 V at tt 25 C. The redraw must still show these figures after extraction, from both held starts, and it carries the cold corners above 0.30 V as pending rows
-     - partly
+     - vmin_mdcvs_x1 and convert_mdcvs_x1 in both configurations, ``make study-cold`` at five corners (doc/cold_extracted.rst), and tests/held_starts.test with a stand-in that misses from either start and the second sizing's point, which must not convert at 0.21 V. The third sizing (doc/shifter.rst) scored each held start alone at the five study corners on the candidate netlist. No point that it visited converts at 0.30 V at ss 1.08 V -40 C, and its chosen point converts from both starts at every study corner, at 0.36 V at the worst, with a first fall of 27 ns at 1.2 V at tt 25 C. The cell redrawn at that point converts from both held starts after extraction at 0.24, 0.17, 0.31, 0.33 and 0.35 V over the five study corners (``make study-cold``, doc/results.rst), and the three cold corners above 0.30 V are rows in signoff/pending
+     - yes
    * - V2
      - The convert deck ran operating points and two EN sweeps before its transient. At ss 1.08 V -40 C the sweeps cannot converge at their first point and ngspice ends them with its transient op, whose end state it keeps for the next analysis until a reset. The transient then started elsewhere (first rise 888 ns against 678 ns, I(VDD) at rest 32.9 pA against 5.6 pA), which was the unexplained first-edge miss at 0.30 V.
      - high
@@ -155,8 +155,8 @@ The plan went through one review before any design work, working only from the b
      - With held starts the lowest VDDL is 0.22 V at tt 25 C, and a copy with Mp5 and Mp6 shorted converts there from both starts (and from 0.19 to 0.25 V at ss 125 C), so short_diode is no longer caught by the row that it names.
      - critical
      - The fault is run at the new lowest VDDL and listed as a miss with its figures while it still converts. The third sizing gives the shorted copy's lowest VDDL beside the cell's, as a figure and never as a constraint.
-     - short_diode in peerrail_vmin.toml, which converts at 0.22 V at both CI corners and stands in signoff/pending as a listed miss. ``make sizing-front`` ran shorted copies of the third sizing's chosen point and its neighbours on the front, which convert within 10 mV of the cells at both CI corners (doc/sizing_diodes.rst), so the redraw is not expected to catch it either
-     - partly
+     - short_diode in peerrail_vmin.toml. On the cell drawn at the second sizing's point it converted at 0.22 V at both CI corners and was a listed miss. ``make sizing-front`` ran shorted copies of the third sizing's chosen point and its neighbours on the front, which convert within 10 mV of the cells (doc/sizing_diodes.rst). On the cell redrawn at that point signoff's faults check catches short_diode at the recorded 0.24 V at tt 25 C, by one 10 mV step, and at ss 125 C the shorted cell still converts
+     - yes
    * - W2
      - In ngspice 45 an alter of A's dc value does not reach the transient, which starts from the pulse's first level, and a reset undoes an alter of the pulse, so a held-high start made that way starts from A low and the 0.21 V point passes again.
      - high

@@ -54,33 +54,47 @@ Every binding row holds on the schematic. Of the stretch rows, only the rise del
 After extraction
 ----------------
 
-signoff runs the same decks on the netlists that it extracts from the layouts (``signoff run signoff/peerrail.toml``, spec check). The schematic figures above are of the first sizing's point. The table sets ls_mdcvs_en_x1 as redrawn at the second sizing's point beside the earlier cell (at commit 4cdaf76), both after extraction. The redrawn cell carries 26.9 fF of wiring capacitance, the earlier one 27.0 fF, and ls_dcvs_x1 5.1 fF. Every binding row holds after extraction.
+signoff runs the same decks on the netlists that it extracts from the layouts (``signoff run signoff/peerrail.toml``, spec check). The schematic figures above are of the first sizing's point. The table sets ls_mdcvs_en_x1 as redrawn at the third sizing's point beside the cell drawn at the second sizing's point, both after extraction and from both held starts. The second column is signoff's spec run in the clean-clone CI run of 4aba788, and the third is ``make study-cold`` on the redrawn cell, which repeats signoff's decks and options. The redrawn cell carries 20.95 fF of wiring capacitance, the earlier one 26.9 fF, and ls_dcvs_x1 5.1 fF. Every binding row holds after extraction.
 
 ======================  ==============  ==============  ==============  ==============
-figure at 0.30 V        earlier tt      redrawn tt      earlier ss      redrawn ss
+figure                  second tt       third tt        second ss       third ss
 ======================  ==============  ==============  ==============  ==============
-lowest VDDL (any)       0.21 V          0.19 V          0.11 V          0.10 V
-rise delay              10.4 ns         10.8 ns         14.2 ns         15.1 ns
-fall delay              152 ns          175 ns          262 ns          274 ns
-energy                  64.9 fJ         111 fJ          41.7 fJ         47.0 fJ
-static power            1903 pW         2307 pW         21293 pW        25778 pW
-sleep power             81.1 pW         94.1 pW         563 pW          653 pW
+lowest VDDL             0.22 V          0.24 V          0.14 V          0.17 V
+rise delay at 0.30 V    10.8 ns         10.5 ns         15.1 ns         11.7 ns
+fall delay at 0.30 V    175 ns          62.5 ns         274 ns          57.3 ns
+energy at 0.30 V        111 fJ          59.6 fJ         47.0 fJ         38.8 fJ
+static power at 0.30 V  2307 pW         1710 pW         25778 pW        20556 pW
+sleep power at 0.30 V   94.1 pW         62.1 pW         653 pW          386 pW
 ======================  ==============  ==============  ==============  ==============
 
-Both columns were measured with the toggling bench, in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C (``signoff run signoff/peerrail.toml``, spec check, in the clean-clone CI run of 4aba788), 30 and 40 mV above the toggling figures. At 0.19 V and at 0.21 V its first fall after A was held high misses the half period. 0.22 V meets the specification's 0.30 V and misses the 0.15 V stretch target by 70 mV. The figures at 0.30 V do not move with the held starts, since the delays and energy come from the last periods of the run from A held low and the powers from operating points. The second sizing bought the cold corners with energy and fall at 0.30 V, and the longer pull-downs and wider trims leak 20% more. ls_dcvs_x1 converts down to 0.66 V at tt and 0.59 V at ss after extraction, from both held starts as before.
+The third sizing traded 20 to 30 mV of the lowest VDDL at the CI corners for a fall at 0.30 V that is about three times faster at tt and five times at ss, and for less energy (59.6 fJ against 111 fJ at tt). Its lowest VDDL meets the specification's 0.30 V and misses the 0.15 V stretch target by 90 mV. ls_dcvs_x1 converts down to 0.66 V at tt and 0.59 V at ss after extraction, from both held starts as before.
 
-The earlier cell's extracted static power was less than half of the schematic figure. The schematic gives Mn1 and Mn2 as one finger of 8 um each, for which the kit's model estimates the drain and source junctions itself, while the extracted netlist carries the drawn junctions of ten 0.80 um fingers. We checked this with a second run of the static bench on the schematic netlist with ng = 10 on Mn1 and Mn2 (``tclsh benches/run.tcl benches/convert_mdcvs_x1.sp CORNER NETLIST FOLDER vddl=0.3``): it gives 1884 pW at tt and 21310 pW at ss, within 1% of the extracted figures. We have not repeated that check on the redrawn cell's nine fingers.
+The earlier cell's extracted static power was less than half of the schematic figure. The schematic gives Mn1 and Mn2 as one finger of 8 um each, for which the kit's model estimates the drain and source junctions itself, while the extracted netlist carries the drawn junctions of ten 0.80 um fingers. We checked this with a second run of the static bench on the schematic netlist with ng = 10 on Mn1 and Mn2 (``tclsh benches/run.tcl benches/convert_mdcvs_x1.sp CORNER NETLIST FOLDER vddl=0.3``): it gives 1884 pW at tt and 21310 pW at ss, within 1% of the extracted figures. We have not repeated that check on the cells redrawn since.
 
 Cold corners
 ------------
 
-The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run with both held starts at 4aba788, on the cell as redrawn at the second sizing's point (``doc/shifter.rst``). The first rise is that of the run from A held low and the first fall that of the run from A held high, and "missed" means that the edge did not come within its half period:
+The two CI corners are the ones the first sizing scored. Subthreshold conversion is hardest in the cold, where the pull-downs driven from VDDL lose current and the pull-ups above threshold do not ("Low-power subthreshold to above threshold level shifters in 90 nm and 65 nm process", Section 5). ``make study-cold`` runs the vmin deck and the convert deck at VDDL = 1.2 V and 0.30 V on the extracted ls_mdcvs_en_x1 at the five study corners of ``study/corners.toml``, one ngspice job each, with the ``[spice]`` options of ``signoff/peerrail.toml`` ahead of the deck as signoff gives them. These are study corners, not signoff corners. The table is the report of that run with both held starts on the cell as redrawn at the third sizing's point (``doc/shifter.rst``). The first rise is that of the run from A held low and the first fall that of the run from A held high, and "missed" means that the edge did not come within its half period:
 
 .. include:: cold_extracted.rst
 
-With held starts the redrawn cell meets 0.30 V at four study corners, 0.30 V at tt -40 C and 0.29 V at sf -40 C among them. At ss 1.08 V -40 C no VDDL up to 1.2 V converts, because the first fall after A was held high misses its half period at 1.2 V and at 0.30 V, while the first rise after A was held low takes 155 ns and 678 ns. That corner has its row in ``signoff/pending``. At tt -40 C the first fall at 0.30 V takes 933 ns of the 1 us half period, so that corner has almost no room either.
+The redrawn cell meets 0.30 V at both CI corners and misses it at the three cold ones, by 10 mV at tt -40 C, 30 mV at sf -40 C and 50 mV at ss 1.08 V -40 C. Each of them has its row in ``signoff/pending``. At those corners the convert deck at 0.30 V misses its first edges, and at ss 1.08 V -40 C the static power there is 170 nW.
 
-The earlier runs, with the toggling bench of that time, side by side. The earlier cell is the one drawn at the first sizing's point (``make study-cold`` at 75cffbf). The chosen point is the second sizing's on the schematic, with the earlier cell's layout capacitance (``make study-cold-chosen`` at 393fdd6). The redrawn cell is the same layout as the table above (``make study-cold`` on the layout of 579811c). Only their first rise followed a long hold, so none of these figures holds for a held-high start.
+The lowest converting VDDL from both held starts at each study corner, for the cell drawn at the second sizing's point (``make study-cold`` at 4aba788), the third sizing's estimate (its screen on the candidate netlist, ``make study-sizing`` at d706698 and b33a8f8), the candidate through the full benches (``make study-cold-chosen`` at 67d17f3) and the redrawn cell (the table above):
+
+===============  ===============  ==================  ==================  ===============
+corner           second, drawn    third, estimate     third, candidate    third, drawn
+===============  ===============  ==================  ==================  ===============
+typ_1p20V_25C    0.22 V           0.25 V              0.25 V              0.24 V
+slow_1p08V_125C  0.14 V           0.18 V              0.18 V              0.17 V
+typ_1p20V_n40C   0.30 V           0.31 V              0.31 V              0.31 V
+sf_1p20V_n40C    0.29 V           0.33 V              0.33 V              0.33 V
+slow_1p08V_n40C  none             0.36 V              0.36 V              0.35 V
+===============  ===============  ==================  ==================  ===============
+
+The drawn cell comes out 10 mV below the estimate at three corners, within the 10 mV grid. Its layout capacitance is that of the redraw, while the candidate carried the larger capacitance of the cell drawn at the second sizing's point.
+
+The earlier runs, with the toggling bench of that time, side by side. The earlier cell is the one drawn at the first sizing's point (``make study-cold`` at 75cffbf). The chosen point is the second sizing's on the schematic, with the earlier cell's layout capacitance (``make study-cold-chosen`` at 393fdd6). The redrawn cell is the one drawn at the second sizing's point (``make study-cold`` on the layout of 579811c). Only their first rise followed a long hold, so none of these figures holds for a held-high start.
 
 ===============  ===========  ===========  ===========  ===========  ===========  ===========
 corner           lowest VDDL (V)                         fall at 1.2 V (ns)
@@ -94,7 +108,7 @@ sf_1p20V_n40C    0.31         0.29         0.29         79.7         82.9       
 slow_1p08V_n40C  0.42         0.30         0.30         744          754          766
 ===============  ===========  ===========  ===========  ===========  ===========  ===========
 
-At tt 25 C and ss 125 C the study repeats signoff's own spec run on the redrawn layout to every digit that signoff prints (0.22 and 0.14 V, 110.752 fJ at tt, 2307.1 and 25777.53 pW, 273.8633 ns for the fall at 0.30 V at ss), which checks the study's decks and options against signoff's.
+At tt 25 C and ss 125 C the study repeats signoff's own spec run on the cell redrawn at the third sizing's point to every digit that signoff prints (0.24 and 0.17 V, 59.6413 fJ and 62.50467 ns for the fall at 0.30 V at tt, 20555.74 pW of static and 385.6841 pW of sleep power at ss), which checks the study's decks and options against signoff's. It did the same on the cell drawn at the second sizing's point.
 
 At ss 1.08 V -40 C the toggling bench found 0.30 V with the vmin deck, while the convert deck failed its first edge at 0.30 V. That deck ran its EN sweeps before the transient without a reset, and the transient then started from the end of ngspice's transient op instead of an operating point (design review V2, ``doc/shifter.rst``). Every deck now resets before each analysis.
 
@@ -105,7 +119,7 @@ The areas below are read from the LEF files by ``doc/area.tcl`` (``make build/do
 
 .. include:: results_area.rst
 
-ls_mdcvs_en_x1 is three times the paper's 65 nm cell and 16 times sg13g2_buf_1. As redrawn at the second sizing's point it is 119.75 um2, against 123.38 um2 for the earlier cell. Most of its width goes to the 16 um of pull-down width at L = 0.8 um that the lowest VDDL asks for, to Mp1's 6 um gate, and to the 1.8 um PWell gaps on either side of the VDDL island. The island costs 5.54 um of width in ls_mdcvs_en_x1 and 4.72 um in ls_dcvs_x1. ``doc/shifter.rst`` (Layout) lists the rules that set the width.
+ls_mdcvs_en_x1 is 2.4 times the paper's 65 nm cell and 13 times sg13g2_buf_1. As redrawn at the third sizing's point it is 97.98 um2, against 119.75 um2 at the second sizing's point and 123.38 um2 at the first. Most of its width goes to the 12 um of pull-down width at L = 0.8 um that the lowest VDDL asks for and to the 1.8 um PWell gaps on either side of the VDDL island. The island costs 6.20 um of width in ls_mdcvs_en_x1 and 4.72 um in ls_dcvs_x1. ``doc/shifter.rst`` (Layout) lists the rules that set the width.
 
 Sweep
 -----

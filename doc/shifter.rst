@@ -37,7 +37,7 @@ In the parallel wiring the trims hardly move the lowest converting VDDL. In the 
 Sizing
 ------
 
-The cell is drawn at the point that a second search chose over five study corners, described in the next section with the drawn sizes. A first search, which scored tt 25 C and ss 125 C only, fixed the device roles and most of those sizes, and this section keeps its record.
+The cell is drawn at the point that a third search chose from held starts over five study corners, described with the drawn sizes in its own section below. A first search, which scored tt 25 C and ss 125 C only, fixed the device roles, and a second one scored the cold corners with a toggling input. This section keeps the record of the first.
 
 Device roles come from ``doc/device_roles.rst``. The low-Vt role is the 0.35 um NMOS and the 0.13 um PMOS, the high-Vt role the 0.13 um NMOS and the 0.5 um PMOS, and W sets strength. The sizes were then found by ``study/sizing/search.tcl``, a coordinate descent over 14 variables. Each variable moves one group of devices that stay equal (Mn1 and Mn2 together, for example) through a list of widths or lengths. Each round evaluates every one-step neighbour of the best point and moves to the best of them, and the search stops when no neighbour is better.
 
@@ -179,10 +179,10 @@ Every other device keeps the first sizing's size, Mp1 and Mp2 at 0.15/6 um among
 
 At ss 1.08 V -40 C the chosen point sat on the edge with the toggling bench of that time. The vmin deck found 0.30 V, while the convert deck at 0.30 V failed its first edge there. That deck ran its operating points and two EN sweeps before its transient without a reset. At this corner the sweeps cannot converge at their first point and ngspice ends them with its transient op, whose end state it keeps as the start of the next analysis, so the transient began from a state that was no operating point. On the redrawn cell at 0.30 V its first rise took 888 ns against 678 ns from a fresh run (design review V2). The vmin deck resets before each trial and so did not see it. Every deck now resets before each analysis. Both decks were also blind to held states, since only their first rise followed a long hold. From A held high the first fall of the chosen point misses its half period at 0.30 V at this corner, and on the redrawn cell no VDDL up to 1.2 V converts from both held starts there (design review V1, ``make study-cold`` in ``doc/results.rst``).
 
-Drawn sizes
-~~~~~~~~~~~
+Sizes drawn at the second sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The schematic and the layout carry the chosen point, with Mn4 and Mn8 at the widest finger that the NMOS row holds (see Layout below). Each reason names the run that gave it.
+The cell was drawn at this point from 579811c until the third sizing, with Mn4 and Mn8 at the widest finger that the NMOS row holds. Each reason names the run that gave it.
 
 =========  ===========================  =========  ========  ========  ===============================================================
 device     function                     paper      W (um)    L (um)    reason
@@ -299,7 +299,7 @@ No visited point converts from both held starts at 0.30 V at ss 1.08 V -40 C. Th
 Chosen point
 ~~~~~~~~~~~~
 
-No point is at or below 0.30 V less the margin, so the rule's second branch applies. The least worst-corner VDDL is 0.35 V (s5r9c17). Among the points within 10 mV of it, s5r9c5 falls first in 26.8 ns and s5r10c5 in 26.9 ns. These are within 1% of each other, so the energy at 0.30 V decides, 66.8 fJ against 69.8 fJ, and s5r10c5 is the chosen point. ``study/sizing/chosen.spice`` is its candidate netlist.
+No point is at or below 0.30 V less the margin, so the rule's second branch applies. The least worst-corner VDDL is 0.35 V, and on the front s5r9c17 holds it with a first fall of 39.3 ns. Among the points within 10 mV of it, s5r9c5 falls first in 26.8 ns and s5r10c5 in 26.9 ns. These are within 1% of each other, so the energy at 0.30 V decides, 66.8 fJ against 69.8 fJ, and s5r10c5 is the chosen point. ``study/sizing/chosen.spice`` is its candidate netlist.
 
 =========  ===========================  ===================  ===================
 device     function                     second W/L (um)      chosen W/L (um)
@@ -319,7 +319,7 @@ Mn7, Mn4, Mn8, Mp4 and Mp9 keep the second sizing's sizes, and Mn3 takes the 0.8
 
 .. include:: cold_chosen.rst
 
-The full benches give the screen's lowest VDDL at all five corners. At tt 25 C the first fall at 1.2 V is 27.0 ns and the energy at 0.30 V 66.8 fJ, against 111 ns and 111 fJ for the drawn cell after extraction (``doc/cold_extracted.rst``). The price is the lowest VDDL at the CI corners, 0.25 V at tt 25 C and 0.18 V at ss 125 C against 0.22 V and 0.14 V for the drawn cell, and three study corners above 0.30 V instead of one.
+The full benches give the screen's lowest VDDL at all five corners. At tt 25 C the first fall at 1.2 V is 27.0 ns and the energy at 0.30 V 66.8 fJ, against 111 ns and 111 fJ for the cell drawn at the second sizing's point after extraction (``make study-cold`` at 4aba788). The price is the lowest VDDL at the CI corners, 0.25 V at tt 25 C and 0.18 V at ss 125 C against 0.22 V and 0.14 V for that cell, and three study corners above 0.30 V instead of one.
 
 Shorted diodes
 ~~~~~~~~~~~~~~
@@ -328,7 +328,37 @@ For the chosen point and its neighbours on the front, ``make sizing-front`` runs
 
 .. include:: sizing_diodes.rst
 
-The shorted copies convert within 10 mV of the cells. The diodes barely set the lowest converting VDDL at this point either, so the fault short_diode will still not be caught by conversion at the recorded lowest VDDL once the cell is redrawn. This is a figure and not a constraint, and the sizing did not change to catch the fault.
+The shorted copies convert within 10 mV of the cells, so the diodes barely set the lowest converting VDDL at this point either. On the redrawn cell the recorded lowest VDDL is 0.24 V, and signoff's fault short_diode does not convert there at tt 25 C, which catches it by one 10 mV step. At ss 125 C the shorted cell still converts at 0.24 V. This is a figure and not a constraint, and the sizing did not change to catch the fault.
+
+Drawn sizes
+~~~~~~~~~~~
+
+The schematic and the layout carry the chosen point. Mn1 and Mn2 are drawn as seven fingers, where the candidate netlist of the search counted eight (W / 0.80 um rounded), and Mn4 and Mn8 at 0.96 um, the widest finger that the NMOS row holds (see Layout below). The reasons quote round 10 of the resumed start, whose centre s5r9c14 differs from the chosen point only in the length of Mp1 and Mp2 (3 um), at 0.35 V, 39.6 ns and 63.4 fJ.
+
+=========  ===========================  =========  ========  ========  ===============================================================
+device     function                     paper      W (um)    L (um)    reason (round 10 of the resumed start)
+=========  ===========================  =========  ========  ========  ===============================================================
+Mn1, Mn2   pull-downs                   low Vt     6         0.8       4 and 8 um and L = 0.5 um each raise the worst corner to 0.36 V
+Mp1, Mp2   cross-coupled pull-ups       high Vt    0.15      2         L = 2 um cuts the first fall from 39.6 to 26.9 ns at 0.36 V,
+                                                                       which the rule takes. W = 0.3 um falls in 31.2 ns with 99.0 fJ
+Mp5, Mp6   diodes                       low Vt     1         0.13      0.6 um raises the worst corner to 0.36 V and the fall to 43.5 ns
+Mp7, Mp8   off-biased trims (parallel)  low Vt     0.5       0.13      1 um raises the worst corner to 0.36 V
+Mp3        input inverter, VDDL side    low Vt     8         0.18      6 um gives 0.36 V and L = 0.13 um 0.38 V
+Mn3        input inverter, VSS side     low Vt     0.5       0.8       1 um gives 0.36 V. L = 0.5 um and W = 0.3 um tie on the fall and
+                                                                       use more energy (63.6 and 64.6 fJ)
+Mn7        footer under Mn3             high Vt    1         0.13      not searched
+Mn5, Mn6   footers under Mn1 and Mn2    high Vt    1         0.13      0.5 um gives 0.36 V. 2 um ties at 63.3 fJ, and the round moved
+                                                                       along Mp3's length instead (63.2 fJ)
+Mp4        output pull-up               high Vt    0.3       0.5       0.5 um slows the first fall to 41.5 ns
+Mn4, Mn8   output pull-down and footer  high Vt    0.96      0.13      0.5 um gives 0.36 V. 0.96 um is the widest finger that the NMOS
+                                                                       row holds
+Mp9        output pull-up in sleep      high Vt    0.3       0.5       holds Y at VDD in sleep only, so no search moved it
+=========  ===========================  =========  ========  ========  ===============================================================
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``make study-cold`` on the redrawn cell gives 0.24 V at tt 25 C, 0.17 V at ss 125 C, 0.31 V at tt -40 C, 0.33 V at sf -40 C and 0.35 V at ss -40 C from both held starts, within 10 mV of the candidate netlist at every corner. The first fall after A was held high takes 22.8 ns at 1.2 V and tt 25 C. ``doc/results.rst`` has the whole table beside the estimate and the earlier cells. The recorded lowest VDDL is now 0.24 V, and the three cold corners above 0.30 V have their rows in ``signoff/pending``.
 
 Weaknesses of the third sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,7 +390,7 @@ Both shifters are drawn by Magic Tcl scripts (``layout/ls_mdcvs_en_x1.tcl`` and 
 ==============  =====  ==========  ===========  =============
 cell            sites  width (um)  area (um2)   island x (um)
 ==============  =====  ==========  ===========  =============
-ls_mdcvs_en_x1  33     15.84       119.75       2.45 to 4.39
+ls_mdcvs_en_x1  27     12.96       97.98        2.45 to 5.05
 ls_dcvs_x1      15     7.20        54.43        2.45 to 3.57
 ==============  =====  ==========  ===========  =============
 
@@ -368,19 +398,17 @@ The input PMOS Mp3 is the only device on VDDL. It sits in an NWell island tied t
 
 In ls_mdcvs_en_x1 the nA side of the latch lies in the lower half and the nB side in the upper half, mirrored about the middle rail:
 
-- Mn1 and Mn2 are eight fingers of 0.89 um and one of 0.88 um each, so that the merged width is 8 um exactly. They run under and over the island along the outer NMOS rows, tied by a poly bar on the rail side. The source contacts sit low on the strip and the drain contacts in the middle, so that two Metal1 buses run along each strip without crossing.
-- The footers Mn5, Mn6 and Mn7 stand in the left gap on one vertical EN gate, which also carries EN from the lower to the upper half. Mn3 stands in the right gap.
-- Mp3 is two fingers of 2.0 um that reach across the middle rail. Its sources are contacted in the lower half and its drain in the upper half. The island tie sits under Mp3's left source, so the island is no wider than Mp3 and its NWell enclosure (1.94 um).
-- Mp1 and Mp2 are 6 um gates on 0.15 um strips right of the island. nC and nD cross the middle rail on two poly lines in the right gap.
-- Mp7 and Mp8 are ten fingers of 0.40 um each above and below the long gates, their gates on one poly bar contacted to VDD.
-- The output stage stands at the right end, Mn8 and Mn4 past the end of the pull-down row and Mp9 and Mp4 past the end of Mp1's row. EN reaches Mn8 on poly under the nA wire, and Mn8's gate runs on up as Mp9's gate. nC reaches Mp4's gate on a Metal2 jumper from Mp1's drain, at y = 2.11 to 2.31 um between x = 12.70 and 15.01 um, which the LEF gives as an obstruction. Y leaves on the right without crossing a gate line.
+- Mn1 and Mn2 are five fingers of 0.86 um and two of 0.85 um each, so that the merged width is 6 um exactly. They run under and over the island along the outer NMOS rows, tied by a poly bar on the rail side. The source contacts sit low on the strip and the drain contacts in the middle, and each strip ends on a drain next to the output stage. The width steps down past the fifth gate, since Act.c asks 0.23 um of the wider diffusion beyond its gate.
+- The footers Mn5, Mn6 and Mn7 stand in the left gap on one vertical EN gate, which also carries EN from the lower to the upper half. Mn3 stands in the right gap, turned so that its 0.8 um gate fits.
+- Mp3 is three fingers that reach across the middle rail, two of 2.665 um and one of 2.67 um. Its sources are contacted in the lower half and its drains in the upper half. The island tie sits under Mp3's left source, so the island is no wider than the three fingers and their NWell enclosure (2.60 um).
+- Mp1 and Mp2 are 2 um gates on 0.15 um strips right of the island, each sharing its drain with its 1 um diode. nC and nD cross the middle rail on two poly lines in the right gap.
+- Mp7 and Mp8 are single fingers of 0.5 um above and below the long gates, their gates contacted to VDD past the source end.
+- The output stage stands at the right end, Mn8 and Mn4 past the end of the pull-down row and Mp9 and Mp4 above them. EN reaches Mn8 on poly from a contact over the end of the pull-down, and Mn8's gate runs on up as Mp9's gate. nC reaches Mp4's gate on a Metal2 jumper at y = 2.22 to 2.42 um between x = 9.60 and 12.10 um, which the LEF gives as an obstruction. Y leaves on the x = 12.48 um track.
 
-Against the earlier cell (34 sites, 123.38 um2, at the first sizing's point) the redraw is one site narrower, although Mn1, Mn2, Mp7 and Mp8 grew. The island lost its side tie, and Mp9 takes its gate from Mn8's on one poly line instead of a contact of its own. The cell is still three times the paper's MDCVS65 (40.96 um2, ``doc/results_area.rst``), and these rules set its width:
+Against the cell drawn at the second sizing's point (33 sites, 119.75 um2) the redraw is six sites narrower, because Mn1, Mn2, Mp7, Mp8 and Mp1 shrank, although Mp3 grew by a finger. The cell is 2.4 times the paper's MDCVS65 (40.96 um2, ``doc/results_area.rst``), and these rules set its width:
 
-- The NMOS rows hold at most 0.96 um of width. A gate must stay 0.33 um from the VSS tap (pSD.j with pSD.c1 in the kit's Magic rules) and N+ diffusion 0.31 um from the NWell (NW.d). Mn1 and Mn2 at 8/0.8 um therefore take nine fingers and 10.92 um of row each, and Mn4 and Mn8 are drawn at 0.96 um.
-- A PMOS gate must lie 0.30 um inside pSD (pSD.i), and the pSD band stops 0.03 um short of the VDD tie (pSD.d1). The channel of Mp7 and Mp8 can reach 3.30 um at most, so their 4 um take ten fingers and 5.40 um of row.
-- A gate contact needs 0.14 um to active (Cnt.e) and its poly 0.18 um to other poly (Gat.b). Between Mp1's long gate and a PMOS above it that leaves 0.125 um where 0.14 um is needed, so Mp4 and Mp9, whose gates need a contact or a poly path, stand past the end of Mp1's row and add 1.69 um.
-- The island, its two 1.8 um gaps and the 2.45 um to the cell edge take 6.50 um of each PMOS row before the first VDD PMOS, and Mp1 with Mp5 takes 7.31 um after it.
+- The NMOS rows hold at most 0.96 um of width. A gate must stay 0.33 um from the VSS tap (pSD.j with pSD.c1 in the kit's Magic rules) and N+ diffusion 0.31 um from the NWell (NW.d). Mn1 and Mn2 at 6/0.8 um therefore take seven fingers, and Mn4 and Mn8 are drawn at 0.96 um. The lower NMOS row holds the left gap, the seven fingers of Mn1 and then Mn8 and Mn4, and an eighth finger would push the output stage past 27 sites.
+- The island, its two 1.8 um gaps and the 2.45 um to the cell edge take 6.85 um of each PMOS row before the first VDD PMOS. A fourth finger of Mp3 would widen the island by 0.56 um and the cell to 28 sites.
 
 ls_dcvs_x1 keeps the island at 1.12 um by turning Mp3 so that its gate runs along x. Mn1 and Mn2 sit above the island, Mp1 and Mp2 share one strip in the right part of the VDD NWell, and the output inverter is at the right end. A, A_N and nA cross the middle rail on poly beside the island.
 
@@ -391,7 +419,7 @@ cell            pin  on-grid Via1 points (um, R0 and MX alike)
 ==============  ===  ======================================================
 ls_mdcvs_en_x1  A    (3.36, 2.10), (3.36, 2.52)
 ls_mdcvs_en_x1  EN   (2.40, 1.68), (2.40, 2.10)
-ls_mdcvs_en_x1  Y    (14.40, 2.94), and (15.36, 0.84) to (15.36, 2.52), six points
+ls_mdcvs_en_x1  Y    (12.48, 0.84), (12.48, 1.26), (12.48, 1.68)
 ls_dcvs_x1      A    (1.92, 1.26), (1.92, 1.68), (1.92, 2.10)
 ls_dcvs_x1      Y    (6.72, 0.84) to (6.72, 2.94), six points
 ==============  ===  ======================================================
@@ -399,13 +427,13 @@ ls_dcvs_x1      Y    (6.72, 0.84) to (6.72, 2.94), six points
 Known weaknesses
 ----------------
 
-- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell it takes 105 ns at tt 25 C, 244 ns at ss 125 C and 766 ns at ss 1.08 V -40 C even at VDDL = 1.2 V (``make study-cold``), against well under 1 ns for ls_dcvs_x1. That is the price of a pull-up weak enough for the lowest VDDL. On the second sizing's front no point at or below 0.30 V fell faster than 105 ns at tt 25 C. The third sizing's chosen point falls in 27 ns, at a worst corner of 0.36 V.
-- The second sizing was scored with a bench in which only the first rise follows a long hold. From both held starts the redrawn cell converts down to 0.22 V at tt 25 C and 0.14 V at ss 125 C, but at ss 1.08 V -40 C no VDDL converts, because the first fall after A was held high misses its half period even at 1.2 V (``make study-cold``, ``signoff/pending``). The third sizing, scored from held starts, found no point that converts at 0.30 V there, and its chosen point waits for the redraw (see Third sizing from held starts).
-- The second sizing paid for the cold corners in energy. At 0.30 V and tt 25 C a transition takes 111 fJ on the redrawn cell against 64.9 fJ on the earlier one (``doc/results.rst``).
-- Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound.
-- The cell is 119.75 um2, three times the paper's 65 nm cell. The rules that set its width are listed under Layout, and a narrower cell needs a PMOS with a gate contact above the long gates, which the kit's rules do not leave room for.
-- Mn4 and Mn8 are drawn at 0.96 um, not at the search's 1 um, because the NMOS row holds no wider finger. Their effect in the search was 1 ns of fall at 1.2 V.
+- The fall of Y is slow. It waits for the weak Mp1 to raise nC and, through Mp5, nA. On the extracted cell at VDDL = 1.2 V it takes 21.3 ns at tt 25 C, 43.3 ns at ss 125 C and 132 ns at ss 1.08 V -40 C, and the first fall after A was held high 22.8, 44.5 and 182 ns (``make study-cold``), against well under 1 ns for ls_dcvs_x1. The cell drawn at the second sizing's point took 105 ns at tt 25 C.
+- From both held starts the cell converts down to 0.24 V at tt 25 C and 0.17 V at ss 125 C, but at the three cold study corners only above 0.30 V, 0.35 V at the worst (ss 1.08 V -40 C, ``signoff/pending``). The third sizing found no point that converts there at 0.30 V from held states.
+- At 0.30 V and tt 25 C a transition takes 59.6 fJ, against 111 fJ for the cell drawn at the second sizing's point.
+- Static power is dominated by the off leakage of the wide low-Vt pull-downs, tens of nW at ss 125 C, which is far above the specification's 100 pW stretch target and within its 100 nW bound. At ss 1.08 V -40 C, where the cell does not convert at 0.30 V, it draws 170 nW there.
+- The cell is 97.98 um2, 2.4 times the paper's 65 nm cell. The rules that set its width are listed under Layout.
+- Mn4 and Mn8 are drawn at 0.96 um, not at the search's 1 um, because the NMOS row holds no wider finger. Mn1 and Mn2 are drawn as seven fingers where the candidate netlist counted eight, which changes the junctions that the model sees. The extracted figures above carry the drawn fingers.
 - A and EN of ls_mdcvs_en_x1 have exactly two on-grid access points each, the least that the pin access check allows.
-- Long poly lines carry EN (about 7 um in the left gap, and about 3 um from its contact past Mn8 to Mp9), nC and nD (about 4 um each) in ls_mdcvs_en_x1, and A, A_N and nA (about 4 um each) in ls_dcvs_x1. signoff's extraction keeps capacitance only, so their resistance is in no figure.
-- Each contact column of Mn1 and Mn2 holds one contact. Mp3's drain and each of its sources in ls_mdcvs_en_x1 have one contact, at one end of its 2 um fingers.
-- Both searches are local. The first one's better start came from a hand search, and the second one had three starts, a count set by the time of one candidate. Other starts may hold better points, for example a fall near 25 ns at 0.30 V, which none of the three found.
+- Long poly lines carry EN in the left gap and on from Mn8 to Mp9, and nC and nD across the right gap in ls_mdcvs_en_x1, and A, A_N and nA (about 4 um each) in ls_dcvs_x1. signoff's extraction keeps capacitance only, so their resistance is in no figure.
+- Each contact column of Mn1 and Mn2 holds one contact. Mp3's drains and each of its sources in ls_mdcvs_en_x1 have one contact, at one end of its 2.67 um fingers.
+- The searches are local. The first one's better start came from a hand search, and the second and third had three and five starts, counts set by the time of one candidate. The third ended on its round count while it still improved.

@@ -6,14 +6,14 @@ namespace import template::both template::rect device::strip device::gate_contac
 # upper half. Every net that crosses the middle rail does so on poly in the
 # PWell gaps beside the VDDL island, where no tie lies under the rail, or on
 # Mp3's own gates.
-template::begin ls_mdcvs_en_x1 33
-template::frame {2.45 4.39}
+template::begin ls_mdcvs_en_x1 27
+template::frame {2.45 5.05}
 
 # FOOTERS ON EN
 # Mn5, Mn6 and Mn7 share one vertical gate in the left gap, which carries EN
 # from the lower half to the upper half.
-strip n 0.96 0.48 2.00 {c 0.13 c}
-strip n 0.96 5.08 2.00 {c 0.13 c}
+strip n 0.96 0.48 1.00 {c 0.13 c}
+strip n 0.96 6.08 1.00 {c 0.13 c}
 rect 1.30 0.30 1.43 7.26 poly
 both 1.03 0.00 1.19 2.46 metal1
 
@@ -30,202 +30,212 @@ rect 1.97 1.56 2.10 2.72 poly
 gate_contact 2.035 1.41
 
 # PULL-DOWNS
-# Nine fingers, eight of 0.89 um and one of 0.88 um, since the row holds no
-# finger over 0.96 um between the tap and the NWell. A poly bar on the rail
-# side ties the gates. The source contacts sit low and the drain contacts in
-# the middle.
-both 2.30 0.48 12.01 1.37 ndiff
-both 12.01 0.48 13.22 1.36 ndiff
-for {set finger 0} {$finger < 9} {incr finger} {
+# Seven fingers, five of 0.86 um and two of 0.85 um, so that the merged width
+# is 6 um exactly. Eight fingers would push Mn8 and Mn4 past 27 sites. A poly
+# bar on the rail side ties the gates. The source contacts sit low and the
+# drain contacts in the middle, and the strip ends on a drain next to the
+# output stage. The width steps down 0.31 um past the fifth gate, since Act.c
+# asks 0.23 um of the wider diffusion beyond its gate.
+both 2.30 0.48 8.47 1.34 ndiff
+both 8.47 0.48 10.86 1.33 ndiff
+for {set finger 0} {$finger < 7} {incr finger} {
     set x [expr {2.64 + 1.18 * $finger}]
-    set top [expr {$finger == 8 ? 1.36 : 1.37}]
+    set top [expr {$finger < 5 ? 1.34 : 1.33}]
     both $x 0.48 [expr {$x + 0.80}] $top nmos
     both $x 0.28 [expr {$x + 0.80}] 0.48 poly
-    both $x $top [expr {$x + 0.80}] 1.55 poly
+    both $x $top [expr {$x + 0.80}] 1.52 poly
 }
-both 2.64 0.28 12.88 0.41 poly
-foreach x {2.37 4.73 7.09 9.45 11.81} {
+both 2.64 0.28 10.52 0.41 poly
+foreach x {2.37 4.73 7.09 9.45} {
     both $x 0.55 [expr {$x + 0.16}] 0.71 ndiffc
 }
-foreach x {3.55 5.91 8.27 10.63 12.99} {
+foreach x {3.55 5.91 8.27 10.63} {
     both $x 0.99 [expr {$x + 0.16}] 1.15 ndiffc
 }
-both 1.49 0.50 11.97 0.76 metal1
+both 1.49 0.50 9.61 0.76 metal1
 
-# The first finger reaches up to A and down to A_N
-both 2.64 1.55 3.44 1.80 poly
+# The first finger of Mn1 reaches up to A
+rect 2.64 1.52 3.44 1.80 poly
 
 # INPUT INVERTER
-# Mp3 reaches across the middle rail. Its sources are contacted in the lower
-# half, where VDDL runs, and its drain in the upper half next to Mn2 and Mn3.
-rect 2.76 2.85 4.08 4.85 pdiff
-rect 3.10 2.85 3.23 4.85 pmos
-rect 3.61 2.85 3.74 4.85 pmos
-rect 3.10 2.67 3.23 2.85 poly
-rect 3.61 2.67 3.74 2.85 poly
-rect 3.10 4.85 3.23 5.03 poly
-rect 3.61 4.85 3.74 5.50 poly
-device::cut_column 2.83 2.92 3.08 pdiffc
-device::cut_column 3.85 2.92 3.08 pdiffc
-device::cut_column 3.34 4.61 4.77 pdiffc
-template::psd 2.58 2.67 4.26 5.03
+# Mp3 is three fingers that reach across the middle rail, two of 2.665 um and
+# one of 2.67 um, with the step next to the middle gate for the same reason
+# as in the pull-downs. Its sources are contacted in the lower half, where
+# VDDL runs, and its drains in the upper half next to Mn2 and Mn3.
+rect 2.76 2.80 3.91 5.465 pdiff
+rect 3.91 2.80 4.74 5.47 pdiff
+rect 3.10 2.80 3.28 5.465 pmos
+rect 3.66 2.80 3.84 5.465 pmos
+rect 4.22 2.80 4.40 5.47 pmos
+foreach x {3.10 3.66 4.22} {
+    rect $x 2.62 [expr {$x + 0.18}] 2.80 poly
+    rect $x 5.46 [expr {$x + 0.18}] 5.65 poly
+}
+device::cut_column 2.83 2.87 3.03 pdiffc
+device::cut_column 3.95 2.87 3.03 pdiffc
+device::cut_column 3.39 5.23 5.39 pdiffc
+device::cut_column 4.51 5.23 5.39 pdiffc
+template::psd 2.58 2.62 4.92 5.65
 
-# A to the first pull-down finger and the pin
-rect 3.10 1.73 3.74 2.67 poly
+# A to the gates of Mp3, the first finger of Mn1 and the pin
+rect 3.10 2.45 4.40 2.62 poly
+rect 3.10 1.73 3.74 2.62 poly
 gate_contact 3.37 1.80 0
 
 # Mn3 in the right gap
-# A reaches its gate over the island top. A_N comes back over the island to
-# Mp3's drain contact on Metal1, and s3 runs below it to Mn7.
-rect 3.61 5.37 5.17 5.50 poly
-rect 4.70 4.30 5.51 5.30 ndiff
-rect 5.04 4.30 5.17 5.30 nmos
-rect 5.04 4.12 5.17 4.30 poly
-rect 5.04 5.30 5.17 5.50 poly
-device::cut_column 4.77 4.61 5.23 ndiffc
-device::cut_column 5.28 4.37 5.23 ndiffc
-rect 3.34 4.56 4.93 4.82 metal1
-rect 1.54 4.22 5.44 4.38 metal1
+# Mn3 is turned so that its 0.8 um gate fits the gap. A reaches the gate over
+# the island top, A_N leaves at the top of Mn3 and s3 at the bottom.
+rect 3.10 5.65 4.94 5.78 poly
+rect 4.81 4.49 4.94 5.78 poly
+rect 5.36 4.15 5.86 5.63 ndiff
+rect 5.36 4.49 5.86 5.29 nmos
+rect 4.81 4.49 5.36 5.29 poly
+rect 5.86 4.49 6.04 5.29 poly
+rect 5.53 4.22 5.69 4.38 ndiffc
+rect 5.53 5.40 5.69 5.56 ndiffc
+rect 1.54 4.22 5.74 4.38 metal1
 
-# A_N to the first finger of Mn2
-rect 3.34 4.56 3.50 5.96 metal1
-gate_contact 3.42 5.83 0
+# A_N to Mp3's drains and to the third finger of Mn2
+rect 3.39 5.23 5.69 5.39 metal1
+rect 5.32 5.23 5.69 5.61 metal1
+gate_contact 5.40 5.85 0
+rect 5.25 5.85 5.55 6.04 poly
+rect 5.32 5.56 5.48 5.98 metal1
 
 # VDDL TIE AND PIN
 # The island tie sits under Mp3's left source, so the island is no wider
-# than the two fingers of Mp3.
-rect 2.73 1.99 3.03 2.49 nsubdiff
-device::cut_column 2.80 2.16 2.32 nsubdiffcont
-rect 2.80 2.11 2.96 3.13 metal1
-rect 0.33 2.60 0.63 3.13 metal1
-rect 0.33 2.87 4.01 3.13 metal1
+# than the three fingers of Mp3.
+rect 2.73 1.99 3.03 2.40 nsubdiff
+device::cut_column 2.80 2.06 2.33 nsubdiffcont
+rect 2.80 2.06 2.96 3.11 metal1
+rect 0.33 2.60 0.63 3.11 metal1
+rect 0.33 2.85 4.11 3.11 metal1
 rect 0.38 0.84 0.58 2.94 metal2
 via1 0.48 2.75
 
 # CROSSINGS IN THE RIGHT GAP
-# Each long gate leaves its row on poly next to the pull-down side and
-# crosses the middle in the right gap, nD on the right line and nC on the left.
-rect 5.70 1.80 5.83 5.78 poly
-gate_contact 5.765 1.93
-rect 5.70 5.57 7.00 5.78 poly
-rect 6.10 1.80 7.00 1.99 poly
-rect 6.10 1.80 6.23 5.39 poly
-gate_contact 6.165 5.24
-rect 6.085 5.16 6.245 5.86 metal1
+# nC crosses on the left line and nD on the right line. Each line turns
+# into the long gate of its own half.
+rect 6.36 1.78 6.49 5.76 poly
+gate_contact 6.425 1.93
+rect 6.36 5.57 7.73 5.76 poly
+rect 6.76 1.80 7.73 1.99 poly
+rect 6.76 1.80 6.89 5.39 poly
+gate_contact 6.825 5.24 0
 
-# CROSS-COUPLED PULL-UPS
-strip p 6.50 2.135 0.15 {c 6 c 0.13 c}
-strip p 6.50 5.275 0.15 {c 6 c 0.13 c}
-both 6.57 2.08 6.73 3.78 metal1
-
-# Diode PMOS Mp5 and Mp6
-both 13.31 2.285 13.44 2.49 poly
-gate_contact 13.375 2.64
-gate_contact 13.375 4.92
-both 13.245 2.56 13.74 2.72 metal1
-both 13.58 2.08 13.74 2.72 metal1
-
-# LEAKAGE PMOS
-# Mp7 and Mp8 are ten fingers of 0.40 um each above the long gates, the
-# widest that keeps their gates 0.33 um from the VDD tie. Their gates share
-# one poly bar, contacted to VDD past the end.
-both 6.50 2.85 11.90 3.25 pdiff
-for {set finger 0} {$finger < 10} {incr finger} {
-    set x [expr {6.84 + 0.51 * $finger}]
-    both $x 2.85 [expr {$x + 0.13}] 3.25 pmos
-    both $x 2.67 [expr {$x + 0.13}] 2.85 poly
-    both $x 3.25 [expr {$x + 0.13}] 3.56 poly
+# CROSS-COUPLED PULL-UPS AND DIODES
+# Mp1 and Mp5 share the nC drain. Mp1 is 0.15 um wide with its contacts
+# widened towards the rail, so that Mp7 fits above its gate.
+both 7.16 2.06 9.60 2.21 pdiff
+both 7.16 2.06 7.46 2.36 pdiff
+both 9.60 2.06 10.41 3.06 pdiff
+both 7.53 2.06 9.53 2.21 pmos
+both 9.94 2.06 10.07 3.06 pmos
+both 7.53 1.88 9.53 2.06 poly
+both 7.53 2.21 9.53 2.39 poly
+both 9.94 1.88 10.07 2.06 poly
+both 9.94 3.06 10.07 3.24 poly
+foreach x {7.23 9.67 10.18} {
+    device::cut_column $x 2.13 [expr {$x == 7.23 ? 2.29 : 2.99}] pdiffc
+    device::cut_column $x [expr {$x == 7.23 ? 5.27 : 4.57}] 5.43 pdiffc
 }
-both 6.84 3.43 12.27 3.56 poly
-gate_contact 12.12 3.41 0
-gate_contact 12.12 4.15 0
-both 11.88 3.28 12.20 3.78 metal1
-for {set contact 0} {$contact <= 10} {incr contact} {
-    set x [expr {6.57 + 0.51 * $contact}]
-    if {$contact % 2} {
-        both $x 2.92 [expr {$x + 0.16}] 3.08 pdiffc
-        both $x 1.72 [expr {$x + 0.16}] 3.13 metal1
-    } else {
-        both $x 3.02 [expr {$x + 0.16}] 3.18 pdiffc
-        both [expr {$x - 0.05}] 3.02 [expr {$x + 0.21}] 3.78 metal1
-    }
-}
+both 7.23 2.08 7.39 3.78 metal1
 
-# nC and nD
-# nC leaves Mp1's drain to the left above the pull-down, so that the corridor
-# under Mp5 stays free for nA, and reaches Mp4's gate on Metal2.
-rect 5.635 1.72 12.60 1.88 metal1
-rect 12.44 1.72 12.60 2.34 metal1
-rect 12.44 2.065 13.17 2.355 metal1
-rect 6.085 5.68 13.17 5.84 metal1
-rect 13.01 5.22 13.17 5.84 metal1
-via1 12.80 2.21
-via1 14.91 2.21
-rect 12.70 2.11 15.01 2.31 metal2
-rect 12.70 2.06 12.90 2.36 metal2
-rect 14.81 2.06 15.01 2.36 metal2
+# The diode's gate contact sits above it and joins the drain column
+gate_contact 10.005 3.30
+gate_contact 10.005 4.26
+both 9.875 3.22 10.34 3.38 metal1
+both 10.18 2.09 10.34 3.38 metal1
 
-# nA and nB
-rect 3.50 0.99 14.46 1.15 metal1
-rect 13.58 0.99 13.74 2.34 metal1
-rect 14.30 0.99 14.46 1.74 metal1
-rect 3.50 6.41 13.74 6.57 metal1
-rect 13.58 5.22 13.74 6.57 metal1
+# OFF-BIASED TRIMS
+# Mp7 and Mp8 stand above the long gates, their gates contacted to VDD past
+# the source end.
+strip p 8.55 2.75 0.50 {c 0.13 c}
+strip p 8.55 4.31 0.50 {c 0.13 c}
+both 8.89 3.25 9.02 3.56 poly
+both 8.18 3.43 9.02 3.56 poly
+gate_contact 8.33 3.41 0
+gate_contact 8.33 4.15 0
+both 8.25 3.28 8.41 3.78 metal1
+both 8.62 2.87 8.78 3.78 metal1
+both 9.13 2.87 9.83 3.03 metal1
+
+# nC AND nD
+# nC leaves its drain column down to the left line, and nD leaves up to the
+# right line. nC reaches Mp4's gate on a Metal2 jumper.
+rect 9.67 1.72 9.83 2.09 metal1
+rect 6.345 1.72 9.83 1.88 metal1
+rect 9.67 5.47 9.83 5.84 metal1
+rect 6.745 5.68 9.83 5.84 metal1
+rect 6.745 5.11 6.905 5.84 metal1
+rect 9.60 2.21 9.90 2.43 metal1
+via1 9.75 2.32
+rect 9.60 2.22 12.10 2.42 metal2
+
+# nA AND nB
+# EN's wire ends at Mn8's gate contact, so nA comes down from Mp5's drain
+# just right of it. The lane wire of nA runs on over Mn8 to the gate of Mn4.
+rect 3.50 0.99 12.185 1.15 metal1
+rect 10.18 2.20 11.41 2.36 metal1
+rect 11.25 0.99 11.41 2.36 metal1
+rect 3.50 6.41 10.84 6.57 metal1
+rect 10.18 5.47 10.34 6.57 metal1
 
 # OUTPUT STAGE
-# Mn8 and Mn4 stand past the end of the pull-down row, and Mp9 and Mp4 past
-# the end of Mp1's row. EN reaches Mn8 on poly under nA, and Mn8's gate runs
-# on up as Mp9's gate.
-rect 13.43 0.48 15.43 1.44 ndiff
-rect 13.77 0.48 13.90 1.44 nmos
-rect 13.77 0.30 13.90 0.48 poly
-rect 13.77 1.44 13.90 1.77 poly
-rect 14.50 0.48 14.63 1.44 nmos
-rect 14.50 0.30 14.63 0.48 poly
-rect 14.50 1.44 14.63 1.62 poly
-gate_contact 14.565 1.66
-rect 13.50 0.55 13.66 0.71 ndiffc
-rect 13.50 0.00 13.66 0.76 metal1
-device::cut_column 15.20 0.55 1.37 ndiffc
+# Mn8 and Mn4 stand past the end of the pull-down row, Mp9 and Mp4 above
+# them. EN reaches Mn8 on poly from a contact over the end of the pull-down,
+# and Mn8's gate runs on up as Mp9's gate.
+rect 11.07 0.48 12.66 1.44 ndiff
+rect 11.41 0.48 11.54 1.44 nmos
+rect 12.04 0.48 12.17 1.44 nmos
+rect 11.41 0.30 11.54 0.48 poly
+rect 12.04 0.30 12.17 0.48 poly
+rect 12.04 1.44 12.17 1.62 poly
+rect 11.14 0.55 11.30 0.71 ndiffc
+rect 11.14 0.00 11.30 0.76 metal1
+device::cut_column 12.43 0.55 1.37 ndiffc
+gate_contact 12.105 1.66 0
+rect 12.025 0.99 12.185 1.79 metal1
 
-rect 13.06 1.51 14.01 1.77 poly
-rect 13.88 1.51 14.01 2.81 poly
-gate_contact 13.21 1.62
+gate_contact 10.95 1.66 0
+rect 10.80 1.51 11.54 1.77 poly
+rect 11.41 1.44 11.54 2.81 poly
 
-rect 13.44 2.99 15.50 3.29 pdiff
-rect 13.78 2.99 14.28 3.29 pmos
-rect 14.66 2.99 15.16 3.29 pmos
-rect 13.78 2.81 14.28 2.99 poly
-rect 13.78 3.29 14.28 3.47 poly
-rect 14.66 2.81 15.16 2.99 poly
-rect 14.66 3.29 15.16 3.47 poly
-rect 14.76 2.45 15.06 2.81 poly
-gate_contact 14.91 2.32 0
-rect 14.805 1.98 15.015 2.45 metal1
-foreach x {13.51 14.39 15.27} {
+rect 10.70 2.99 12.76 3.29 pdiff
+rect 11.04 2.99 11.54 3.29 pmos
+rect 11.92 2.99 12.42 3.29 pmos
+rect 11.04 2.81 11.54 2.99 poly
+rect 11.04 3.29 11.54 3.47 poly
+rect 11.92 2.81 12.42 2.99 poly
+rect 11.92 3.29 12.42 3.47 poly
+rect 12.10 2.45 12.24 2.81 poly
+gate_contact 12.17 2.32 0
+rect 11.80 2.21 12.10 2.43 metal1
+via1 11.95 2.32
+foreach x {10.77 11.65 12.53} {
     rect $x 3.06 [expr {$x + 0.16}] 3.22 pdiffc
 }
-rect 13.46 3.06 13.72 3.78 metal1
-rect 15.22 3.06 15.48 3.78 metal1
+rect 10.77 3.01 10.93 3.78 metal1
+rect 12.53 3.01 12.69 3.78 metal1
 
 # EN
-rect 1.905 1.33 13.34 1.49 metal1
-rect 13.08 1.33 13.34 1.70 metal1
+rect 1.905 1.33 11.03 1.49 metal1
+rect 10.87 1.33 11.03 1.79 metal1
 rect 2.27 1.33 2.53 2.245 metal1
 
 # A
 rect 3.23 1.67 3.49 2.665 metal1
 
 # Y
-rect 14.39 2.63 14.55 3.27 metal1
-rect 14.39 2.63 15.36 2.79 metal1
-rect 15.20 0.50 15.36 2.79 metal1
-rect 15.20 0.735 15.465 2.205 metal1
+rect 11.65 2.63 11.81 3.27 metal1
+rect 11.65 2.63 12.59 2.79 metal1
+rect 12.43 0.50 12.59 2.79 metal1
+rect 12.40 0.50 12.59 2.00 metal1
 
 # PINS
 template::pin A 3.23 1.67 3.49 2.665 metal1 signal input
 template::pin EN 2.27 1.33 2.53 2.245 metal1 signal input
-template::pin Y 15.20 0.735 15.465 2.205 metal1 signal output
+template::pin Y 12.40 0.50 12.59 2.00 metal1 signal output
 template::pin VDDL 0.38 0.84 0.58 2.94 metal2 power
 
 template::order {A EN Y VDD VDDL VSS}

@@ -102,51 +102,51 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     }
   }
   cell (ls_mdcvs_en_x1) {
-    area : 119.75;
-    cell_leakage_power : 14308.2;
+    area : 97.9776;
+    cell_leakage_power : 12056.5;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.22, 1.2);
+    input_voltage_range (0.24, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 25497.6;
+      value : 20164.5;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2019.95;
+      value : 3274.87;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 969.905;
+      value : 484.823;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 206.809;
+      value : 215.875;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 25479.5;
+      value : 20108.5;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 2228.83;
+      value : 3423.88;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 743.395;
+      value : 399.137;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 86.8344;
+      value : 154.263;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -165,9 +165,9 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0711483;
-      rise_capacitance : 0.0711497;
-      fall_capacitance : 0.071147;
+      capacitance : 0.0669301;
+      rise_capacitance : 0.0669311;
+      fall_capacitance : 0.0669292;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -176,9 +176,9 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0150727;
-      rise_capacitance : 0.0153907;
-      fall_capacitance : 0.0147547;
+      capacitance : 0.0113088;
+      rise_capacitance : 0.0114719;
+      fall_capacitance : 0.0111458;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -199,34 +199,34 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("5.79623, 7.9761, 11.3626, 17.7566, 29.8537, 52.1411", \
-    "5.66354, 7.79679, 11.1452, 17.5394, 29.6894, 52.0239", \
-    "3.59684, 5.78469, 9.17347, 15.5798, 27.7424, 50.1079", \
-    "-3.14214, -0.943547, 2.45896, 8.66094, 21.0377, 43.427");
+          values ("3.15137, 4.6632, 6.99157, 11.0697, 17.6631, 27.9318", \
+    "3.18086, 4.65839, 6.94833, 11.013, 17.6448, 27.9693", \
+    "1.2885, 2.83485, 5.2348, 9.34018, 16.0551, 26.5477", \
+    "-5.19458, -3.6647, -1.3185, 2.81418, 9.49214, 21.4977");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("3.84644, 6.16655, 9.93956, 17.2404, 30.7861, 53.8606", \
-    "3.86677, 6.18719, 9.95592, 17.2506, 30.7902, 53.8531", \
-    "3.89157, 6.28224, 10.0865, 17.3022, 30.8003, 53.8442", \
-    "4.04669, 6.37903, 9.90749, 17.2869, 30.9521, 53.9933");
+          values ("2.40351, 4.02328, 6.38843, 10.1682, 15.8329, 24.1106", \
+    "2.39817, 4.03165, 6.41576, 10.2199, 15.8936, 24.1495", \
+    "2.58471, 4.25896, 6.64197, 10.419, 16.1148, 24.4189", \
+    "2.58801, 4.2254, 6.6215, 10.3916, 17.1462, 26.6712");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("250.914, 255.706, 261.218, 268.37, 277.002, 287.148", \
-    "239.349, 244.094, 249.575, 256.688, 265.295, 275.431", \
-    "238.887, 243.631, 249.102, 256.218, 264.823, 274.96", \
-    "237.843, 242.588, 248.069, 255.183, 263.79, 273.924");
+          values ("45.1337, 46.1945, 47.3381, 48.7934, 50.6181, 52.9354", \
+    "42.9681, 44.0029, 45.1216, 46.5548, 48.3637, 50.6704", \
+    "42.3088, 43.3444, 44.4631, 45.8961, 47.7055, 50.012", \
+    "40.9458, 41.9815, 43.1007, 44.534, 46.3431, 48.6508");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("21.4022, 23.5173, 25.5905, 27.786, 30.0163, 32.7591", \
-    "21.3999, 23.5114, 25.6137, 27.783, 30.0174, 32.767", \
-    "21.4019, 23.5092, 25.5844, 27.7859, 30.0182, 32.7591", \
-    "21.3965, 23.5117, 25.6264, 27.7889, 30.0141, 32.7457");
+          values ("4.24826, 4.54881, 4.85601, 5.28674, 5.94107, 6.97051", \
+    "4.24984, 4.54794, 4.85556, 5.28456, 5.94171, 6.97128", \
+    "4.2508, 4.54885, 4.85594, 5.28682, 5.94543, 6.97053", \
+    "4.25122, 4.54432, 4.85545, 5.28605, 5.93967, 6.96495");
         }
       }
       timing () {
@@ -236,34 +236,34 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.354188, 0.515426, 0.77846, 1.29768, 2.32873, 4.38479", \
-    "0.740076, 0.908405, 1.168, 1.68534, 2.71737, 4.77612", \
-    "1.9672, 2.39214, 2.95215, 3.79918, 5.0095, 7.04603", \
-    "4.37194, 5.05712, 5.98766, 7.47345, 9.74249, 13.0257");
+          values ("0.362342, 0.524351, 0.788523, 1.30896, 2.34089, 4.39698", \
+    "0.752693, 0.918845, 1.1779, 1.69427, 2.72526, 4.78382", \
+    "2.02559, 2.43713, 2.986, 3.82358, 5.02648, 7.06129", \
+    "4.58826, 5.23522, 6.12635, 7.5708, 9.80695, 13.0698");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.319973, 0.529434, 0.878576, 1.57702, 2.97391, 5.76896", \
-    "0.408082, 0.571873, 0.88618, 1.57858, 2.97496, 5.76844", \
-    "1.00575, 1.33877, 1.75334, 2.34724, 3.36642, 5.82144", \
-    "1.76878, 2.34098, 3.10396, 4.27947, 5.96551, 8.24972");
+          values ("0.308268, 0.518171, 0.867825, 1.56736, 2.9664, 5.76338", \
+    "0.390845, 0.55752, 0.874568, 1.56861, 2.96685, 5.76507", \
+    "0.978787, 1.31572, 1.73501, 2.334, 3.35846, 5.81808", \
+    "1.78869, 2.3493, 3.09766, 4.26002, 5.94367, 8.23274");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0781897, 0.0941127, 0.119417, 0.169715, 0.270134, 0.471119", \
-    "0.192298, 0.257612, 0.335834, 0.446905, 0.604833, 0.836768", \
-    "-0.065997, 0.162547, 0.437608, 0.818948, 1.32172, 1.97034", \
-    "-1.55401, -1.10465, -0.539717, 0.281483, 1.40865, 2.88476");
+          values ("0.0729847, 0.0873277, 0.108702, 0.151126, 0.235799, 0.405395", \
+    "0.173342, 0.239869, 0.318031, 0.426259, 0.57472, 0.784925", \
+    "-0.148546, 0.082835, 0.35979, 0.741827, 1.24242, 1.88086", \
+    "-1.77419, -1.32539, -0.762967, 0.0534133, 1.1739, 2.64059");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.033048, 0.051405, 0.083962, 0.151991, 0.288591, 0.562582", \
-    "0.148759, 0.180635, 0.221812, 0.288105, 0.398126, 0.613576", \
-    "0.646705, 0.739033, 0.848435, 0.998786, 1.20527, 1.50767", \
-    "1.57382, 1.81245, 2.09324, 2.4655, 2.93192, 3.51611");
+          values ("0.029131, 0.043995, 0.07097, 0.128382, 0.244827, 0.478847", \
+    "0.151045, 0.180737, 0.217945, 0.275584, 0.368765, 0.54276", \
+    "0.669009, 0.757619, 0.863076, 1.00752, 1.20194, 1.47435", \
+    "1.64283, 1.86987, 2.1417, 2.50564, 2.9616, 3.52662");
         }
       }
       internal_power () {
@@ -272,18 +272,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0327125, 0.0327973, 0.03287, 0.0329042, 0.0328672, 0.0327966", \
-    "0.0326172, 0.0326555, 0.0326879, 0.0327171, 0.0327249, 0.0327119", \
-    "0.0325808, 0.0326077, 0.0326312, 0.0326541, 0.0326687, 0.0326814", \
-    "0.0327591, 0.0327878, 0.0328029, 0.0328188, 0.0328343, 0.032848");
+          values ("0.0277697, 0.0278587, 0.0279615, 0.0280583, 0.0280678, 0.0279939", \
+    "0.0280876, 0.0281297, 0.0281707, 0.0282194, 0.028244, 0.0282326", \
+    "0.0288347, 0.0288568, 0.0288836, 0.0289139, 0.0289284, 0.0289295", \
+    "0.0326171, 0.0326255, 0.0326265, 0.0326854, 0.0327116, 0.0326948");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.040969, 0.0407129, 0.0404328, 0.0400639, 0.039626, 0.0391565", \
-    "0.0378553, 0.0375925, 0.0372985, 0.0369213, 0.0364754, 0.0359992", \
-    "0.0378091, 0.0375474, 0.0372555, 0.0368772, 0.0364334, 0.0359568", \
-    "0.0378735, 0.0376121, 0.0373184, 0.0369397, 0.0364935, 0.0360183");
+          values ("0.0353784, 0.0353276, 0.0352869, 0.0352513, 0.0352322, 0.0352489", \
+    "0.032035, 0.031945, 0.0318635, 0.0317911, 0.0317461, 0.031747", \
+    "0.0321305, 0.03204, 0.0319586, 0.0318859, 0.0318406, 0.0318417", \
+    "0.0329344, 0.0328437, 0.0327627, 0.0326895, 0.0326442, 0.0326414");
         }
       }
       internal_power () {
@@ -292,18 +292,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-0.00283588, -0.00283588, -0.00283593, -0.00283593, -0.00283591, -0.00283585", \
-    "-0.000201793, -0.000201899, -0.000202006, -0.000202072, -0.000202021, -0.000202105", \
-    "0.0309424, 0.0309417, 0.0309419, 0.0309421, 0.0309426, 0.0309427", \
-    "0.139662, 0.139681, 0.139674, 0.139681, 0.139681, 0.139681");
+          values ("-0.0101104, -0.0101104, -0.0101104, -0.0101104, -0.0101103, -0.0101103", \
+    "-0.00843703, -0.00843712, -0.00843716, -0.0084372, -0.00843723, -0.00843725", \
+    "0.0171744, 0.0171752, 0.0171757, 0.0171758, 0.0171757, 0.0171749", \
+    "0.0982659, 0.0982646, 0.098285, 0.0982898, 0.0982891, 0.0982895");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.102021, 0.102021, 0.102021, 0.102021, 0.102021, 0.102021", \
-    "0.106007, 0.106007, 0.106007, 0.106007, 0.106007, 0.106007", \
-    "0.142777, 0.142777, 0.142777, 0.142777, 0.142777, 0.142777", \
-    "0.258205, 0.258196, 0.2582, 0.2582, 0.2582, 0.2582");
+          values ("0.0931617, 0.0931618, 0.0931619, 0.0931619, 0.093162, 0.093162", \
+    "0.0952258, 0.0952257, 0.0952257, 0.0952258, 0.0952257, 0.0952257", \
+    "0.12212, 0.12212, 0.12212, 0.12212, 0.12212, 0.12212", \
+    "0.206154, 0.206154, 0.206154, 0.206154, 0.206154, 0.206154");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0133711, 0.0134193, 0.0134609, 0.0134929, 0.0135023, 0.0134734", \
-    "0.0130187, 0.013007, 0.0130021, 0.0130099, 0.0130268, 0.0130279", \
-    "0.0147379, 0.0145887, 0.0144079, 0.014163, 0.0138598, 0.0135387", \
-    "0.0207912, 0.0204865, 0.0200926, 0.0195069, 0.018692, 0.0176349");
+          values ("0.00990036, 0.00996238, 0.0100234, 0.0100774, 0.0101078, 0.0100936", \
+    "0.00971579, 0.00970447, 0.00969914, 0.00970354, 0.00972207, 0.009736", \
+    "0.0116003, 0.0114398, 0.0112524, 0.0110073, 0.0107034, 0.0103781", \
+    "0.0180992, 0.0177104, 0.0172271, 0.016552, 0.0156872, 0.0146388");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00247453, 0.00251885, 0.00254569, 0.00256423, 0.00257587, 0.00258257", \
-    "0.00230245, 0.00235204, 0.0024082, 0.00246828, 0.00251459, 0.00254309", \
-    "0.00389337, 0.00373673, 0.00356725, 0.00337286, 0.00318379, 0.00301486", \
-    "0.0101941, 0.00980009, 0.00928172, 0.00853599, 0.00759187, 0.00654795");
+          values ("0.000132979, 0.00018378, 0.000210655, 0.000230632, 0.000242594, 0.000247551", \
+    "-2.2156e-05, 2.74231e-05, 8.34577e-05, 0.000141275, 0.000188897, 0.000213725", \
+    "0.00171125, 0.00154236, 0.00135978, 0.00114928, 0.000941497, 0.000755781", \
+    "0.00836673, 0.0079581, 0.00742106, 0.00664504, 0.00565897, 0.00456438");
         }
       }
       internal_power () {
@@ -332,18 +332,18 @@ library (peerrail_slow_1p08V_125C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00162489, 0.0016248, 0.00162493, 0.00162525, 0.00162517, 0.001625", \
-    "0.00127836, 0.0012784, 0.00127822, 0.00127823, 0.00127833, 0.00127822", \
-    "0.00110049, 0.00110068, 0.00110061, 0.00110059, 0.00110079, 0.00110021", \
-    "0.00104958, 0.00104929, 0.00104896, 0.00104871, 0.00104821, 0.00104788");
+          values ("0.0018293, 0.0018294, 0.00182946, 0.00182939, 0.00182945, 0.00182949", \
+    "0.00157052, 0.00157066, 0.00157069, 0.00157058, 0.00157057, 0.00157053", \
+    "0.00144459, 0.00144459, 0.00144457, 0.00144442, 0.00144399, 0.00144389", \
+    "0.00143347, 0.00143325, 0.00143293, 0.00143245, 0.00143179, 0.00143133");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0691657, 0.0691669, 0.0691761, 0.0691867, 0.0691794, 0.0691716", \
-    "0.0691861, 0.0691787, 0.0691797, 0.0691939, 0.0691978, 0.0691915", \
-    "0.069178, 0.0691759, 0.0691701, 0.0691824, 0.0691849, 0.0691809", \
-    "0.0691532, 0.0691523, 0.069148, 0.0691593, 0.0691589, 0.0691569");
+          values ("0.0497759, 0.0497752, 0.0497761, 0.0497855, 0.0497869, 0.0497795", \
+    "0.0497861, 0.049785, 0.0497792, 0.0497824, 0.0497944, 0.0497887", \
+    "0.0497739, 0.0497732, 0.049772, 0.0497657, 0.0497792, 0.049776", \
+    "0.0497419, 0.0497415, 0.0497401, 0.0497343, 0.049746, 0.049744");
         }
       }
     }

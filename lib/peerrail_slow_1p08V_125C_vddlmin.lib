@@ -26,7 +26,7 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
   }
   default_operating_conditions : slow_1p08V_125C_vddlmin;
   voltage_map (VDD, 1.08);
-  voltage_map (VDDL, 0.22);
+  voltage_map (VDDL, 0.24);
   voltage_map (VSS, 0);
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
@@ -102,51 +102,51 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
     }
   }
   cell (ls_mdcvs_en_x1) {
-    area : 119.75;
-    cell_leakage_power : 13582.6;
+    area : 97.9776;
+    cell_leakage_power : 10442.9;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.22, 1.2);
+    input_voltage_range (0.24, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 27465.3;
+      value : 20347.6;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 143.289;
+      value : 365.575;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 632.876;
+      value : 366.659;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 14.0383;
+      value : 17.3126;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 25479.5;
+      value : 20108.5;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 15.7577;
+      value : 208.414;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 573.235;
+      value : 344.623;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 6.66114;
+      value : 12.8109;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -165,9 +165,9 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0422732;
-      rise_capacitance : 0.0423139;
-      fall_capacitance : 0.0422324;
+      capacitance : 0.0416896;
+      rise_capacitance : 0.0416996;
+      fall_capacitance : 0.0416797;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -176,9 +176,9 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0148845;
-      rise_capacitance : 0.0149679;
-      fall_capacitance : 0.0148011;
+      capacitance : 0.0111496;
+      rise_capacitance : 0.0112004;
+      fall_capacitance : 0.0110989;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -199,34 +199,34 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("10.8632, 13.1737, 16.7227, 23.4308, 36.1081, 59.2511", \
-    "11.2895, 13.6, 17.149, 23.8572, 36.5334, 59.681", \
-    "13.6771, 15.9838, 19.5272, 26.226, 38.8888, 62.0249", \
-    "20.3444, 22.6634, 26.2104, 32.905, 45.5571, 68.6737");
+          values ("8.82204, 10.69, 13.4251, 18.004, 24.9975, 36.063", \
+    "9.24779, 11.1159, 13.8489, 18.429, 25.4232, 36.4877", \
+    "11.7572, 13.6246, 16.3561, 20.9325, 27.9202, 38.9617", \
+    "20.0646, 21.9217, 24.6452, 29.2167, 36.2029, 47.13");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("4.355, 6.72416, 10.5967, 18.1288, 32.0774, 55.5565", \
-    "4.35495, 6.72418, 10.5971, 18.1293, 32.0778, 55.5541", \
-    "4.3567, 6.72646, 10.5982, 18.1308, 32.0847, 55.5714", \
-    "4.45007, 6.7805, 10.6238, 18.1323, 32.0716, 55.5497");
+          values ("3.47015, 5.22633, 7.73492, 11.4588, 17.045, 25.6646", \
+    "3.47014, 5.22622, 7.73497, 11.459, 17.0445, 25.658", \
+    "3.47014, 5.22683, 7.73614, 11.4629, 17.0428, 25.634", \
+    "3.52981, 5.25387, 7.7525, 11.4809, 17.0012, 25.4035");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("359.564, 364.316, 369.803, 376.928, 385.548, 395.693", \
-    "359.438, 364.191, 369.677, 376.796, 385.417, 395.569", \
-    "361.119, 365.872, 371.357, 378.481, 387.095, 397.238", \
-    "367.462, 372.21, 377.691, 384.817, 393.437, 403.595");
+          values ("81.6383, 82.6774, 83.8008, 85.2379, 87.0514, 89.3638", \
+    "81.959, 82.9977, 84.1213, 85.5588, 87.3713, 89.6839", \
+    "84.1799, 85.2195, 86.3425, 87.7795, 89.5933, 91.9054", \
+    "91.0848, 92.1235, 93.247, 94.6846, 96.4978, 98.8104");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("21.4449, 23.5565, 25.6737, 27.8375, 30.0676, 32.8003", \
-    "21.4369, 23.5636, 25.6556, 27.8402, 30.0652, 32.8191", \
-    "21.438, 23.5579, 25.6284, 27.8341, 30.0664, 32.8294", \
-    "21.4368, 23.56, 25.6305, 27.8376, 30.0667, 32.8107");
+          values ("4.26719, 4.56561, 4.87523, 5.30665, 5.95635, 6.97785", \
+    "4.26797, 4.56786, 4.87072, 5.30652, 5.95508, 6.97868", \
+    "4.26798, 4.5673, 4.87113, 5.30627, 5.96243, 6.97719", \
+    "4.2672, 4.5676, 4.8718, 5.3066, 5.9614, 6.9751");
         }
       }
       timing () {
@@ -236,34 +236,34 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.354197, 0.515423, 0.778445, 1.29768, 2.32886, 4.38484", \
-    "0.740091, 0.908452, 1.16798, 1.68534, 2.71732, 4.77595", \
-    "1.96717, 2.39216, 2.95216, 3.79919, 5.00951, 7.04639", \
-    "4.37157, 5.05667, 5.98767, 7.47344, 9.74249, 13.0257");
+          values ("0.362349, 0.524359, 0.788531, 1.30894, 2.34082, 4.39697", \
+    "0.752701, 0.918859, 1.1779, 1.69425, 2.72522, 4.78378", \
+    "2.02559, 2.43714, 2.98601, 3.82359, 5.02648, 7.06121", \
+    "4.58825, 5.23522, 6.12635, 7.5708, 9.80696, 13.0698");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.319936, 0.529362, 0.878704, 1.57736, 2.9742, 5.76914", \
-    "0.408029, 0.571797, 0.886422, 1.57838, 2.97531, 5.76879", \
-    "1.00593, 1.3388, 1.75335, 2.34726, 3.36618, 5.82098", \
-    "1.76851, 2.34033, 3.10396, 4.27944, 5.9655, 8.24972");
+          values ("0.308236, 0.518171, 0.86794, 1.56753, 2.96584, 5.76363", \
+    "0.390854, 0.557654, 0.874433, 1.56835, 2.96769, 5.7647", \
+    "0.978788, 1.31571, 1.73503, 2.33399, 3.35788, 5.81829", \
+    "1.78877, 2.3493, 3.09766, 4.26003, 5.94367, 8.23274");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0781937, 0.0941237, 0.119438, 0.169741, 0.270144, 0.470999", \
-    "0.192292, 0.257619, 0.335847, 0.446948, 0.604907, 0.836746", \
-    "-0.065954, 0.162621, 0.43769, 0.819065, 1.3218, 1.96995", \
-    "-1.55364, -1.10426, -0.539227, 0.281853, 1.40861, 2.88331");
+          values ("0.0738567, 0.0886877, 0.111157, 0.155762, 0.244734, 0.422638", \
+    "0.176321, 0.243163, 0.321755, 0.430958, 0.581948, 0.797975", \
+    "-0.133707, 0.099242, 0.377417, 0.760674, 1.26269, 1.90366", \
+    "-1.72901, -1.27608, -0.709977, 0.110303, 1.2345, 2.70407");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.033055, 0.051416, 0.083981, 0.151996, 0.288484, 0.561727", \
-    "0.148785, 0.180666, 0.221837, 0.288143, 0.398083, 0.612955", \
-    "0.646769, 0.739172, 0.848447, 0.998964, 1.20525, 1.50684", \
-    "1.57375, 1.81295, 2.09362, 2.4658, 2.93211, 3.51489");
+          values ("0.029767, 0.045642, 0.074222, 0.134718, 0.25687, 0.501358", \
+    "0.149288, 0.179917, 0.218338, 0.278331, 0.376309, 0.561421", \
+    "0.658888, 0.750285, 0.857638, 1.00428, 1.2019, 1.48086", \
+    "1.61306, 1.84658, 2.12341, 2.49163, 2.95228, 3.52109");
         }
       }
       internal_power () {
@@ -272,18 +272,18 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.114178, 0.1142, 0.114223, 0.114243, 0.114238, 0.114236", \
-    "0.114163, 0.114192, 0.114208, 0.114227, 0.114226, 0.114213", \
-    "0.114148, 0.114164, 0.114184, 0.114195, 0.114191, 0.114142", \
-    "0.114704, 0.114733, 0.114747, 0.114753, 0.114742, 0.114706");
+          values ("0.0355541, 0.0355048, 0.035455, 0.035455, 0.0354464, 0.0354362", \
+    "0.0355398, 0.0354898, 0.0354402, 0.0354399, 0.0354328, 0.0354197", \
+    "0.0358147, 0.0357636, 0.0357109, 0.0357041, 0.0356834, 0.0356453", \
+    "0.0399107, 0.0398434, 0.0397777, 0.0397509, 0.0397047, 0.0396509");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0479149, 0.0476529, 0.0473585, 0.0469808, 0.0465344, 0.0460586", \
-    "0.0477416, 0.0474788, 0.0471834, 0.0468082, 0.0463604, 0.0458822", \
-    "0.0475287, 0.0472663, 0.046972, 0.0465904, 0.0461424, 0.0456707", \
-    "0.0474525, 0.0471939, 0.0468939, 0.0465154, 0.0460681, 0.0455902");
+          values ("0.0469472, 0.0468548, 0.046773, 0.0466977, 0.0466522, 0.0466503", \
+    "0.0468284, 0.0467358, 0.0466544, 0.0465793, 0.0465328, 0.0465308", \
+    "0.0466351, 0.0465443, 0.0464617, 0.0463859, 0.0463392, 0.0463378", \
+    "0.0465418, 0.0464495, 0.0463681, 0.0462938, 0.0462463, 0.0462441");
         }
       }
       internal_power () {
@@ -292,18 +292,18 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-9.22549e-05, -9.2247e-05, -9.22523e-05, -9.22531e-05, -9.22888e-05, -9.22523e-05", \
-    "-9.26499e-05, -9.26499e-05, -9.26507e-05, -9.26434e-05, -9.26879e-05, -9.26845e-05", \
-    "-9.46548e-05, -9.46547e-05, -9.46563e-05, -9.46553e-05, -9.46566e-05, -9.46918e-05", \
-    "-9.99204e-05, -9.98791e-05, -9.98872e-05, -9.98889e-05, -9.98854e-05, -9.98858e-05");
+          values ("-0.000151848, -0.000151849, -0.000151847, -0.000151847, -0.000151835, -0.000151818", \
+    "-0.000154295, -0.000154308, -0.000154303, -0.00015431, -0.000154297, -0.000154289", \
+    "-0.000164891, -0.000164896, -0.000164899, -0.000164893, -0.000164885, -0.000164877", \
+    "-0.000184197, -0.000184205, -0.000184198, -0.000184192, -0.000184188, -0.000184168");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00204404, 0.0020441, 0.00204414, 0.00204414, 0.00204414, 0.0020441", \
-    "0.00204397, 0.00204403, 0.00204414, 0.00204408, 0.00204407, 0.00204405", \
-    "0.00204346, 0.0020436, 0.00204359, 0.00204371, 0.00204364, 0.00204357", \
-    "0.00204212, 0.00204218, 0.00204223, 0.00204229, 0.00204226, 0.00204226");
+          values ("0.00235588, 0.00235587, 0.00235587, 0.00235586, 0.00235586, 0.00235585", \
+    "0.00235301, 0.002353, 0.002353, 0.00235299, 0.00235299, 0.00235298", \
+    "0.00234033, 0.00234032, 0.00234033, 0.00234032, 0.00234032, 0.0023403", \
+    "0.00232215, 0.00232214, 0.00232213, 0.00232212, 0.00232212, 0.00232211");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0150157, 0.0150647, 0.0151066, 0.0151393, 0.0151482, 0.0151166", \
-    "0.0146327, 0.0146217, 0.0146172, 0.0146247, 0.0146414, 0.014643", \
-    "0.0163453, 0.0161958, 0.0160159, 0.0157708, 0.015466, 0.0151447", \
-    "0.0224018, 0.0220967, 0.021703, 0.0211167, 0.0203017, 0.0192471");
+          values ("0.0103412, 0.0104041, 0.0104649, 0.0105205, 0.0105493, 0.0105345", \
+    "0.0101462, 0.0101344, 0.0101282, 0.0101335, 0.0101512, 0.0101657", \
+    "0.0120285, 0.0118663, 0.0116803, 0.011435, 0.0111319, 0.0108061", \
+    "0.0185269, 0.0181371, 0.0176534, 0.0169786, 0.0161154, 0.0150668");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00263154, 0.00267619, 0.0027033, 0.00272126, 0.00273186, 0.00273774", \
-    "0.00245934, 0.00250877, 0.00256578, 0.00262531, 0.00267064, 0.00269793", \
-    "0.00405035, 0.00389339, 0.00372384, 0.00352862, 0.00333847, 0.00316948", \
-    "0.0103554, 0.00995962, 0.00944039, 0.00869252, 0.00774687, 0.00670239");
+          values ("0.00102134, 0.00107021, 0.00109928, 0.00111815, 0.00112908, 0.00113519", \
+    "0.000861447, 0.00091091, 0.00096815, 0.00102791, 0.00107332, 0.00110045", \
+    "0.00256995, 0.00240182, 0.00222122, 0.00201335, 0.00180991, 0.00162804", \
+    "0.00915029, 0.00874388, 0.00821056, 0.00743738, 0.00646022, 0.00537453");
         }
       }
       internal_power () {
@@ -332,18 +332,18 @@ library (peerrail_slow_1p08V_125C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-0.000207833, -0.000207858, -0.000207831, -0.000207824, -0.000207825, -0.000207574", \
-    "-0.000233684, -0.000233716, -0.000233724, -0.000233711, -0.000233663, -0.000233352", \
-    "-0.000245467, -0.000245528, -0.000245547, -0.000245561, -0.000245533, -0.000245277", \
-    "-0.000251069, -0.000251115, -0.000251205, -0.000251323, -0.000251402, -0.000251239");
+          values ("3.75302e-05, 3.77786e-05, 3.77985e-05, 3.77815e-05, 3.78592e-05, 3.79931e-05", \
+    "2.74695e-06, 2.79653e-06, 2.62588e-06, 2.66263e-06, 2.72726e-06, 2.78282e-06", \
+    "-1.13983e-05, -1.15719e-05, -1.14309e-05, -1.1527e-05, -1.14582e-05, -1.15589e-05", \
+    "-1.56788e-05, -1.56895e-05, -1.58761e-05, -1.60389e-05, -1.60576e-05, -1.6e-05");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00130288, 0.00130288, 0.00130288, 0.00130288, 0.00130288, 0.00130289", \
-    "0.00130288, 0.00130288, 0.00130287, 0.00130286, 0.00130287, 0.00130288", \
-    "0.00130284, 0.00130284, 0.00130284, 0.00130284, 0.00130283, 0.00130283", \
-    "0.00130275, 0.00130276, 0.00130276, 0.00130276, 0.00130275, 0.00130274");
+          values ("0.00119976, 0.00119976, 0.00119975, 0.00119975, 0.00119975, 0.00119975", \
+    "0.00119961, 0.00119961, 0.0011996, 0.0011996, 0.0011996, 0.0011996", \
+    "0.00119895, 0.00119895, 0.00119894, 0.00119894, 0.00119894, 0.00119894", \
+    "0.0011973, 0.0011973, 0.00119731, 0.00119731, 0.00119727, 0.00119727");
         }
       }
     }

@@ -102,51 +102,51 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     }
   }
   cell (ls_mdcvs_en_x1) {
-    area : 119.75;
-    cell_leakage_power : 2309.53;
+    area : 97.9776;
+    cell_leakage_power : 1794.81;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.22, 1.2);
+    input_voltage_range (0.24, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 2303.11;
+      value : 1697.53;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 173.561;
+      value : 116.51;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 153.176;
+      value : 70.6771;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 24.975;
+      value : 26.1243;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 2282.41;
+      value : 1679.79;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4109.05;
+      value : 3337.5;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 117.113;
+      value : 62.303;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 74.7305;
+      value : 188.79;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -165,9 +165,9 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0743775;
-      rise_capacitance : 0.0743754;
-      fall_capacitance : 0.0743796;
+      capacitance : 0.0696801;
+      rise_capacitance : 0.0696787;
+      fall_capacitance : 0.0696815;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -176,9 +176,9 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0152339;
-      rise_capacitance : 0.0156713;
-      fall_capacitance : 0.0147965;
+      capacitance : 0.0114327;
+      rise_capacitance : 0.0116493;
+      fall_capacitance : 0.0112161;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -199,34 +199,34 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("2.71964, 3.74324, 5.34774, 8.40192, 14.2139, 25.0203", \
-    "2.61553, 3.6119, 5.18996, 8.2331, 14.0676, 24.9184", \
-    "0.847889, 1.84779, 3.39768, 6.50702, 12.3458, 23.21", \
-    "-5.09646, -4.07331, -2.46822, 0.605723, 6.37026, 17.3847");
+          values ("1.73729, 2.56911, 3.85702, 6.12285, 9.89125, 15.9131", \
+    "1.72771, 2.53792, 3.80359, 6.05807, 9.84581, 15.9073", \
+    "-0.002849, 0.836655, 2.13073, 4.44497, 8.35118, 14.5686", \
+    "-5.63554, -4.78939, -3.4955, -1.2201, 2.5163, 9.71381");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("1.72839, 2.82399, 4.62506, 8.13986, 14.736, 26.2125", \
-    "1.74232, 2.83697, 4.63561, 8.14911, 14.7476, 26.2246", \
-    "1.79196, 2.84343, 4.6906, 8.23583, 14.8039, 26.2468", \
-    "1.82875, 2.93314, 4.74124, 8.18522, 14.8278, 26.3704");
+          values ("1.29121, 2.1916, 3.50693, 5.66023, 9.06696, 14.3489", \
+    "1.29166, 2.18971, 3.52178, 5.69054, 9.10998, 14.381", \
+    "1.37555, 2.28663, 3.62815, 5.88084, 9.39829, 14.631", \
+    "1.41698, 2.31694, 3.63468, 5.73057, 9.53831, 16.827");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("109.804, 111.634, 113.665, 116.257, 119.435, 123.309", \
-    "107.857, 109.679, 111.701, 114.286, 117.462, 121.333", \
-    "107.199, 109.02, 111.045, 113.632, 116.804, 120.676", \
-    "105.587, 107.409, 109.434, 112.021, 115.194, 119.064");
+          values ("23.1413, 23.6518, 24.2154, 24.9562, 25.9109, 27.1477", \
+    "22.8352, 23.3439, 23.9042, 24.6416, 25.5938, 26.8291", \
+    "21.7209, 22.2299, 22.7901, 23.5274, 24.4799, 25.7152", \
+    "24.0989, 24.6078, 25.168, 25.9051, 26.8579, 28.0934");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("7.8921, 8.5719, 9.1997, 9.9099, 10.8048, 12.0494", \
-    "7.8919, 8.5716, 9.2038, 9.9149, 10.8032, 12.0504", \
-    "7.8919, 8.5687, 9.2014, 9.917, 10.7955, 12.0504", \
-    "7.8921, 8.5695, 9.2025, 9.9119, 10.7995, 12.0503");
+          values ("2.03776, 2.1901, 2.36626, 2.62593, 3.01185, 3.59892", \
+    "2.03787, 2.19022, 2.36633, 2.62593, 3.01194, 3.5991", \
+    "2.03686, 2.18954, 2.36594, 2.62517, 3.011, 3.59775", \
+    "2.03744, 2.19029, 2.36631, 2.62518, 3.01135, 3.59714");
         }
       }
       timing () {
@@ -236,34 +236,34 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.243913, 0.343728, 0.507236, 0.829893, 1.46916, 2.74172", \
-    "0.594145, 0.726659, 0.897944, 1.21525, 1.85006, 3.12089", \
-    "1.69253, 1.97926, 2.37669, 3.01396, 3.97436, 5.36038", \
-    "4.14688, 4.59055, 5.20088, 6.20147, 7.81078, 10.3021");
+          values ("0.243968, 0.343777, 0.507304, 0.830024, 1.46948, 2.74219", \
+    "0.595263, 0.727704, 0.898844, 1.21567, 1.85005, 3.1206", \
+    "1.70744, 1.98954, 2.38322, 3.01822, 3.97764, 5.3631", \
+    "4.21832, 4.64801, 5.24395, 6.22881, 7.82547, 10.311");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.199651, 0.331157, 0.550492, 0.989384, 1.86733, 3.62283", \
-    "0.318334, 0.421897, 0.596541, 0.995239, 1.86766, 3.62324", \
-    "0.705777, 0.961356, 1.30171, 1.81651, 2.54885, 3.92054", \
-    "1.28747, 1.68032, 2.21334, 3.08128, 4.44131, 6.42263");
+          values ("0.195782, 0.327821, 0.547692, 0.987233, 1.866, 3.62275", \
+    "0.320738, 0.423738, 0.596782, 0.993836, 1.86627, 3.62313", \
+    "0.719593, 0.971291, 1.30871, 1.82208, 2.55352, 3.92363", \
+    "1.36074, 1.73895, 2.25445, 3.10247, 4.44883, 6.42362");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0561647, 0.0680107, 0.0839917, 0.112277, 0.168511, 0.280857", \
-    "0.0942467, 0.149623, 0.215463, 0.306947, 0.431459, 0.60479", \
-    "-0.377017, -0.200326, 0.017113, 0.325113, 0.737954, 1.27242", \
-    "-2.21657, -1.88534, -1.46384, -0.840147, 0.0377433, 1.21911");
+          values ("0.0537927, 0.0652847, 0.0804677, 0.10633, 0.157403, 0.259513", \
+    "0.0832567, 0.139672, 0.206063, 0.297358, 0.419814, 0.58669", \
+    "-0.420972, -0.243039, -0.024627, 0.284028, 0.696766, 1.22926", \
+    "-2.33226, -2.00185, -1.5815, -0.959417, -0.0835967, 1.09482");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.024601, 0.034763, 0.051003, 0.086629, 0.162939, 0.317502", \
-    "0.131062, 0.155517, 0.185828, 0.231866, 0.304767, 0.426952", \
-    "0.55311, 0.629924, 0.721178, 0.846041, 1.01245, 1.23895", \
-    "1.3147, 1.50461, 1.73561, 2.05006, 2.44902, 2.94173");
+          values ("0.023378, 0.032851, 0.047359, 0.079517, 0.149249, 0.291807", \
+    "0.133031, 0.156835, 0.186083, 0.229857, 0.297598, 0.409716", \
+    "0.56688, 0.642505, 0.732227, 0.855382, 1.01843, 1.23804", \
+    "1.35865, 1.54452, 1.77292, 2.08457, 2.48026, 2.96744");
         }
       }
       internal_power () {
@@ -272,18 +272,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0563195, 0.0564448, 0.0565748, 0.0566789, 0.0566919, 0.05663", \
-    "0.0563078, 0.0563623, 0.0564198, 0.0564873, 0.0565477, 0.0565809", \
-    "0.0564635, 0.0564954, 0.0565287, 0.0565693, 0.056605, 0.0566461", \
-    "0.0571838, 0.057213, 0.0572446, 0.0572645, 0.0572853, 0.0573079");
+          values ("0.0378595, 0.0379695, 0.0381062, 0.0382516, 0.0383225, 0.0382656", \
+    "0.0384242, 0.0384766, 0.0385339, 0.0386049, 0.0386762, 0.0387023", \
+    "0.0400062, 0.0400327, 0.0400734, 0.0401121, 0.040148, 0.0401537", \
+    "0.0512041, 0.0512064, 0.0511919, 0.0511913, 0.0512907, 0.0513049");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0642691, 0.0640657, 0.0638576, 0.0636133, 0.0633561, 0.0631271", \
-    "0.0623246, 0.0621195, 0.0619092, 0.0616625, 0.0613928, 0.0611621", \
-    "0.0621612, 0.0619581, 0.0617413, 0.06149, 0.0612294, 0.0609976", \
-    "0.0620185, 0.0618144, 0.0615981, 0.0613472, 0.0610855, 0.0608572");
+          values ("0.044905, 0.0448667, 0.044849, 0.0448568, 0.044903, 0.0449968", \
+    "0.043734, 0.0436855, 0.0436552, 0.0436495, 0.0436854, 0.0437729", \
+    "0.0427332, 0.0426858, 0.0426565, 0.0426506, 0.0426866, 0.0427725", \
+    "0.0483239, 0.0482757, 0.048247, 0.0482391, 0.048268, 0.0483305");
         }
       }
       internal_power () {
@@ -292,18 +292,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-0.0031263, -0.00312631, -0.0031263, -0.00312634, -0.00312636, -0.00312636", \
-    "-0.000406278, -0.000406344, -0.000406303, -0.000406376, -0.000406414, -0.000406528", \
-    "0.0321676, 0.0321682, 0.0321688, 0.0321691, 0.0321691, 0.032168", \
-    "0.14763, 0.147618, 0.147641, 0.147651, 0.147652, 0.147653");
+          values ("-0.0108063, -0.0108063, -0.0108063, -0.0108062, -0.0108062, -0.0108063", \
+    "-0.00829432, -0.00829409, -0.00829398, -0.00829393, -0.00829393, -0.00829403", \
+    "0.0232671, 0.0232676, 0.0232697, 0.0232687, 0.0232702, 0.0232701", \
+    "0.122602, 0.1226, 0.122607, 0.122615, 0.122614, 0.122615");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.106489, 0.106489, 0.106489, 0.106489, 0.106489, 0.106489", \
-    "0.111122, 0.111122, 0.111122, 0.111122, 0.111122, 0.111122", \
-    "0.151108, 0.151108, 0.151106, 0.151106, 0.151106, 0.151106", \
-    "0.275308, 0.27531, 0.27531, 0.275312, 0.275313, 0.275313");
+          values ("0.0967168, 0.096717, 0.096717, 0.0967171, 0.0967172, 0.0967172", \
+    "0.0997185, 0.0997185, 0.0997185, 0.0997184, 0.0997184, 0.0997184", \
+    "0.134146, 0.134146, 0.134146, 0.134146, 0.134146, 0.134146", \
+    "0.238786, 0.238785, 0.238785, 0.238786, 0.238786, 0.238786");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0126961, 0.0127651, 0.0128465, 0.012935, 0.0130044, 0.013018", \
-    "0.0127101, 0.0126559, 0.0126001, 0.012545, 0.0125046, 0.0124757", \
-    "0.0169695, 0.0166892, 0.0163477, 0.0158766, 0.0152681, 0.0145259", \
-    "0.03052, 0.0299787, 0.0292645, 0.0281854, 0.0266838, 0.0247449");
+          values ("0.00973628, 0.00981025, 0.00989527, 0.00999119, 0.0100723, 0.0100993", \
+    "0.00992396, 0.00986798, 0.00981118, 0.00975201, 0.0097068, 0.009681", \
+    "0.0143571, 0.0140444, 0.0136797, 0.0131992, 0.0125916, 0.0118591", \
+    "0.0284869, 0.0278205, 0.0269623, 0.0257272, 0.0241173, 0.0221586");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00620425, 0.00628345, 0.00633577, 0.0063724, 0.00639528, 0.00640792", \
-    "0.00626559, 0.00627897, 0.00631048, 0.00635768, 0.0064003, 0.00642448", \
-    "0.0107626, 0.0104224, 0.0100218, 0.00950995, 0.00893936, 0.00837627", \
-    "0.0256134, 0.0249839, 0.0241146, 0.0227718, 0.0209069, 0.0186246");
+          values ("0.000614848, 0.000700055, 0.000754451, 0.000791922, 0.000815094, 0.000827094", \
+    "0.000705356, 0.000715444, 0.000744921, 0.000788774, 0.000828947, 0.000849684", \
+    "0.00538306, 0.00502923, 0.0046134, 0.00407976, 0.00348506, 0.00289593", \
+    "0.0206451, 0.0200026, 0.0191162, 0.0177429, 0.0158354, 0.0134961");
         }
       }
       internal_power () {
@@ -332,18 +332,18 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00318329, 0.0031833, 0.00318323, 0.00318311, 0.00318326, 0.00318314", \
-    "0.00275309, 0.00275354, 0.00275363, 0.00275355, 0.00275344, 0.00275343", \
-    "0.00257077, 0.00257069, 0.00257053, 0.0025706, 0.00257049, 0.00257005", \
-    "0.00254279, 0.00254229, 0.0025419, 0.00254125, 0.00254038, 0.00253975");
+          values ("0.0027241, 0.00272414, 0.00272423, 0.00272405, 0.00272434, 0.00272445", \
+    "0.00241041, 0.0024103, 0.00241051, 0.00241054, 0.00241054, 0.00241059", \
+    "0.00228272, 0.00228248, 0.00228248, 0.00228237, 0.00228204, 0.00228175", \
+    "0.00226227, 0.00226195, 0.00226148, 0.00226101, 0.0022604, 0.00226023");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0757844, 0.0757847, 0.0757905, 0.0758033, 0.075801, 0.0757903", \
-    "0.0758013, 0.0757963, 0.0757941, 0.0758112, 0.0758119, 0.0758067", \
-    "0.0757844, 0.075784, 0.0757787, 0.0757904, 0.0757912, 0.0757885", \
-    "0.0757457, 0.0757423, 0.0757388, 0.0757509, 0.0757496, 0.0757493");
+          values ("0.0530656, 0.0530649, 0.0530682, 0.0530781, 0.0530792, 0.0530711", \
+    "0.0530797, 0.0530789, 0.053074, 0.0530771, 0.0530875, 0.0530829", \
+    "0.0530661, 0.0530661, 0.0530649, 0.0530581, 0.0530722, 0.0530685", \
+    "0.0530319, 0.0530316, 0.0530296, 0.0530247, 0.0530369, 0.0530327");
         }
       }
     }

@@ -26,7 +26,7 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
   }
   default_operating_conditions : typ_1p20V_25C_vddlmin;
   voltage_map (VDD, 1.2);
-  voltage_map (VDDL, 0.22);
+  voltage_map (VDDL, 0.24);
   voltage_map (VSS, 0);
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
@@ -102,51 +102,51 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
     }
   }
   cell (ls_mdcvs_en_x1) {
-    area : 119.75;
-    cell_leakage_power : 1208.74;
+    area : 97.9776;
+    cell_leakage_power : 883.306;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.22, 1.2);
+    input_voltage_range (0.24, 1.2);
     output_voltage_range (1.08, 1.2);
     leakage_power () {
-      value : 2359.5;
+      value : 1698.71;
       when : "A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 12.2649;
+      value : 15.597;
       when : "A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 91.3215;
+      value : 61.9921;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1.21928;
+      value : 1.77717;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 2282.41;
+      value : 1679.79;
       when : "!A & EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1.92239;
+      value : 15.8218;
       when : "!A & EN";
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 85.8322;
+      value : 58.4033;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 0.48881;
+      value : 1.12712;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }
@@ -165,9 +165,9 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0439753;
-      rise_capacitance : 0.0440128;
-      fall_capacitance : 0.0439378;
+      capacitance : 0.0417839;
+      rise_capacitance : 0.0417913;
+      fall_capacitance : 0.0417766;
       max_transition : 20.0;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
@@ -176,9 +176,9 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
     }
     pin (EN) {
       direction : input;
-      capacitance : 0.0149182;
-      rise_capacitance : 0.0151365;
-      fall_capacitance : 0.0146999;
+      capacitance : 0.0113167;
+      rise_capacitance : 0.0114653;
+      fall_capacitance : 0.0111681;
       max_transition : 20.0;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -199,34 +199,34 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("23.0682, 26.1692, 30.0669, 35.9017, 44.6003, 58.0763", \
-    "23.5843, 26.6848, 30.5807, 36.418, 45.1168, 58.5901", \
-    "26.4696, 29.5709, 33.4653, 39.3026, 47.9992, 61.4742", \
-    "34.7253, 37.8257, 41.7206, 47.5586, 56.2546, 69.7327");
+          values ("681.136, 685.797, 689.231, 693.153, 696.85, 704.036", \
+    "682.428, 686.361, 689.902, 693.653, 697.382, 704.439", \
+    "685.347, 688.85, 692.869, 696.251, 701.016, 707.489", \
+    "694.47, 698.432, 701.908, 705.613, 710.16, 716.493");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("7.03595, 8.98205, 11.4821, 15.3463, 21.6378, 32.1294", \
-    "7.03425, 8.98141, 11.4834, 15.347, 21.6377, 32.1262", \
-    "7.03638, 8.9764, 11.4832, 15.3461, 21.6412, 32.1288", \
-    "7.03481, 8.98192, 11.4835, 15.3466, 21.6403, 32.1293");
+          values ("13.2284, 12.5516, 11.1475, 9.5911, 9.801, 13.9082", \
+    "13.2301, 12.5518, 11.1444, 9.591, 9.8009, 13.908", \
+    "13.2306, 12.5506, 11.1442, 9.5909, 9.801, 13.9081", \
+    "13.2311, 12.5514, 11.1475, 9.5911, 9.8022, 13.908");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("759.084, 760.729, 762.759, 765.448, 768.603, 772.495", \
-    "759.061, 760.896, 762.737, 765.426, 768.535, 772.637", \
-    "760.368, 762.221, 764.389, 766.865, 770.154, 774.059", \
-    "766.961, 768.734, 770.78, 773.396, 776.622, 780.515");
+          values ("872.975, 873.5, 874.352, 875.176, 875.706, 876.914", \
+    "870.094, 870.825, 871.612, 872.202, 873.012, 874.489", \
+    "867.101, 867.514, 868.065, 868.802, 869.766, 871.017", \
+    "870.682, 871.309, 871.869, 872.606, 873.556, 874.772");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("7.9951, 8.6764, 9.3122, 10.0253, 10.9125, 12.1461", \
-    "7.9952, 8.6754, 9.3148, 10.0273, 10.91, 12.1473", \
-    "7.9987, 8.6757, 9.3135, 10.0286, 10.911, 12.1454", \
-    "7.9995, 8.6757, 9.3156, 10.0296, 10.9134, 12.1453");
+          values ("2.104, 2.2521, 2.4264, 2.6803, 3.0595, 3.6418", \
+    "2.1035, 2.2519, 2.4263, 2.6802, 3.0603, 3.6398", \
+    "2.1041, 2.2531, 2.4262, 2.6802, 3.06, 3.6399", \
+    "2.1038, 2.2518, 2.4265, 2.6794, 3.0588, 3.6424");
         }
       }
       timing () {
@@ -236,34 +236,34 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
         cell_rise (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.243932, 0.343754, 0.507273, 0.829894, 1.46922, 2.74173", \
-    "0.594154, 0.726668, 0.897949, 1.21525, 1.85009, 3.12097", \
-    "1.69251, 1.97927, 2.37671, 3.01401, 3.97436, 5.36042", \
-    "4.1469, 4.59058, 5.20102, 6.20148, 7.81078, 10.3022");
+          values ("0.243979, 0.343793, 0.507302, 0.83003, 1.46948, 2.74218", \
+    "0.595274, 0.72771, 0.898857, 1.21568, 1.85005, 3.12061", \
+    "1.70745, 1.98955, 2.38322, 3.01822, 3.97764, 5.36312", \
+    "4.21833, 4.64801, 5.24395, 6.22881, 7.82547, 10.311");
         }
         rise_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.199691, 0.331239, 0.550594, 0.989203, 1.86712, 3.62276", \
-    "0.318338, 0.421891, 0.596602, 0.995253, 1.86766, 3.62274", \
-    "0.705773, 0.961346, 1.30176, 1.81658, 2.54862, 3.91928", \
-    "1.28738, 1.68027, 2.21328, 3.08127, 4.44131, 6.42264");
+          values ("0.195789, 0.327715, 0.547525, 0.987114, 1.86609, 3.62245", \
+    "0.320737, 0.42373, 0.596838, 0.993664, 1.86673, 3.62285", \
+    "0.719669, 0.971294, 1.30872, 1.8221, 2.5534, 3.92293", \
+    "1.36071, 1.73888, 2.25445, 3.10251, 4.44883, 6.4236");
         }
         cell_fall (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.0561657, 0.0680167, 0.0840047, 0.11229, 0.168513, 0.280778", \
-    "0.0942547, 0.149638, 0.21548, 0.306963, 0.431478, 0.604739", \
-    "-0.376927, -0.200216, 0.017268, 0.325278, 0.738145, 1.27231", \
-    "-2.21601, -1.8848, -1.46335, -0.839707, 0.0379933, 1.2178");
+          values ("0.0537967, 0.0652947, 0.0804847, 0.106355, 0.157397, 0.259276", \
+    "0.0832607, 0.139701, 0.206109, 0.297416, 0.419848, 0.586549", \
+    "-0.420922, -0.242925, -0.024501, 0.284126, 0.696801, 1.22903", \
+    "-2.33231, -2.00193, -1.58166, -0.959757, -0.0841367, 1.09303");
         }
         fall_transition (delay_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.024604, 0.034773, 0.051017, 0.086637, 0.162873, 0.317082", \
-    "0.131097, 0.155541, 0.185851, 0.231915, 0.304746, 0.42652", \
-    "0.553166, 0.629978, 0.721335, 0.846343, 1.01267, 1.23845", \
-    "1.3151, 1.50509, 1.73645, 2.05127, 2.44997, 2.94104");
+          values ("0.02338, 0.032862, 0.047381, 0.079524, 0.14911, 0.290894", \
+    "0.133022, 0.156847, 0.186102, 0.22984, 0.29746, 0.408879", \
+    "0.566892, 0.642372, 0.732184, 0.855299, 1.01842, 1.23728", \
+    "1.35863, 1.54431, 1.77283, 2.08525, 2.48076, 2.96618");
         }
       }
       internal_power () {
@@ -272,18 +272,18 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.678037, 0.677938, 0.677856, 0.677726, 0.677624, 0.677515", \
-    "0.677963, 0.677947, 0.677856, 0.677727, 0.677576, 0.677465", \
-    "0.677745, 0.677652, 0.677619, 0.677489, 0.6773, 0.677232", \
-    "0.677304, 0.677259, 0.677227, 0.677045, 0.676937, 0.676835");
+          values ("1.18281, 1.18313, 1.18214, 1.18215, 1.18153, 1.18396", \
+    "1.1841, 1.18319, 1.18238, 1.18209, 1.18154, 1.18376", \
+    "1.1841, 1.18248, 1.18247, 1.18155, 1.18273, 1.18398", \
+    "1.18601, 1.18515, 1.18424, 1.18389, 1.18469, 1.1857");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.223917, 0.223527, 0.223288, 0.223116, 0.222787, 0.222526", \
-    "0.223445, 0.223238, 0.222825, 0.222654, 0.222275, 0.222226", \
-    "0.22224, 0.22205, 0.221942, 0.221561, 0.22137, 0.221126", \
-    "0.221586, 0.221316, 0.221099, 0.220844, 0.2206, 0.220343");
+          values ("1.21615, 1.2161, 1.21651, 1.21661, 1.21592, 1.2159", \
+    "1.21045, 1.21073, 1.21102, 1.2107, 1.21051, 1.21093", \
+    "1.20099, 1.20071, 1.20064, 1.2006, 1.20061, 1.20066", \
+    "1.19476, 1.1949, 1.19484, 1.1948, 1.19479, 1.19477");
         }
       }
       internal_power () {
@@ -292,18 +292,18 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("-7.0599e-05, -7.05999e-05, -7.05989e-05, -7.06045e-05, -7.06007e-05, -7.05971e-05", \
-    "-7.06892e-05, -7.06859e-05, -7.06859e-05, -7.06877e-05, -7.06901e-05, -7.06874e-05", \
-    "-7.11282e-05, -7.11296e-05, -7.11279e-05, -7.11277e-05, -7.11338e-05, -7.11272e-05", \
-    "-7.23162e-05, -7.23127e-05, -7.23071e-05, -7.23138e-05, -7.23152e-05, -7.2311e-05");
+          values ("-0.000169136, -0.000169144, -0.000169154, -0.00016913, -0.000169141, -0.00016916", \
+    "-0.000169597, -0.000169595, -0.000169587, -0.000169594, -0.000169602, -0.000169644", \
+    "-0.000171715, -0.000171734, -0.000171699, -0.000171728, -0.00017174, -0.000171754", \
+    "-0.000177011, -0.000177009, -0.000177004, -0.000177002, -0.000177031, -0.000177056");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.002148, 0.00214801, 0.00214801, 0.002148, 0.00214802, 0.00214802", \
-    "0.002148, 0.002148, 0.00214798, 0.00214792, 0.00214798, 0.00214797", \
-    "0.00214757, 0.00214758, 0.0021476, 0.00214759, 0.0021476, 0.00214761", \
-    "0.00214649, 0.0021465, 0.0021465, 0.00214649, 0.00214649, 0.00214649");
+          values ("0.00236445, 0.00236447, 0.00236455, 0.00236457, 0.00236445, 0.00236445", \
+    "0.00236324, 0.00236328, 0.00236341, 0.00236354, 0.00236338, 0.00236342", \
+    "0.00235711, 0.00235719, 0.00235721, 0.00235722, 0.00235722, 0.00235723", \
+    "0.00234326, 0.00234319, 0.00234319, 0.00234319, 0.00234319, 0.00234324");
         }
       }
       internal_power () {
@@ -312,18 +312,18 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.012971, 0.0130413, 0.0131217, 0.0132103, 0.0132801, 0.0132929", \
-    "0.0129344, 0.0128811, 0.0128253, 0.0127695, 0.0127292, 0.0126993", \
-    "0.0171727, 0.0168938, 0.0165502, 0.0160793, 0.0154725, 0.0147282", \
-    "0.030714, 0.0301729, 0.0294574, 0.0283774, 0.0268777, 0.0249393");
+          values ("0.00989109, 0.00996414, 0.0100499, 0.0101477, 0.0102258, 0.010255", \
+    "0.0100653, 0.0100091, 0.00995295, 0.00989368, 0.00984752, 0.0098227", \
+    "0.0144948, 0.014183, 0.0138178, 0.0133369, 0.0127279, 0.0119976", \
+    "0.0286243, 0.0279568, 0.0270989, 0.025863, 0.0242541, 0.0222953");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00641588, 0.00649518, 0.00654733, 0.00658379, 0.00660517, 0.0066173", \
-    "0.00647675, 0.00648911, 0.00652128, 0.00656829, 0.00661015, 0.00663314", \
-    "0.0109734, 0.0106332, 0.0102335, 0.00972021, 0.00914792, 0.0085837", \
-    "0.0258238, 0.0251922, 0.0243223, 0.0229767, 0.0211108, 0.018829");
+          values ("0.000981916, 0.00106731, 0.00112215, 0.00115945, 0.00118211, 0.00119433", \
+    "0.00107123, 0.00108124, 0.00111061, 0.00115537, 0.00119528, 0.00121618", \
+    "0.00574773, 0.00539377, 0.00497722, 0.00444417, 0.00384901, 0.00326068", \
+    "0.0210121, 0.0203678, 0.0194794, 0.0181056, 0.0161966, 0.0138568");
         }
       }
       internal_power () {
@@ -332,18 +332,18 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
         rise_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("9.99946e-05, 9.99876e-05, 9.99799e-05, 9.99643e-05, 9.99417e-05, 9.98954e-05", \
-    "6.75158e-05, 6.74777e-05, 6.74545e-05, 6.74415e-05, 6.74126e-05, 6.73768e-05", \
-    "5.44104e-05, 5.42898e-05, 5.41692e-05, 5.41141e-05, 5.40294e-05, 5.39223e-05", \
-    "4.83863e-05, 4.83309e-05, 4.8243e-05, 4.80417e-05, 4.78421e-05, 4.76206e-05");
+          values ("0.000196042, 0.000196034, 0.000196075, 0.000196121, 0.00019618, 0.000196466", \
+    "0.000157557, 0.000157505, 0.000157525, 0.000157532, 0.000157583, 0.000157764", \
+    "0.000142738, 0.000142596, 0.000142471, 0.000142373, 0.000142292, 0.000142387", \
+    "0.000134848, 0.000134805, 0.000134709, 0.000134531, 0.00013437, 0.000134289");
         }
         fall_power (energy_template) {
           index_1 ("0.1, 1, 6, 20");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
-          values ("0.00128885, 0.00128868, 0.00128868, 0.00128893, 0.00128849, 0.00128888", \
-    "0.00128904, 0.00128876, 0.00128886, 0.0012889, 0.00128888, 0.00128875", \
-    "0.00128867, 0.00128886, 0.001289, 0.00128867, 0.00128894, 0.00128868", \
-    "0.00128894, 0.00128888, 0.00128891, 0.00128858, 0.00128901, 0.00128866");
+          values ("0.000998304, 0.000998257, 0.000998254, 0.0009983, 0.000998247, 0.000998249", \
+    "0.000998275, 0.000998232, 0.000998228, 0.000998294, 0.000998272, 0.000998297", \
+    "0.00099826, 0.000998221, 0.000998241, 0.000998256, 0.000998216, 0.000998216", \
+    "0.000998108, 0.000998107, 0.000998147, 0.00099809, 0.00099813, 0.00099811");
         }
       }
     }

@@ -379,9 +379,10 @@ test char-verilog-5 {a table without the 10 fF entry fails} -body {
     verilog_case noload {index_2 ("0.005, 0.01");} {index_2 ("0.005, 0.02");}
 } -returnCodes error -match glob -result {verilog: ls_test_x1 cell_rise from A has no entry at slew 6 and load 0.01}
 
-test char-verilog-6 {a negative delay at the specify point fails} -body {
+test char-verilog-6 {a negative delay at the specify point is written as zero, the other edge as it is} -body {
     verilog_case negative {"30, 40.5"} {"30, -0.5"}
-} -returnCodes error -result {verilog: ls_test_x1 cell_fall from A is negative at the specify point}
+    string trim [lindex [regexp -inline -line {^\s*\(A => Y\) = .*$} [read_text [file join $::scratch negative.v]]] 0]
+} -result {(A => Y) = (4.250, 0.000);}
 
 test char-verilog-7 {a function with Liberty's AND by juxtaposition is refused} -body {
     verilog_case juxtaposed {"A | !EN"} {"A EN"}

@@ -14,8 +14,8 @@ module ls_mdcvs_en_x1 (
 );
     assign Y = A | ~EN;
     specify
-        (A => Y) = (3.398, 111.045);
-        (EN => Y) = (2.377, 0.017);
+        (A => Y) = (2.131, 22.790);
+        (EN => Y) = (2.383, 0.000);
     endspecify
 endmodule
 `endcelldefine

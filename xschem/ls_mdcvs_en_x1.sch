@@ -66,17 +66,17 @@ N -500 300 20 300 {lab=VSS}
 N 20 300 280 300 {lab=VSS}
 N 280 300 820 300 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -520 -100 0 0 {name=Mp3
-l=0.13u
-w=4u
-ng=1
+l=0.18u
+w=8u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -500 -100 0 1 {name=l1 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 50 0 0 {name=Mn3
-l=0.13u
-w=1u
+l=0.8u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -98,7 +98,7 @@ C {lab_pin.sym} -500 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -500 120 0 1 {name=l5 sig_type=std_logic lab=s3}
 C {ipin.sym} -640 200 0 0 {name=p3 lab=EN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mp1
-l=6u
+l=2u
 w=0.15u
 ng=1
 m=1
@@ -109,7 +109,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=nD}
 C {lab_pin.sym} 20 -300 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=Mp5
 l=0.13u
-w=0.15u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -118,8 +118,8 @@ spiceprefix=X
 C {lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=Mn1
 l=0.8u
-w=8u
-ng=1
+w=6u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -128,7 +128,7 @@ C {lab_pin.sym} -20 50 0 0 {name=l9 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 50 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mn5
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -140,7 +140,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l13 sig_type=std_logic lab=nC}
 C {lab_pin.sym} 20 -80 0 1 {name=l14 sig_type=std_logic lab=nA}
 C {lab_pin.sym} 20 120 0 1 {name=l15 sig_type=std_logic lab=s1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -300 0 0 {name=Mp2
-l=6u
+l=2u
 w=0.15u
 ng=1
 m=1
@@ -151,7 +151,7 @@ C {lab_pin.sym} 240 -300 0 0 {name=l16 sig_type=std_logic lab=nC}
 C {lab_pin.sym} 280 -300 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -150 0 0 {name=Mp6
 l=0.13u
-w=0.15u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -160,8 +160,8 @@ spiceprefix=X
 C {lab_pin.sym} 280 -150 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 50 0 0 {name=Mn2
 l=0.8u
-w=8u
-ng=1
+w=6u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -170,7 +170,7 @@ C {lab_pin.sym} 240 50 0 0 {name=l19 sig_type=std_logic lab=A_N}
 C {lab_pin.sym} 280 50 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=Mn6
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -183,7 +183,7 @@ C {lab_pin.sym} 280 -80 0 1 {name=l24 sig_type=std_logic lab=nB}
 C {lab_pin.sym} 280 120 0 1 {name=l25 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -300 0 0 {name=Mp7
 l=0.13u
-w=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -193,7 +193,7 @@ C {lab_pin.sym} -260 -300 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 -300 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=Mp8
 l=0.13u
-w=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos

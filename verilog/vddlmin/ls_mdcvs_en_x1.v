@@ -14,8 +14,8 @@ module ls_mdcvs_en_x1 (
 );
     assign Y = A | ~EN;
     specify
-        (A => Y) = (33.465, 764.389);
-        (EN => Y) = (2.377, 0.017);
+        (A => Y) = (692.869, 868.065);
+        (EN => Y) = (2.383, 0.000);
     endspecify
 endmodule
 `endcelldefine

@@ -10,11 +10,11 @@ The template, the pin grid and the VDDL track are fixed in `doc/template.rst`. W
 |---|---|---|---|
 | fill2h_1 | double-height filler | 1 | drawn, characterised |
 | decap2h_8 | double-height decoupling capacitor | 8 | drawn, characterised |
-| ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | 33 | drawn, characterised at 1.2 V and at VDDL = 0.22 V |
+| ls_mdcvs_en_x1 | modified DCVS level shifter with enable, Y = A \| !EN | 27 | drawn, characterised at 1.2 V and at VDDL = 0.24 V |
 | ls_dcvs_x1 | conventional DCVS level shifter, Y = A | 15 | drawn, characterised at 1.2 V |
 | vddl_tap2h | VDDL strap landing and VDDL NWell tie | 12 | drawn, characterised |
 
-Liberty comes in four sets, the two locked 1.2 V corners for every cell and two corners at the lowest VDDL that converts from both held starts (0.22 V, set once as `vddl_min` in `signoff/peerrail_vmin.toml`) for every cell but ls_dcvs_x1, as `doc/characterisation.rst` describes. The Verilog models take their function and specify delays from the typical Liberty of each set. The other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
+Liberty comes in four sets, the two locked 1.2 V corners for every cell and two corners at the lowest VDDL that converts from both held starts (0.24 V, set once as `vddl_min` in `signoff/peerrail_vmin.toml`) for every cell but ls_dcvs_x1, as `doc/characterisation.rst` describes. The Verilog models take their function and specify delays from the typical Liberty of each set. The other fillers and decaps, tie2h and antenna2h are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
