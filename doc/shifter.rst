@@ -26,11 +26,11 @@ With EN low the footers Mn5, Mn6, Mn7 and Mn8 are off, so no current path throug
 Wiring of Mp7 and Mp8
 ---------------------
 
-The paper's Fig. 4 is missing from our copy, and its text (Section 3.1) fits two readings of the off-biased PMOS Mp7 and Mp8: as headers in series above Mp1 and Mp2, or as trims in parallel with them. We simulate both with ``make bench-wiring`` (``benches/wiring.tcl``), which takes the schematic netlist as drawn for the parallel wiring and rewires a copy of it for the series one, so both carry the same sizes. The table is that run on the schematic at the second sizing's point. Each header in the series copy feeds the source of its own pull-up from a node of its own.
+The paper's Fig. 4 is missing from our copy, and its text (Section 3.1) fits two readings of the off-biased PMOS Mp7 and Mp8: as headers in series above Mp1 and Mp2, or as trims in parallel with them. We simulate both with ``make bench-wiring`` (``benches/wiring.tcl``), which takes the schematic netlist as drawn for the parallel wiring and rewires a copy of it for the series one, so both carry the same sizes. The table is that run on the schematic at the third sizing's point. Each header in the series copy feeds the source of its own pull-up from a node of its own.
 
 .. include:: wiring.rst
 
-As series headers, Mp7 and Mp8 starve the pull-up, since only their off current reaches Mp1 and Mp2. With the first sizing's sizes (at commit 0115fce) Y sat at VDD from the first sample on in every series run, and at the second sizing's point the series runs again never convert, at 1.2 V or at 0.30 V, at either corner. This confirms design review R1. We build the parallel wiring, with source at VDD, drain on nC or nD and gate at VDD, and limit the pull-up by the length of Mp1 and Mp2 instead. The series wiring stays in the bench as a listed miss in ``signoff/pending``, which does not fail CI.
+As series headers, Mp7 and Mp8 starve the pull-up, since only their off current reaches Mp1 and Mp2. With the first sizing's sizes (at commit 0115fce) Y sat at VDD from the first sample on in every series run, and at the second and third sizings' points the series runs again never convert, at 1.2 V or at 0.30 V, at either corner. This confirms design review R1. We build the parallel wiring, with source at VDD, drain on nC or nD and gate at VDD, and limit the pull-up by the length of Mp1 and Mp2 instead. The series wiring stays in the bench as a listed miss in ``signoff/pending``, which does not fail CI.
 
 In the parallel wiring the trims hardly move the lowest converting VDDL. In the sizing search below, halving or doubling their width left it at 0.17 V in the first round. In the last round, halving it raised the lowest VDDL to 0.18 V and doubling it raised the energy-delay product by 5%.
 
