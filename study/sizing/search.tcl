@@ -836,6 +836,17 @@ proc sizing::log {log start round key variable result point} {
     puts $log [join [concat $row [dict values $point]] ,]
 }
 
+# The best point of each start, as the command line prints it
+proc sizing::print_found {found} {
+    foreach entry $found {
+        lassign $entry number name best score
+        puts "start $number ($name): best score $score"
+        foreach {variable value} $best {
+            puts [format "    %-20s %s" $variable $value]
+        }
+    }
+}
+
 # COMMAND LINE
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
     set usage "usage: tclsh study/sizing/search.tcl search TEMPLATE FOLDER PERIODS ROUNDS SEEDED | resume TEMPLATE FOLDER PERIODS ROUNDS | evaluate FOLDER NETLIST PERIODS | candidate TEMPLATE START NETLIST | capacitance EXTRACTED OUTPUT"
@@ -856,13 +867,7 @@ if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
                 puts stderr $found
                 exit 1
             }
-            foreach entry $found {
-                lassign $entry number name best score
-                puts "start $number ($name): best score $score"
-                foreach {variable value} $best {
-                    puts [format "    %-20s %s" $variable $value]
-                }
-            }
+            sizing::print_found $found
         }
         resume {
             lassign $arguments template folder periods rounds
@@ -874,13 +879,7 @@ if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
                 puts stderr $found
                 exit 1
             }
-            foreach entry $found {
-                lassign $entry number name best score
-                puts "start $number ($name): best score $score"
-                foreach {variable value} $best {
-                    puts [format "    %-20s %s" $variable $value]
-                }
-            }
+            sizing::print_found $found
         }
         evaluate {
             lassign $arguments folder netlist periods
