@@ -146,7 +146,7 @@ proc front::diodes {netlist folder periods} {
     file mkdir $folder
     front::short_diodes $netlist $shorted
     set found [dict create]
-    foreach corner $sizing::hot {
+    foreach corner $front::ci_corners {
         dict for {start level} $sizing::held {
             set values [bench::run $vmin $corner $shorted [file join $folder ${corner}_$start] \
                 [list periods=$periods only_start=$level {*}$sizing::screen] vddl_min_v [sizing::check_corners]]
