@@ -851,4 +851,46 @@ test char-second-2 {leakage of ls_mdcvs_en_x1 with A low and EN high against an 
     list [expr {abs([dict get $stated VDD] / $vdd_w - 1) < 0.01}] [expr {abs([dict get $stated VDDL] / $vddl_w - 1) < 0.01}]
 } -result {1 1}
 
+# EN falls in 10 ns on two cells on supplies of their own, one with A held
+# high and one with A held low, and the run goes on for 100 ms, by when the
+# supply currents have settled. Each latch must keep the order of its nodes,
+# and each EN-low leakage of the Liberty must be within 5% of the run's.
+test char-second-3 {EN-low leakage of ls_mdcvs_en_x1 at tt 25 C and the lowest VDDL against a transient} -body {
+    set vddl [config::var [config::table [file join $root signoff peerrail_vmin.toml] vars $root] vddl_min "the test"]
+    set lines [list ".option method=gear" "ven en 0 pwl(0 1.2 10n 1.2 20n 0)"]
+    set control [list .control "set num_threads=1" "tran 1n 100m 0 1m" "let last = length(time) - 1"]
+    set figures {}
+    foreach side {high low} level [list $vddl 0] {
+        lappend lines "va_$side a_$side 0 $level" "vdd_$side vdd_$side 0 1.2" "vddl_$side vddl_$side 0 $vddl" \
+            "x_$side a_$side en y_$side vdd_$side vddl_$side 0 ls_mdcvs_en_x1" "c_$side y_$side 0 10f"
+        lappend control \
+            "let from_vdd_$side = (-v(vdd_$side) * i(vdd_$side))\[last\]" \
+            "let from_vddl_$side = (-v(vddl_$side) * i(vddl_$side))\[last\]" \
+            "let before_$side = v(x_$side.nd)\[0\] - v(x_$side.nc)\[0\]" \
+            "let after_$side = v(x_$side.nd)\[last\] - v(x_$side.nc)\[last\]"
+        lappend figures from_vdd_$side from_vddl_$side before_$side after_$side
+    }
+    lappend control "print [join $figures]" .endc
+    set run {}
+    foreach figure $figures value [second_deck [file join $scratch second sleep] [concat $lines $control] $figures] {
+        dict set run $figure $value
+    }
+
+    set body [liberty_cell [file join $root build lib peerrail_typ_1p20V_25C_vddlmin.lib] ls_mdcvs_en_x1]
+    set stated {}
+    foreach group [liberty::groups $body leakage_power] {
+        set found [simple_attributes [lindex $group 3]]
+        dict set stated [dict get $found when] [dict get $found related_pg_pin] [expr {[dict get $found value] * 1e-12}]
+    }
+    set result {}
+    foreach side {high low} when {{A & !EN} {!A & !EN}} {
+        lappend result [expr {[dict get $run before_$side] * [dict get $run after_$side] > 0}]
+        foreach supply {VDD VDDL} {
+            set simulated [dict get $run from_[string tolower $supply]_$side]
+            lappend result [expr {abs([dict get $stated $when $supply] / $simulated - 1) < 0.05}]
+        }
+    }
+    return $result
+} -result {1 1 1 1 1 1}
+
 cleanupTests
