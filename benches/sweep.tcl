@@ -30,7 +30,9 @@ proc sweep::deck {kind cell} {
 # POINTS
 # A point is CELL/CORNER/VDDL, or CELL/CORNER/vmin for the search. Its run
 # folder holds figures.txt, one "name = value" line a figure, with "none"
-# where the deck printed no number.
+# where the deck printed no number. Below the lowest converting VDDL the EN
+# sweep may leave the latch state, so sleep power may be none there as well,
+# and the report refuses a converting point without it.
 proc sweep::point {config point out} {
     variable root
     if {[llength [file split $point]] != 3} {
@@ -46,6 +48,9 @@ proc sweep::point {config point out} {
         set deck [sweep::deck convert $cell]
         set overrides [list vddl=$level]
         set optional [concat $bench::transient $bench::first]
+        if {"sleep_pw" in [bench::figures [measure::deck_lines $deck]]} {
+            lappend optional sleep_pw
+        }
     } else {
         error "sweep: point $point has no VDDL"
     }
@@ -250,7 +255,11 @@ proc sweep::report {config out paths} {
                 if {$figure eq "converts"} {
                     set entry [expr {$converts ? "yes" : "no"}]
                 } elseif {$converts} {
-                    set entry [bench::digits [dict get $point $figure]]
+                    set value [dict get $point $figure]
+                    if {$value eq "none"} {
+                        error "sweep: $cell at $corner converts at $level V but gives no $figure"
+                    }
+                    set entry [bench::digits $value]
                 } else {
                     set entry ""
                 }

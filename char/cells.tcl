@@ -14,13 +14,15 @@ namespace eval cells {
     # Each input names the supply that sets its swing. An arc holds every
     # other input at the level that lets the output follow. The window must
     # cover the slowest edge at every corner and the settling of the latch
-    # after it, because signoff holds each state far longer.
+    # after it, because signoff holds each state far longer. A cell with an
+    # enable names the two nodes of the latch that keeps its state in sleep.
     variable shifters {
         ls_mdcvs_en_x1 {
             function "A | !EN"
             inputs {A VDDL EN VDD}
             data A
             enable EN
+            latch {nC nD}
             arcs {
                 A {sense positive_unate side {EN 1}}
                 EN {sense negative_unate side {A 0}}

@@ -1,6 +1,8 @@
 namespace eval shifter {
     variable output Y
-    variable start 1e-9   ;# the input edge begins
+    variable start 1e-9        ;# the input edge begins
+    variable enable_step 1e-3  ;# of the EN sweep into sleep, in V
+    variable latch_bound 0.1   ;# of the latch check, over VDD
 }
 
 # LEVELS
@@ -278,7 +280,9 @@ proc shifter::arc {folder corner netlist cell pin spice {points ""}} {
 # STATES
 # Every input state at DC, with the power from each supply. With the enable
 # low the latch keeps the state that it had, and an operating point may find
-# either one, so the enable is swept down from VDD with the other inputs held.
+# either one, so the enable is swept down from VDD in 1 mV steps with the
+# other inputs held. Coarser steps can land the last point in the other
+# latch state while Y stays at VDD, so the latch nodes are checked, not Y.
 proc shifter::states {cell} {
     set pins [dict keys [dict get [cells::shifter $cell] inputs]]
     set states {{}}
@@ -335,8 +339,10 @@ proc shifter::states_deck {corner netlist cell spice} {
         set name state_$index
         if {$sweep} {
             set swing [dict get $swings $enable]
-            lappend lines "dc v$enable $swing 0 [format %.6g [expr {-$swing / 24}]]"
+            set points [expr {round($swing / $shifter::enable_step)}]
+            lappend lines "dc v$enable $swing 0 [format %.6g [expr {-$swing / $points}]]"
             set last "\[length(v($output)) - 1\]"
+            lappend lines {*}[shifter::latch_lines $cell $name]
         } else {
             lappend lines op
             set last ""
@@ -344,9 +350,13 @@ proc shifter::states_deck {corner netlist cell spice} {
         foreach supply $supplies {
             lappend lines "let ${name}_$supply = (-v($supply) * i(v$supply))$last"
         }
+        set printed [lmap supply [concat $supplies output] {set supply ${name}_$supply}]
+        if {$sweep} {
+            lappend printed {*}[lmap field {start end step} {set field ${name}_latch_$field}]
+        }
         lappend lines \
             "let ${name}_output = v($output)$last" \
-            "print [join [lmap supply [concat $supplies output] {set supply ${name}_$supply}]]" \
+            "print [join $printed]" \
             "destroy all"
         incr index
     }
@@ -354,14 +364,63 @@ proc shifter::states_deck {corner netlist cell spice} {
     return $lines
 }
 
+# The two latch nodes as the sweep leaves them, and the largest move of
+# either node between two points of the sweep
+proc shifter::latch_lines {cell name} {
+    set description [cells::shifter $cell]
+    if {![dict exists $description latch]} {
+        error "shifter: $cell has an enable but names no latch nodes"
+    }
+    lassign [lmap node [dict get $description latch] {string tolower xcell.$node}] first second
+    set last "length(v([shifter::node $shifter::output])) - 1"
+    return [list \
+        "let ${name}_latch_start = v($second)\[0\] - v($first)\[0\]" \
+        "let ${name}_latch_end = v($second)\[$last\] - v($first)\[$last\]" \
+        "let first_moves = abs(v($first)\[1,$last\] - v($first)\[0,$last - 1\])" \
+        "let second_moves = abs(v($second)\[1,$last\] - v($second)\[0,$last - 1\])" \
+        "let ${name}_latch_step = max(maximum(first_moves), maximum(second_moves))"]
+}
+
+# The latch fails the check when it ends the sweep resolved the other way,
+# its nodes further apart than the bound in the order opposite to the one
+# with the enable high, or when either node moves by more than the bound in
+# one step, which means that the sweep left the branch of its state. In sleep
+# at ss 125 C the latch nodes leak to within millivolts of each other, and
+# such a latch passes whichever way it leans.
+proc shifter::latch_kept {cell state vdd start end step} {
+    variable latch_bound
+    set where "$cell in state [shifter::when $state]"
+    foreach value [list $start $end $step] {
+        if {![measure::finite $value]} {
+            error "shifter: $where: the latch figure '$value' is not a number"
+        }
+    }
+    set bound [format %.4g [expr {$latch_bound * $vdd}]]
+    if {$start * $end < 0 && abs($end) > $bound} {
+        error "shifter: $where ends the enable sweep with its latch nodes $end V apart, against $start V with the enable high, so the latch took the other state"
+    }
+    if {$step > $bound} {
+        error "shifter: $where moves a latch node by $step V in one step of the enable sweep, more than $bound V, so the sweep left the latch state"
+    }
+}
+
 proc shifter::leakage {folder corner netlist cell spice} {
     set supplies [shifter::supplies $cell]
     set states [shifter::states $cell]
+    set description [cells::shifter $cell]
+    set enable [expr {[dict exists $description enable] ? [dict get $description enable] : ""}]
     set figures {}
-    for {set index 0} {$index < [llength $states]} {incr index} {
+    set index 0
+    foreach state $states {
         foreach supply [concat $supplies output] {
             lappend figures state_${index}_$supply
         }
+        if {$enable ne "" && ![dict get $state $enable]} {
+            foreach field {start end step} {
+                lappend figures state_${index}_latch_$field
+            }
+        }
+        incr index
     }
     set values [measure::run_converged "$cell states at [dict get $corner name]" $folder \
         [shifter::states_deck $corner $netlist $cell $spice] $figures]
@@ -374,6 +433,11 @@ proc shifter::leakage {folder corner netlist cell spice} {
         set wanted [expr {[shifter::expected $cell $state] ? $vdd : 0}]
         if {abs($level - $wanted) > 0.1 * $vdd} {
             error "shifter: $cell in state [shifter::when $state] holds Y at $level V, not at $wanted V"
+        }
+        if {$enable ne "" && ![dict get $state $enable]} {
+            shifter::latch_kept $cell $state $vdd {*}[lmap field {start end step} {
+                dict get $values state_${index}_latch_$field
+            }]
         }
         set powers [dict create VDD [dict get $values state_${index}_vdd] VDDL 0]
         if {"vddl" in $supplies} {

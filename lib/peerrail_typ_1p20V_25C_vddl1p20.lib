@@ -121,12 +121,12 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 70.6771;
+      value : 70.677;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 26.1243;
+      value : 26.1242;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
@@ -141,7 +141,7 @@ library (peerrail_typ_1p20V_25C_vddl1p20) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 62.303;
+      value : 62.3029;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }

@@ -103,7 +103,7 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
   }
   cell (ls_mdcvs_en_x1) {
     area : 97.9776;
-    cell_leakage_power : 883.306;
+    cell_leakage_power : 882.989;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
@@ -121,12 +121,12 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 61.9921;
+      value : 57.8926;
       when : "A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1.77717;
+      value : 1.48688;
       when : "A & !EN";
       related_pg_pin : VDDL;
     }
@@ -141,12 +141,12 @@ library (peerrail_typ_1p20V_25C_vddlmin) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : 58.4033;
+      value : 61.2823;
       when : "!A & !EN";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1.12712;
+      value : 1.37099;
       when : "!A & !EN";
       related_pg_pin : VDDL;
     }

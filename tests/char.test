@@ -550,6 +550,91 @@ test char-shifter-16 {a library whose shifter result is missing fails} -body {
         [file join $scratch noresult.lib] ls_dcvs_x1
 } -returnCodes error -match glob -result {measure: no result *noresult/typ_1p20V_25C_vddl1p20/ls_dcvs_x1/states.txt}
 
+# LATCH IN SLEEP
+# The latch check takes nD - nC with the enable high and at the end of the
+# sweep, and the largest move of either node in one step. Its bound is 10%
+# of VDD, 0.12 V at 1.2 V.
+set kept_state {A 1 EN 0}
+
+test char-latch-1 {a latch that keeps its order either way passes} -body {
+    list [shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 0.9 0.2 0.01] \
+        [shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 -0.9 -0.2 0.01]
+} -result {{} {}}
+
+test char-latch-2 {a latch that turns from nD above nC to 0.1201 V below fails} -body {
+    shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 0.9 -0.1201 0.01
+} -returnCodes error -result {shifter: ls_mdcvs_en_x1 in state A & !EN ends the enable sweep with its latch nodes -0.1201 V apart, against 0.9 V with the enable high, so the latch took the other state}
+
+test char-latch-3 {a latch that turns from nD below nC to 0.1201 V above fails} -body {
+    shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 -0.9 0.1201 0.01
+} -returnCodes error -match glob -result {*latch nodes 0.1201 V apart, against -0.9 V*}
+
+test char-latch-4 {a latch that leans 0.1199 V the other way passes} -body {
+    list [shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 0.9 -0.1199 0.01] \
+        [shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 -0.9 0.1199 0.01]
+} -result {{} {}}
+
+test char-latch-5 {a step of 0.1201 V at 1.2 V fails and one of 0.1199 V passes} -body {
+    list [catch {shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 0.9 0.8 0.1201} message] $message \
+        [shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 0.9 0.8 0.1199]
+} -result {1 {shifter: ls_mdcvs_en_x1 in state A & !EN moves a latch node by 0.1201 V in one step of the enable sweep, more than 0.12 V, so the sweep left the latch state} {}}
+
+test char-latch-6 {a latch figure that is no number fails} -body {
+    shifter::latch_kept ls_mdcvs_en_x1 $kept_state 1.2 0.9 nan 0.01
+} -returnCodes error -result {shifter: ls_mdcvs_en_x1 in state A & !EN: the latch figure 'nan' is not a number}
+
+test char-latch-7 {a cell with an enable and no latch nodes is refused} -body {
+    set saved $cells::shifters
+    dict unset cells::shifters ls_mdcvs_en_x1 latch
+    try {
+        shifter::latch_lines ls_mdcvs_en_x1 state_1
+    } finally {
+        set cells::shifters $saved
+    }
+} -returnCodes error -result {shifter: ls_mdcvs_en_x1 has an enable but names no latch nodes}
+
+# A states job on the latch stand-in with its parameters set in a copy
+proc latch_states {name parameters} {
+    set folder [file join $::scratch latch $name]
+    file mkdir $folder
+    set text [read_text [file join $::cases char_stub_latch.spice]]
+    foreach {parameter value} $parameters {
+        set text [regsub -line "^\\.param $parameter = .*\$" $text ".param $parameter = $value"]
+    }
+    write_text [file join $folder ls_mdcvs_en_x1.spice] $text
+    set output [file join $folder states.txt]
+    run_char measure -netlists $folder -work [file join $folder runs] \
+        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_mdcvs_en_x1 states $output
+    dict keys [dict get [read_text $output] states]
+}
+
+test char-latch-8 {the stand-in's states pass with its latch kept} -body {
+    latch_states kept {}
+} -result {{A & EN} {A & !EN} {!A & EN} {!A & !EN}}
+
+# A drift of 0.7001 of VDD leaves nD 0.12012 V below nC at 1.2 V, and one of
+# 0.6999 leaves it 0.11988 V below.
+test char-latch-9 {a latch that drifts 0.12012 V past its other node fails the job and one 0.11988 V past passes} -body {
+    list [catch {latch_states drift_outside {stub_drift 0.7001}} message] \
+        [string match {*in state A & !EN ends the enable sweep with its latch nodes -1.2012*e-01 V apart*} $message] \
+        [llength [latch_states drift_inside {stub_drift 0.6999}]]
+} -result {1 1 4}
+
+foreach {number node parameter} {10 nC stub_step_c 11 nD stub_step_d} {
+    test char-latch-$number "a step of 0.1201 V in $node fails the job and one of 0.1199 V passes" -body {
+        list [catch {latch_states ${parameter}_outside [list $parameter 0.1201]} message] \
+            [string match {*moves a latch node by 1.201*e-01 V in one step*} $message] \
+            [llength [latch_states ${parameter}_inside [list $parameter 0.1199]]]
+    } -result {1 1 4}
+}
+
+test char-latch-12 {a netlist without the latch nodes fails the job} -body {
+    file mkdir [file join $scratch latch none]
+    file copy -force [file join $cases char_stub_enable.spice] [file join $scratch latch none ls_mdcvs_en_x1.spice]
+    run_char measure -netlists [file join $scratch latch none] -work [file join $scratch latch none runs] \
+        signoff/peerrail.toml typ_1p20V_25C_vddl1p20 ls_mdcvs_en_x1 states [file join $scratch latch none states.txt]
+} -returnCodes error -match glob -result {measure: ngspice failed in *latch/none/runs/*: Error: *}
+
 # RESET RULE
 source [file join $root tests reset_rule.tcl]
 
@@ -732,6 +817,18 @@ test char-values-4 {a side input set by alter before the resets leaves Y high an
     }
     regsub {\nchild process exited abnormally$} $message ""
 } -match glob -result {measure: ngspice failed in *alter_side/runs/*/A: Error: measure  trial_0_cross  when(WHEN) : out of interval}
+
+# The extracted cell at tt 25 C and the lowest VDDL, where the last point of
+# a sweep in 24 steps lands in the other latch state
+test char-latch-13 {an enable sweep in 24 steps fails the states job of the extracted cell at the lowest VDDL} -body {
+    set tree [patched_char [file join $cases char_sweep_coarse.patch]]
+    in_root {
+        catch {exec tclsh [file join $tree char char.tcl] measure -work [file join $scratch latch coarse] \
+            signoff/peerrail_vmin.toml typ_1p20V_25C_vddlmin ls_mdcvs_en_x1 states \
+            [file join $scratch latch coarse states.txt] 2>@1} message
+    }
+    regsub {\nchild process exited abnormally$} $message ""
+} -match glob -result {shifter: ls_mdcvs_en_x1 in state A & !EN ends the enable sweep with its latch nodes -2.54*e-01 V apart, against 1.01*e+00 V with the enable high, so the latch took the other state}
 
 # LIBERTY OF THE SHIFTERS
 proc liberty_cell {path cell} {

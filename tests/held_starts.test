@@ -212,6 +212,49 @@ foreach {name skew given} {run_inside 0.9e-3 1 run_outside 1.1e-3 0 run_below -1
     } -result [list $given 1 [expr {!$given}]]
 }
 
+# LATCH THROUGH THE EN SWEEP
+# The stand-in's latch nodes keep their order unless stub_drift carries nC
+# past nD, by 0.12012 V at 0.7001 and by 0.11988 V at 0.6999, and stub_step_c
+# or stub_step_d moves one node in a single step of the sweep. The bound is
+# 10% of VDD, 0.12 V at 1.2 V.
+foreach {name overrides given} {
+    latch_kept {} 1
+    latch_drift_inside {stub_drift=0.6999} 1
+    latch_drift_outside {stub_drift=0.7001} 0
+    latch_step_c_inside {stub_step_c=0.1199} 1
+    latch_step_c_outside {stub_step_c=0.1201} 0
+    latch_step_d_inside {stub_step_d=0.1199} 1
+    latch_step_d_outside {stub_step_d=0.1201} 0
+} {
+    test held-$name "sleep power and the latch check with the stand-in's latch set by {$overrides}" -body {
+        set values [run $name [deck $name convert] $::typical [file join $::cases shifter_stub.spice] \
+            [list vddl=0.30 {*}$overrides] [concat $::optional sleep_pw]]
+        list [dict exists $values sleep_pw] [regexp -all -line {so it did not keep the latch state\.$} [run_log $name]]
+    } -result [list $given [expr {$given ? 0 : 2}]]
+}
+
+test held-latch-missing "a cell without the latch nodes fails the run" -body {
+    set netlist [file join $scratch no_latch.spice]
+    write_text $netlist [regsub -all -line {^b(nc|nd) .*$} [read_text [file join $cases shifter_stub.spice]] ""]
+    run latch_missing [deck latch_missing convert] $typical $netlist {vddl=0.30} [concat $::optional sleep_pw]
+} -returnCodes error -match glob -result {measure: ngspice failed in *latch_missing: Error: *}
+
+# The extracted cell at tt 25 C and VDDL = 0.24 V, where EN swept down in 24
+# steps lands both latches in the other state at the last point
+proc extracted_sleep {name patch} {
+    set values [run $name [deck $name convert $patch] $::typical [file join $::root build extracted ls_mdcvs_en_x1.spice] \
+        {vddl=0.24 periods=2} [concat $::optional sleep_pw]]
+    list [dict exists $values sleep_pw] [regexp -all -line {so it did not keep the latch state\.$} [run_log $name]]
+}
+
+test held-latch-extracted "the extracted cell keeps its latch through the EN sweep at 0.24 V" -body {
+    extracted_sleep latch_extracted ""
+} -result {1 0}
+
+test held-latch-coarse "EN swept in 24 steps flips the extracted cell's latch at 0.24 V, and the sleep power is withheld" -body {
+    extracted_sleep latch_coarse shifter_sweep_coarse
+} -result {0 2}
+
 # SECOND SIZING FROM HELD STARTS
 # Design review W2. The first fall after A held high misses the half period at 0.21 V.
 test held-second-sizing-0p21 "the second sizing's point does not convert at 0.21 V at tt 25 C from A held high" -body {
@@ -224,10 +267,13 @@ test held-second-sizing-0p21 "the second sizing's point does not convert at 0.21
 
 # FAILING SWEEP BEFORE THE RUNS
 # Design review V2. At ss 1.08 V -40 C and 0.30 V both EN sweeps need ngspice's
-# transient op, yet each run starts from its own fresh operating point.
+# transient op, yet each run starts from its own fresh operating point. Both
+# sweeps also move a latch node by more than 10% of VDD in one step there, so
+# the sleep power is withheld.
 proc cold_sweeps {} {
     if {![info exists ::cold_sweeps]} {
-        set ::cold_sweeps [run cold_sweeps [deck cold_sweeps convert] $::cold $::second_sizing {vddl=0.30} "" $::study_corners]
+        set ::cold_sweeps [run cold_sweeps [deck cold_sweeps convert] $::cold $::second_sizing {vddl=0.30} \
+            [concat $::optional sleep_pw] $::study_corners]
     }
     return $::cold_sweeps
 }
@@ -239,13 +285,14 @@ test held-failing-sweep "runs after failing EN sweeps equal those of the same de
     list [regexp -all -line {^Note: Transient op started} $log] \
         [near [dict get $with first_rise_ns] [dict get $without first_rise_ns] 1e-4] \
         [near [start_current $log 1] [start_current [run_log cold_no_sweeps] 1] 1e-4] \
-        [near [start_current $log 0] [start_current [run_log cold_no_sweeps] 0] 1e-4]
-} -result {2 1 1 1}
+        [near [start_current $log 0] [start_current [run_log cold_no_sweeps] 0] 1e-4] \
+        [regexp -all -line {so it did not keep the latch state\.$} $log] [dict exists $with sleep_pw]
+} -result {2 1 1 1 2 0}
 
 test held-failing-sweep-no-reset "without a reset the run after the sweeps starts elsewhere, and static_pw is withheld" -body {
     cold_sweeps
     set values [run cold_no_reset [deck cold_no_reset convert shifter_no_reset] $cold $second_sizing {vddl=0.30} \
-        [concat $::optional static_pw] $study_corners]
+        [concat $::optional static_pw sleep_pw] $study_corners]
     set log [run_log cold_no_reset]
     list [dict exists $values static_pw] [near [start_current $log 1] [start_current [run_log cold_sweeps] 1] 0.1] \
         [regexp -line {^The operating points of the static power differ} $log]

@@ -489,6 +489,8 @@ foreach {name replace message} {
     garbled {ls_dcvs_x1/typ_1p20V_25C_vddl1p20/1.20 shifter_sweep_garbled.txt} "*delay_rise_ns is not a number*"
     nan {ls_dcvs_x1/typ_1p20V_25C_vddl1p20/1.20 shifter_sweep_nan.txt} "*delay_rise_ns is not a number: nan"
     no_energy {ls_dcvs_x1/typ_1p20V_25C_vddl1p20/1.20 shifter_sweep_no_energy.txt} "*has no energy_fj"
+    no_sleep {ls_mdcvs_en_x1/typ_1p20V_25C_vddl1p20/0.30 shifter_sweep_no_sleep.txt} \
+        "sweep: ls_mdcvs_en_x1 at typ_1p20V_25C_vddl1p20 converts at 0.30 V but gives no sleep_pw"
 } {
     test shifter-sweep-$name "a $name point fails the report" -body {
         set paths [sweep_tree sweep_$name $replace]

@@ -9,11 +9,13 @@ source [file join $cold::root benches run.tcl]
 
 set cold::bound_v [bench::vddl_bound]
 
-# One deck a job, each at one study corner, with the benches' own periods and step
+# One deck a job, each at one study corner, with the benches' own periods and
+# step. The study reports no sleep power, which the deck withholds where its
+# EN sweep does not keep the latch state, as at ss 1.08 V -40 C.
 set cold::jobs [list \
     vmin {vmin_mdcvs_x1 {} vddl_min_v} \
-    fall [list convert_mdcvs_x1 vddl=1.20 [concat $bench::transient $bench::first]] \
-    low [list convert_mdcvs_x1 vddl=$cold::bound_v [concat $bench::transient $bench::first]]]
+    fall [list convert_mdcvs_x1 vddl=1.20 [concat $bench::transient $bench::first sleep_pw]] \
+    low [list convert_mdcvs_x1 vddl=$cold::bound_v [concat $bench::transient $bench::first sleep_pw]]]
 
 # POINT
 # The decks take the [spice] options of signoff/peerrail.toml ahead of their

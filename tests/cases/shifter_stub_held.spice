@@ -4,7 +4,8 @@
 * Y stays high while m is above 0.75 VDDL, which keeps it high through the
 * first low half period after A was held high. With stub_memory = -1, Y stays
 * low while m is below 0.25 VDDL, through the first high half period after A
-* was held low. VDD draws 1 uA per volt of EN, times 1 + stub_skew.
+* was held low. VDD draws 1 uA per volt of EN, times 1 + stub_skew. The latch
+* nodes nC and nD stay at 0.3 and 0.9 times VDD.
 .param stub_memory = 0
 .param stub_skew = 0
 .param stub_low = 0
@@ -18,6 +19,8 @@ by y vss v = v(vdd, vss) * ({stub_low} + (1 - {stub_low}) * ({stub_memory} > 0.5
 bvdd vdd vss i = v(en, vss) * 1u * (1 + {stub_skew})
 ren en vss 1meg
 rvddl vddl vss 1meg
+bnc nc vss v = 0.3 * v(vdd, vss)
+bnd nd vss v = 0.9 * v(vdd, vss)
 .ends
 * The planted deck patches read these, so that one patch serves every offset.
 .param stub_sweep_skew = 0
