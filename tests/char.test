@@ -983,8 +983,8 @@ test char-second-3 {EN-low leakage of ls_mdcvs_en_x1 at tt 25 C and the lowest V
     foreach side {high low} when {{A & !EN} {!A & !EN}} {
         lappend result [expr {[dict get $run before_$side] * [dict get $run after_$side] > 0}]
         foreach supply {VDD VDDL} {
-            set simulated [dict get $run from_[string tolower $supply]_$side]
-            lappend result [expr {abs([dict get $stated $when $supply] / $simulated - 1) < 0.05}]
+            set settled [dict get $run from_[string tolower $supply]_$side]
+            lappend result [expr {abs([dict get $stated $when $supply] / $settled - 1) < 0.05}]
         }
     }
     return $result
