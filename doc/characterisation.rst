@@ -47,7 +47,7 @@ total_output_net_capacitance                   0.002, 0.005, 0.01, 0.02, 0.04, 0
 
 The 6 ns slew is the paper's 10 ns input edge, and the Verilog specify delays are the entries at 6 ns and 10 fF. A negative entry is written as 0, because a Verilog path delay cannot be negative. On the cell redrawn at the third sizing's point the EN to Y fall at 1.2 V and tt 25 C is -0.025 ns there, since Mn8 turns on and Y starts to fall before EN reaches half its swing. Loads run to 80 fF for the drive comparison of the x2 cell. At a 20 ns slew the A arcs at VDDL = 1.2 V have negative delays, because Y switches well before A reaches half its swing.
 
-With EN low the latch keeps the state that it had when EN fell, and an operating point may settle in either state. The states with EN low are therefore reached by sweeping EN down from VDD with A held, as the shifter benches do, and each state's Y must sit at the level of the function. The leakage figures are the supplies' own. The gate leakage drawn from the EN and A drivers (about 200 pW at tt 25 C) is not in them.
+With EN low the latch keeps the state that it had when EN fell, and an operating point may settle in either state. The states with EN low are therefore reached by sweeping EN down from VDD in 1 mV steps with A held, as the shifter benches do. Each state's Y must sit at the level of the function. Mp9 holds Y at VDD in either latch state, so the job also checks the latch nodes nC and nD. It fails when they end the sweep more than 10% of VDD apart in the order opposite to the one with EN high, or when either moves by more than 10% of VDD in one step, which means that the sweep left the branch of its state. In sleep at ss 125 C the latch nodes leak to within a few millivolts of each other (0.8 mV with A high at VDDL = 0.24 V, in the states job of ``make lib``), so there they hold hardly any state. The leakage figures are the supplies' own. The gate leakage drawn from the EN and A drivers (about 200 pW at tt 25 C) is not in them.
 
 Shifters carry ``is_level_shifter``, ``level_shifter_type : LH``, ``input_voltage_range`` from the lowest converting VDDL to 1.2 V (0.66 V for ls_dcvs_x1), ``output_voltage_range`` 1.08 V to 1.2 V, pg_pins for VDD (``std_cell_main_rail``), VDDL and VSS, ``input_signal_level`` on every input, ``level_shifter_data_pin`` on A and ``level_shifter_enable_pin`` on EN. They are ``dont_use``, so that synthesis never picks ls_dcvs_x1 as a buffer.
 
@@ -87,6 +87,8 @@ signoff's arcs check simulates the tables again at grid points of its own choosi
 
 - An entry of each A to Y table of ls_mdcvs_en_x1 at tt 1.2 V (1 ns, 10 fF) against a second deck written apart, with PULSE sources, dot statements and a fixed 0.1 ns step limit: 5.190 ns against 5.173 ns for the rise and 111.70 ns against 111.73 ns for the fall, within the test's 2%.
 - The leakage of ls_mdcvs_en_x1 with A low and EN high against an operating point of a second deck, for VDD and VDDL apart, within 1%.
+- The leakage of ls_mdcvs_en_x1 in both EN-low states at tt 25 C and the lowest VDDL against a second deck in which EN falls in 10 ns and the run goes on for 100 ms, for VDD and VDDL apart, within 5%, with each latch keeping the order of nC and nD.
+- A latch stand-in whose nodes end 0.12012 V apart the wrong way or step by 0.1201 V in either node, which must fail the states job, and 0.11988 V and 0.1199 V, which must pass. The sweep in 24 steps, as a planted patch, must fail the states job of the extracted cell at the lowest VDDL.
 - A behavioural ls_dcvs_x1 that switches at the middle of the input edge into 50 kohm, so that every delay is R C ln 2 and every slew R C ln 4, within 3% at every entry. At 60 kohm Y is still 1.5% short of VDD when the window ends, and the job fails.
 - A Y that crosses 50% three times, a Y that starts 1.1% of VDD off its rail, a DC state whose Y sits 11% of VDD off its level, a missing netlist, a failing ngspice run, a configuration with an input waveform, a missing result, and Liberty templates and tables whose index falls, which must all fail.
 

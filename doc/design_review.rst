@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one review before any design work, working only from the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells. T1 to T3 came from runs on the extracted shifter and from reading the kit's LVS deck, after the five central cells were drawn and routed. U1 to U5 came from a third review of the brief, the plan and its changes for the cold sizing, the redraw, x2, the row LVS and the antenna check, which worked the cases through without simulating. V1 and V2 came from runs on the extracted shifter after its redraw, and W1 to W3 from a fourth review of the change that followed (held starts in every conversion bench, a third sizing, x2 with an output buffer, a routed block for the low-VDDL configuration and the Liberty power template), with short ngspice runs of its own.
+The plan went through one review before any design work, working only from the brief and the plan. Each finding below has the case that fails, how serious it is, what we changed, and the test or run that will show the fix holds. The last column says whether that test exists in the repository yet. Findings R1 to R11 come from that review. S1 and S2 come from a second reading of the plan and the specification, taken along with the first cells. T1 to T3 came from runs on the extracted shifter and from reading the kit's LVS deck, after the five central cells were drawn and routed. U1 to U5 came from a third review of the brief, the plan and its changes for the cold sizing, the redraw, x2, the row LVS and the antenna check, which worked the cases through without simulating. V1 to V3 came from runs on the extracted shifter after its redraws, and W1 to W3 from a fourth review of the change that followed (held starts in every conversion bench, a third sizing, x2 with an output buffer, a routed block for the low-VDDL configuration and the Liberty power template), with short ngspice runs of its own.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,12 @@ The plan went through one review before any design work, working only from the b
      - high
      - A reset comes before every analysis that follows another, in every deck. Each EN sweep must start at the operating point with EN high (I(VDD) and I(VDDL) within 0.1%, Y within 1 mV), and each operating point must equal the t = 0 point of its run, or the deck withholds sleep_pw or static_pw with a message. The characteriser fails a job whose log shows the transient op.
      - tests/held_starts.test (a deck with failing sweeps gives the same runs as one without them, a planted patch without the reset withholds static_pw, the limits of both witnesses on a stand-in), and tests/char.test on the characteriser's rule
+     - yes
+   * - V3
+     - In 24 steps the EN sweep ends in the other latch state at tt 25 C and 0.24 V, so the two sleep leakages swap.
+     - low
+     - 1 mV steps, and nC and nD checked.
+     - char-second-3, char-latch-13, held-latch-coarse
      - yes
    * - W1
      - With held starts the lowest VDDL is 0.22 V at tt 25 C, and a copy with Mp5 and Mp6 shorted converts there from both starts (and from 0.19 to 0.25 V at ss 125 C), so short_diode is no longer caught by the row that it names.

@@ -21,19 +21,19 @@ delay             50% of VDDL on A to 50% of VDD on Y, mean over the last 10 per
 energy            energy from VDD and VDDL over the last 10 periods, less static power times time,
                   divided by 20 transitions, with the 10 fF load included
 static power      VDD and VDDL together at a DC operating point with EN high, mean of A low and high
-sleep power       the same with EN low, where EN is swept down from VDD with A held, so that the
-                  latch keeps the state that it had when EN fell
+sleep power       the same with EN low, where EN is swept down from VDD in 1 mV steps with A
+                  held, so that the latch keeps the state that it had when EN fell
 EN power          power into EN from its driver with EN high, mean of A low and A high
 ================  ===============================================================================
 
-Every analysis in the deck follows a reset, because ngspice ends a DC analysis that cannot converge with its transient op and keeps that op's end state for the next analysis (design review V2). Each EN sweep must start at the operating point with EN high, within 0.1% in I(VDD) and I(VDDL) and 1 mV on Y, and each operating point of the static power must equal the t = 0 point of its run to the same bounds. Otherwise the deck withholds sleep power or static power and says why. At ss 1.08 V -40 C and 0.30 V the sweep with A held high of the extracted ls_mdcvs_en_x1 needs the transient op, whose end lands on the operating point within those bounds (``make study-cold``), so the deck keeps its figure.
+Every analysis in the deck follows a reset, because ngspice ends a DC analysis that cannot converge with its transient op and keeps that op's end state for the next analysis (design review V2). Each EN sweep must start at the operating point with EN high, within 0.1% in I(VDD) and I(VDDL) and 1 mV on Y, and each operating point of the static power must equal the t = 0 point of its run to the same bounds. Each EN sweep must also keep the latch state. It fails when it ends with nC and nD more than 10% of VDD apart in the order opposite to the one with EN high, or when either node moves by more than 10% of VDD in one step (design review V3). Otherwise the deck withholds sleep power or static power and says why. At ss 1.08 V -40 C both sweeps of the extracted ls_mdcvs_en_x1 need the transient op and then flip the latch, so the deck withholds sleep power there at 1.2 V and 0.30 V (``make study-cold``). The cold study reports no sleep power.
 
 The power of the sources that drive A and EN is not counted in static and sleep power, since the driving gates draw it. The EN driver carries the gate leakage of the footers Mn5 to Mn8 and of Mp9, so it is given as a figure of its own.
 
 Lowest converting VDDL
 ----------------------
 
-On the schematic, with the toggling bench of that time (``make -j8 sweep`` at commit 8655f0f, tables below), ls_mdcvs_en_x1 converts down to 0.18 V at tt 25 C and down to 0.10 V at ss 125 C. The ss figure is the lower end of the search grid, so the cell may convert lower still there. The worse corner is tt, as design review R7 expected. It meets the specification's binding limit of 0.30 V with 120 mV to spare and misses the 0.15 V stretch target by 30 mV. ls_dcvs_x1 converts down to 0.65 V at tt and 0.59 V at ss.
+On the schematic at the third sizing's point, from both held starts (``make -j8 sweep`` at commit 57b4d1c, tables below), ls_mdcvs_en_x1 converts down to 0.24 V at tt 25 C and down to 0.17 V at ss 125 C, as the extracted cell does. The worse corner is tt, as design review R7 expected. It meets the specification's binding limit of 0.30 V with 60 mV to spare and misses the 0.15 V stretch target by 90 mV. ls_dcvs_x1 converts down to 0.65 V at tt and 0.59 V at ss.
 
 The figures at VDDL = 0.30 V from the same run, against the specification's rows for ls_mdcvs_en_x1:
 
@@ -41,20 +41,20 @@ The figures at VDDL = 0.30 V from the same run, against the specification's rows
 figure          tt 25 C         ss 125 C        binding      stretch
 ==============  ==============  ==============  ===========  ===========
 converts        yes             yes             yes          
-rise delay      8.45 ns         11.5 ns                      200 ns
-fall delay      126 ns          225 ns                       200 ns
-energy          56.3 fJ         29.6 fJ                      30 fJ
-static power    4412 pW         46862 pW        100000 pW    100 pW
-sleep power     85.0 pW         587 pW          5000 pW      10 pW
-EN power        206 pW          35.4 pW
+rise delay      9.15 ns         10.4 ns                      200 ns
+fall delay      51.0 ns         41.7 ns                      200 ns
+energy          48.9 fJ         30.3 fJ                      30 fJ
+static power    1712 pW         20556 pW        100000 pW    100 pW
+sleep power     64.5 pW         387 pW          5000 pW      10 pW
+EN power        139 pW          23.9 pW
 ==============  ==============  ==============  ===========  ===========
 
-Every binding row holds on the schematic. Of the stretch rows, only the rise delay is met at both corners. The fall delay and energy are met at one corner each, and static and sleep power at neither. The static power comes from the off leakage of the wide low-Vt pull-downs Mn1 and Mn2, which the sizing held to half the binding bound (``doc/shifter.rst``). The specification has no row for the power into EN. It is the gate leakage of the footers and Mp9, and at tt 25 C it alone is twice the static stretch target.
+Every binding row holds on the schematic. Of the stretch rows, the rise and fall delays are met at both corners, and energy, static and sleep power at neither. The static power comes from the off leakage of the wide low-Vt pull-downs Mn1 and Mn2, which the sizing held to half the binding bound (``doc/shifter.rst``). The specification has no row for the power into EN. It is the gate leakage of the footers and Mp9, and at tt 25 C it alone is above the static stretch target.
 
 After extraction
 ----------------
 
-signoff runs the same decks on the netlists that it extracts from the layouts (``signoff run signoff/peerrail.toml``, spec check). The schematic figures above are of the first sizing's point. The table sets ls_mdcvs_en_x1 as redrawn at the third sizing's point beside the cell drawn at the second sizing's point, both after extraction and from both held starts. The second column is signoff's spec run in the clean-clone CI run of 4aba788, and the third is ``make study-cold`` on the redrawn cell, which repeats signoff's decks and options. The redrawn cell carries 20.95 fF of wiring capacitance, the earlier one 26.9 fF, and ls_dcvs_x1 5.1 fF. Every binding row holds after extraction.
+signoff runs the same decks on the netlists that it extracts from the layouts (``signoff run signoff/peerrail.toml``, spec check). The table sets ls_mdcvs_en_x1 as redrawn at the third sizing's point beside the cell drawn at the second sizing's point, both after extraction and from both held starts. The second column is signoff's spec run in the clean-clone CI run of 4aba788, and the third is ``make study-cold`` on the redrawn cell, which repeats signoff's decks and options. The redrawn cell carries 20.95 fF of wiring capacitance, the earlier one 26.9 fF, and ls_dcvs_x1 5.1 fF. Every binding row holds after extraction.
 
 ======================  ==============  ==============  ==============  ==============
 figure                  second tt       third tt        second ss       third ss
@@ -69,7 +69,7 @@ sleep power at 0.30 V   94.1 pW         62.1 pW         653 pW          386 pW
 
 The third sizing traded 20 to 30 mV of the lowest VDDL at the CI corners for a fall at 0.30 V that is about three times faster at tt and five times at ss, and for less energy (59.6 fJ against 111 fJ at tt). Its lowest VDDL meets the specification's 0.30 V and misses the 0.15 V stretch target by 90 mV. ls_dcvs_x1 converts down to 0.66 V at tt and 0.59 V at ss after extraction, from both held starts as before.
 
-The earlier cell's extracted static power was less than half of the schematic figure. The schematic gives Mn1 and Mn2 as one finger of 8 um each, for which the kit's model estimates the drain and source junctions itself, while the extracted netlist carries the drawn junctions of ten 0.80 um fingers. We checked this with a second run of the static bench on the schematic netlist with ng = 10 on Mn1 and Mn2 (``tclsh benches/run.tcl benches/convert_mdcvs_x1.sp CORNER NETLIST FOLDER vddl=0.3``): it gives 1884 pW at tt and 21310 pW at ss, within 1% of the extracted figures. We have not repeated that check on the cells redrawn since.
+On the cell drawn at the first sizing's point the extracted static power was less than half of the schematic figure (4412 pW at tt 25 C in ``make -j8 sweep`` at commit 8655f0f). That schematic gave Mn1 and Mn2 as one finger of 8 um each, for which the kit's model estimates the drain and source junctions itself, while the extracted netlist carried the drawn junctions of ten 0.80 um fingers. A second run of the static bench on that schematic with ng = 10 on Mn1 and Mn2 (``tclsh benches/run.tcl benches/convert_mdcvs_x1.sp CORNER NETLIST FOLDER vddl=0.3``) gave 1884 pW at tt and 21310 pW at ss, within 1% of the extracted figures. The schematic at the third sizing's point draws Mn1 and Mn2 in seven fingers as the layout does, and its static power at 0.30 V in the table above is within 0.2% of the extracted figures.
 
 Cold corners
 ------------
@@ -124,6 +124,6 @@ ls_mdcvs_en_x1 is 2.4 times the paper's 65 nm cell and 13 times sg13g2_buf_1. As
 Sweep
 -----
 
-The tables below are generated by ``make -j8 sweep`` (``benches/sweep.tcl``), which names the commit it ran at. They are of the first sizing's point on the schematic and predate the held starts, so their conversion entries hold for a toggling input only. The specification's binding limit is a lowest converting VDDL of at most 0.30 V for ls_mdcvs_en_x1 at both corners, with 0.15 V as a stretch target. ls_dcvs_x1 has no binding limit of its own and is reported as the reference.
+The tables below are generated by ``make -j8 sweep`` (``benches/sweep.tcl``), which names the commit it ran at. They are of the third sizing's point on the schematic, with every conversion from both held starts. The specification's binding limit is a lowest converting VDDL of at most 0.30 V for ls_mdcvs_en_x1 at both corners, with 0.15 V as a stretch target. ls_dcvs_x1 has no binding limit of its own and is reported as the reference.
 
 .. include:: results_sweep.rst

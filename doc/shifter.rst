@@ -21,7 +21,7 @@ The input inverter Mp3 and Mn3 runs on VDDL and gives A_N. A drives the pull-dow
 
 The diodes also weaken the pull-up that the pull-downs must overcome. In the steady state the off side of the latch carries only leakage through its diode, so the gate of the conducting cross-coupled PMOS sits a diode drop above ground and never reaches 0 V.
 
-With EN low the footers Mn5, Mn6, Mn7 and Mn8 are off, so no current path through the latch or the input inverter is left, and Mp9 holds Y at VDD. The latch keeps the state that it had when EN fell. If A changes during sleep, Y follows the stale latch for a while after EN rises (design review S1). That wake-up time is not measured yet and is listed in ``signoff/pending``.
+With EN low the footers Mn5, Mn6, Mn7 and Mn8 are off, so no current path through the latch or the input inverter is left, and Mp9 holds Y at VDD. The latch keeps the state that it had when EN fell, though at ss 125 C its nodes leak to within a few millivolts of each other (``doc/characterisation.rst``, Shifter arcs). If A changes during sleep, Y follows the stale latch for a while after EN rises (design review S1). That wake-up time is not measured yet and is listed in ``signoff/pending``.
 
 Wiring of Mp7 and Mp8
 ---------------------
