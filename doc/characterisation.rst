@@ -15,7 +15,7 @@ lib/peerrail_typ_1p20V_25C_vddlmin.lib      peerrail_vmin.toml      all but ls_d
 lib/peerrail_slow_1p08V_125C_vddlmin.lib    peerrail_vmin.toml      all but ls_dcvs_x1         1.08     125     0.24
 ==========================================  ======================  =========================  =======  ======  ======
 
-The low VDDL is the lowest converting VDDL of ls_mdcvs_en_x1 from both held starts at the worse CI corner. The vmin deck on the extracted cell as redrawn at the third sizing's point gives 0.24 V at tt 25 C and 0.17 V at ss 125 C (``make study-cold``, which runs signoff's deck with signoff's options, see ``doc/results.rst``), so the corners take 0.24 V. The cell drawn at the second sizing's point took 0.22 V, and before the held starts the corners took 0.19 V, where the first fall after A was held high misses its half period (design review V1). The value is written once, as ``vddl_min`` in the ``[vars]`` of ``signoff/peerrail_vmin.toml``. The two corners, the characteriser and the input range in Liberty read it from there, and the corner and file names carry ``vddlmin`` rather than the value, so the next move changes that one line. ls_dcvs_x1 does not convert there and has Liberty at 1.2 V only (design review R5). The physical cells are in the low-VDDL sets as well, because that configuration now judges its own routed bank. The Verilog model of ls_mdcvs_en_x1 for the low-VDDL configuration is ``verilog/vddlmin/ls_mdcvs_en_x1.v``, since its specify delays must come from that configuration's tables, and the physical cells use their 1.2 V models, which hold ports only.
+The low VDDL is the lowest converting VDDL of ls_mdcvs_en_x1 from both held starts at the worse CI corner. The vmin deck on the extracted cell as redrawn at the third sizing's point gives 0.24 V at tt 25 C and 0.17 V at ss 125 C (``make study-cold``, which runs signoff's deck with signoff's options, see ``doc/results.rst``), so the corners take 0.24 V. With the kit's mismatch, samples at tt 25 C also miss the first edge after a hold at 0.24 V, so that figure holds for nominal devices. The cell drawn at the second sizing's point took 0.22 V, and before the held starts the corners took 0.19 V, where the first fall after A was held high misses its half period (design review V1). The value is written once, as ``vddl_min`` in the ``[vars]`` of ``signoff/peerrail_vmin.toml``. The two corners, the characteriser and the input range in Liberty read it from there, and the corner and file names carry ``vddlmin`` rather than the value, so the next move changes that one line. ls_dcvs_x1 does not convert there and has Liberty at 1.2 V only (design review R5). The physical cells are in the low-VDDL sets as well, because that configuration now judges its own routed bank. The Verilog model of ls_mdcvs_en_x1 for the low-VDDL configuration is ``verilog/vddlmin/ls_mdcvs_en_x1.v``, since its specify delays must come from that configuration's tables, and the physical cells use their 1.2 V models, which hold ports only.
 
 Shifter arcs
 ------------
@@ -47,7 +47,7 @@ total_output_net_capacitance                   0.002, 0.005, 0.01, 0.02, 0.04, 0
 
 The 6 ns slew is the paper's 10 ns input edge, and the Verilog specify delays are the entries at 6 ns and 10 fF. A negative entry is written as 0, because a Verilog path delay cannot be negative. On the cell redrawn at the third sizing's point the EN to Y fall at 1.2 V and tt 25 C is -0.025 ns there, since Mn8 turns on and Y starts to fall before EN reaches half its swing. Loads run to 80 fF for the drive comparison of the x2 cell. At a 20 ns slew the A arcs at VDDL = 1.2 V have negative delays, because Y switches well before A reaches half its swing.
 
-With EN low the latch keeps the state that it had when EN fell, and an operating point may settle in either state. The states with EN low are therefore reached by sweeping EN down from VDD in 1 mV steps with A held, as the shifter benches do. Each state's Y must sit at the level of the function. Mp9 holds Y at VDD in either latch state, so the job also checks the latch nodes nC and nD. It fails when they end the sweep more than 10% of VDD apart in the order opposite to the one with EN high, or when either moves by more than 10% of VDD in one step, which means that the sweep left the branch of its state. In sleep at ss 125 C the latch nodes leak to within a few millivolts of each other (0.8 mV with A high at VDDL = 0.24 V, in the states job of ``make lib``), so there they hold hardly any state. The leakage figures are the supplies' own. The gate leakage drawn from the EN and A drivers (about 200 pW at tt 25 C) is not in them.
+With EN low the latch keeps the state that it had when EN fell, and an operating point may settle in either state. The states with EN low are therefore reached by sweeping EN down from VDD in 1 mV steps with A held, as the shifter benches do. Each state's Y must sit at the level of the function. Mp9 holds Y at VDD in either latch state, so the job also checks the latch nodes nC and nD. It fails when they end the sweep more than 10% of VDD apart in the order opposite to the one with EN high, or when either moves by more than 10% of VDD in one step, which means that the sweep left the branch of its state. In sleep at ss 125 C the latch nodes leak to within a few millivolts of each other (0.8 mV with A high at VDDL = 0.24 V, in the states job of ``make lib``), so there they hold hardly any state. The leakage figures are the supplies' own. The gate leakage drawn from the A and EN drivers is not in them. At VDDL = 1.2 V with A high it is larger than the cell's own leakage.
 
 Shifters carry ``is_level_shifter``, ``level_shifter_type : LH``, ``input_voltage_range`` from the lowest converting VDDL to 1.2 V (0.66 V for ls_dcvs_x1), ``output_voltage_range`` 1.08 V to 1.2 V, pg_pins for VDD (``std_cell_main_rail``), VDDL and VSS, ``input_signal_level`` on every input, ``level_shifter_data_pin`` on A and ``level_shifter_enable_pin`` on EN. They are ``dont_use``, so that synthesis never picks ls_dcvs_x1 as a buffer.
 
