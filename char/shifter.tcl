@@ -314,6 +314,21 @@ proc shifter::expected {cell state} {
     expr $expression
 }
 
+# A state with the enable low, which the sweep reaches
+proc shifter::swept {cell state} {
+    set description [cells::shifter $cell]
+    expr {[dict exists $description enable] && ![dict get $state [dict get $description enable]]}
+}
+
+# The figures that the states deck prints for one state
+proc shifter::state_figures {cell state index} {
+    set fields [concat [shifter::supplies $cell] output]
+    if {[shifter::swept $cell $state]} {
+        lappend fields latch_start latch_end latch_step
+    }
+    lmap field $fields {set field state_${index}_$field}
+}
+
 proc shifter::states_deck {corner netlist cell spice} {
     set description [cells::shifter $cell]
     set swings [shifter::swings $corner $cell]
@@ -326,7 +341,7 @@ proc shifter::states_deck {corner netlist cell spice} {
     lappend lines .control "set num_threads=1"
     set index 0
     foreach state [shifter::states $cell] {
-        set sweep [expr {$enable ne "" && ![dict get $state $enable]}]
+        set sweep [shifter::swept $cell $state]
         set levels $state
         if {$sweep} {
             dict set levels $enable 1
@@ -350,13 +365,9 @@ proc shifter::states_deck {corner netlist cell spice} {
         foreach supply $supplies {
             lappend lines "let ${name}_$supply = (-v($supply) * i(v$supply))$last"
         }
-        set printed [lmap supply [concat $supplies output] {set supply ${name}_$supply}]
-        if {$sweep} {
-            lappend printed {*}[lmap field {start end step} {set field ${name}_latch_$field}]
-        }
         lappend lines \
             "let ${name}_output = v($output)$last" \
-            "print [join $printed]" \
+            "print [join [shifter::state_figures $cell $state $index]]" \
             "destroy all"
         incr index
     }
@@ -407,19 +418,10 @@ proc shifter::latch_kept {cell state vdd start end step} {
 proc shifter::leakage {folder corner netlist cell spice} {
     set supplies [shifter::supplies $cell]
     set states [shifter::states $cell]
-    set description [cells::shifter $cell]
-    set enable [expr {[dict exists $description enable] ? [dict get $description enable] : ""}]
     set figures {}
     set index 0
     foreach state $states {
-        foreach supply [concat $supplies output] {
-            lappend figures state_${index}_$supply
-        }
-        if {$enable ne "" && ![dict get $state $enable]} {
-            foreach field {start end step} {
-                lappend figures state_${index}_latch_$field
-            }
-        }
+        lappend figures {*}[shifter::state_figures $cell $state $index]
         incr index
     }
     set values [measure::run_converged "$cell states at [dict get $corner name]" $folder \
@@ -434,7 +436,7 @@ proc shifter::leakage {folder corner netlist cell spice} {
         if {abs($level - $wanted) > 0.1 * $vdd} {
             error "shifter: $cell in state [shifter::when $state] holds Y at $level V, not at $wanted V"
         }
-        if {$enable ne "" && ![dict get $state $enable]} {
+        if {[shifter::swept $cell $state]} {
             shifter::latch_kept $cell $state $vdd {*}[lmap field {start end step} {
                 dict get $values state_${index}_latch_$field
             }]

@@ -465,6 +465,13 @@ test shifter-sweep-report "a point that does not convert reads no and blank, nev
         [sweep_rows $text "Sleep power, EN low (pW)"]
 } -result {1 {{ls_mdcvs_en_x1 0.28} {ls_dcvs_x1 0.65}} {{0.30 yes no} {1.20 yes yes}} {{0.30 54.0 {}} {1.20 1.57 1.92}} {{0.30 6351 {}} {1.20 231 133}} {{0.30 234} {1.20 61.6}}}
 
+test shifter-sweep-off-no-sleep "a point that does not convert may give no sleep power, which reads blank" -body {
+    set out [file join $scratch sweep_off_no_sleep.rst]
+    sweep::report $signoff_config $out \
+        [sweep_tree sweep_off_no_sleep {ls_mdcvs_en_x1/typ_1p20V_25C_vddl1p20/0.30 shifter_sweep_off_no_sleep.txt}]
+    sweep_rows [read_text $out] "Sleep power, EN low (pW)"
+} -result {{0.30 {}} {1.20 61.6}}
+
 proc sweep_notes {name replace} {
     set out [file join $::scratch $name.rst]
     sweep::report $::signoff_config $out [sweep_tree $name $replace]
